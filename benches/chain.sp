@@ -1,0 +1,44 @@
+* chain: the whole chain on transistors with the window counter (rtl/nosh_counter.sv) co-simulated through d_cosim (rows chain_tt, chain)
+* Typical 0.05 eV code; rst_n released at 0.2 ms, wclk rising edges at 0.5 ms and 4.2 ms (about 100 oscillator periods
+* at 70 C typical); the counter's cnt after the second edge is the window (0.5 ms, 4.2 ms]. The post script counts the
+* oscillator's rising edges in the same window on the analog node and prints count_err = cnt - periods.
+* Needs $ROOT/build/rtl/nosh_counter_cosim.vvp (make rtl).
+.include $ROOT/spice/nosh_codes.spice
+.param code={code_005}
+.include $ROOT/benches/supply.spice
+.include $ROOT/benches/drive.spice
+.include $ROOT/benches/osc_load.spice
+.include $ROOT/spice/nosh_core.spice
+.include $ROOT/spice/nosh_watch.spice
+xwatch vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 osc nosh_watch
+.ic v(xwatch.xcco.n1)=0
+* window clock and reset from the bench through 10 kohm into 1 pF, 20 ns edges; wclk pulses 1 us wide
+vwclk wclk_src 0 pwl(0 0 0.5m 0 0.50002m {vddd} 0.50102m {vddd} 0.50104m 0 4.2m 0 4.20002m {vddd} 4.20102m {vddd} 4.20104m 0)
+rwclk wclk_src wclk 10k
+cwclk wclk 0 1p
+vrst rst_src 0 pwl(0 0 0.2m 0 0.20002m {vddd})
+rrst rst_src rst_n 10k
+crst rst_n 0 1p
+* the logic reads the buffered oscillator (osc_buf, the kit buffer's output) at vddd/2
+aadc [osc_buf wclk rst_n] [osc_d wclk_d rst_n_d] adc_half
+.model adc_half adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
+acnt [osc_d wclk_d rst_n_d]
++ [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d] nosh_counter_vl
+.model nosh_counter_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nosh_counter_cosim.vvp"] delay=1n
+adac [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d]
++ [cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 win] dac_d
+.model dac_d dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
+.tran 0.2u 4.4m
+.control
+set num_threads=1
+save v(osc) v(wclk) v(win) v(cnt20) v(cnt19) v(cnt18) v(cnt17) v(cnt16) v(cnt15) v(cnt14) v(cnt13) v(cnt12) v(cnt11) v(cnt10) v(cnt9) v(cnt8) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0)
+run
+let last = length(time) - 1
+let cnt = 0
+foreach b cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
+  let cnt = 2 * cnt + (v($b)[last] gt 0.6)
+end
+echo "cnt = $&cnt"
+wrdata chain.txt v(osc) v(wclk)
+.endc
+.end

@@ -1,0 +1,19 @@
+* Bench drive shared by the nosh-watch benches (not part of the IP): the bench's I_REF source and the E0 code pins.
+* I_REF: 200 nA pulled out of iref by a current source with 1 Gohm beside it (a real source's output resistance).
+* Code pins: each bit of {code} from a source at vddd or 0 through 1 kohm, with 1 us edges where a bench ramps them.
+Iref iref 0 200n
+Rref iref 0 1G
+Ve0 ve0 0 {vddd*(code-2*floor(code/2))}
+Ve1 ve1 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Ve2 ve2 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Ve3 ve3 0 {vddd*(floor(code/8)-2*floor(code/16))}
+Ve4 ve4 0 {vddd*(floor(code/16)-2*floor(code/32))}
+Ve5 ve5 0 {vddd*(floor(code/32)-2*floor(code/64))}
+Ve6 ve6 0 {vddd*(floor(code/64)-2*floor(code/128))}
+Re0 ve0 e0 1k
+Re1 ve1 e1 1k
+Re2 ve2 e2 1k
+Re3 ve3 e3 1k
+Re4 ve4 e4 1k
+Re5 ve5 e5 1k
+Re6 ve6 e6 1k

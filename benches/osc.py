@@ -1,0 +1,31 @@
+"""osc bench (row osc_f_cold): at this corner, trim the code to 0.15 eV, then run the whole chain at the
+corner's temperature and print the oscillator frequency over whole periods."""
+
+import sys
+
+from nosh.core_e0 import FIT_TEMPS_C, trim
+from nosh.osc import frequency
+from nosh.sim import Sim, SimError
+
+
+def main() -> int:
+    sim = Sim.from_env()
+    t, runs = trim(sim, 0.15)
+    temp = sim.temp
+    if temp not in FIT_TEMPS_C:
+        raise ValueError(f"the corner's temperature {temp} C is not one of the fit temperatures")
+    iout_dc = runs[t.code].rows["iout"][FIT_TEMPS_C.index(temp)]
+    r = frequency(sim, t.code, temp, iout_dc)
+    print(f"code = {t.code}")
+    print(f"iout_dc_na = {iout_dc * 1e9:.4f}")
+    print(f"iout_na = {r.iout_a * 1e9:.4f}")
+    print(f"f_hz = {r.f_hz:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, ValueError) as e:
+        print(f"osc: {e}", file=sys.stderr)
+        sys.exit(1)

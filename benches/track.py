@@ -1,0 +1,38 @@
+"""track bench (row track_tt, and the project's rows track_005 and track_010): trim the code on I_OUT to each
+target E0 at this corner, run the whole chain at the five fit temperatures, fit ln(f) against 1/kT and print the
+error of E0 from the frequency; the log gives f / I_OUT at each temperature and its drift (R3)."""
+
+import sys
+
+from nosh.arrhenius import err_pct, fit_e0
+from nosh.core_e0 import FIT_TEMPS_C, trim
+from nosh.osc import frequency
+from nosh.sim import Sim, SimError
+
+TARGETS = {"015": 0.15, "005": 0.05, "010": 0.10}
+
+
+def main() -> int:
+    sim = Sim.from_env()
+    for tag, target in TARGETS.items():
+        t, runs = trim(sim, target)
+        iout = runs[t.code].rows["iout"]
+        osc = [frequency(sim, t.code, tc, i) for tc, i in zip(FIT_TEMPS_C, iout)]
+        k = [r.k for r in osc]
+        for r in osc:
+            print(f"# {target} eV code {t.code} {r.temp_c:6.1f} C: f {r.f_hz:.4g} Hz, I_OUT {r.iout_a:.4e} A, "
+                  f"f/I_OUT {r.k:.4e} Hz/A")
+        e0 = fit_e0(FIT_TEMPS_C, [r.f_hz for r in osc]).e0_ev
+        name = "err_pct" if tag == "015" else f"err_{tag}_pct"
+        print(f"k_drift_{tag}_pct = {100 * (max(k) - min(k)) / (sum(k) / len(k)):.3f}")
+        print(f"e0_f_{tag}_ev = {e0:.6f}")
+        print(f"{name} = {err_pct(e0, target):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, ValueError) as e:
+        print(f"track: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,86 @@
+// nosh_counter: window counter of nosh-watch (architecture.md sections 2 and 6).
+//
+// Counts the oscillator pulses osc in each window marked by the rising edges of wclk.
+// osc is the clock of the whole block. wclk is asynchronous and its pulse may be much
+// shorter than one osc period, so its level is never sampled: a toggle flop clocked by
+// wclk's rising edge changes once per edge, a two-flop synchroniser brings the toggle into
+// the osc domain, and every change of the synchronised toggle is a window edge.
+//
+// Timing in osc edges: a wclk edge at time t is taken at the third osc rising edge after t
+// (first edge: sync stage 1, second: sync stage 2, third: the latch). Every osc rising edge
+// belongs to exactly one window (the edge that latches starts the new window), so cnt is the
+// number of osc rising edges in (t_a, t_b] for consecutive wclk edges t_a, t_b: a window of
+// N osc periods gives N exactly. At least one osc edge must fall between two wclk edges (two
+// wclk edges within one osc period cancel in the toggle); keep windows above two osc periods
+// for margin against metastability. The first window after reset is partial.
+//
+// rst_n asserts asynchronously everywhere; its release reaches the osc domain through a
+// two-flop reset synchroniser.
+
+`default_nettype none
+`timescale 1ns/1ps
+
+module nosh_counter (
+    input  logic        osc,    // oscillator pulses, the block's clock
+    input  logic        wclk,   // window clock (rising edge = window edge), asynchronous
+    input  logic        rst_n,  // asynchronous reset, active low
+    output logic [20:0] cnt,    // osc pulses in the last complete window, saturating
+    output logic        win     // one osc cycle high after a window edge has updated cnt
+);
+
+    localparam int CNT_W  = 21;  // count width: 60 s at 20 kHz is 1.2e6 < 2^21
+    localparam int RSYN_W = 2;   // reset synchroniser stages
+    localparam int WSYN_W = 3;   // window toggle: two synchroniser stages + one history flop
+    localparam logic [CNT_W-1:0] CNT_MAX = {CNT_W{1'b1}};
+
+    // Reset synchroniser: asserts with rst_n, releases on the second osc edge after it.
+    logic [RSYN_W-1:0] rsyn;
+    logic              rst_osc_n;
+
+    always_ff @(posedge osc or negedge rst_n) begin
+        if (!rst_n) rsyn <= '0;
+        else        rsyn <= {rsyn[RSYN_W-2:0], 1'b1};
+    end
+    assign rst_osc_n = rsyn[RSYN_W-1];
+
+    // wclk domain: one toggle per rising edge of wclk.
+    logic wtog;
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+        if (!rst_n) wtog <= 1'b0;
+        else        wtog <= ~wtog;
+    end
+
+    // osc domain: synchronise the toggle, detect its changes.
+    logic [WSYN_W-1:0] wsyn;   // [0], [1]: synchroniser; [2]: previous synchronised value
+    logic              wedge;
+
+    always_ff @(posedge osc or negedge rst_osc_n) begin
+        if (!rst_osc_n) wsyn <= '0;
+        else            wsyn <= {wsyn[WSYN_W-2:0], wtog};
+    end
+    assign wedge = wsyn[WSYN_W-1] ^ wsyn[WSYN_W-2];
+
+    // Running count and window result. The edge that takes the window edge counts as the
+    // first pulse of the new window (run <= 1).
+    logic [CNT_W-1:0] run;
+
+    always_ff @(posedge osc or negedge rst_osc_n) begin
+        if (!rst_osc_n) begin
+            run <= '0;
+            cnt <= '0;
+            win <= 1'b0;
+        end else begin
+            win <= wedge;
+            if (wedge) begin
+                cnt <= run;
+                run <= {{(CNT_W-1){1'b0}}, 1'b1};
+            end else if (run != CNT_MAX) begin
+                run <= run + 1'b1;
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire
