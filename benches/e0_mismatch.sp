@@ -12,17 +12,23 @@ xcco vdda 0 iin osc nosh_cco
 Cosc osc 0 5f
 .control
 set num_threads=1
-option temp=-20
-op
-let i1 = -i(Vm)
+* One dc sweep from 70 C down to -20 C in 1 C steps: each point starts from the one before, so the
+* cold points never take a cold start (a failed .op turns silently into a transient one, and at -20 C
+* some samples landed there on a false near-zero state). Points 0, 43 and 90 are 70, 27 and -20 C.
+dc temp 70 -20 -1
+let iout = -i(Vm)
+let t = "temp-sweep"
+let i1 = iout[90]
+let i2 = iout[43]
+let i3 = iout[0]
+let t1 = t[90]
+let t2 = t[43]
+let t3 = t[0]
+echo "temp_m20 = $&t1"
+echo "temp_27 = $&t2"
+echo "temp_70 = $&t3"
 echo "iout_m20 = $&i1"
-option temp=27
-op
-let i2 = -i(Vm)
 echo "iout_27 = $&i2"
-option temp=70
-op
-let i3 = -i(Vm)
 echo "iout_70 = $&i3"
 .endc
 .end

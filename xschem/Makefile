@@ -1,7 +1,5 @@
-# nosh-watch leaf schematics: netlist them with xschem and check them against spice/leaf/.
+# nosh-watch leaf schematics, the only source of the leaves: netlist them with xschem.
 #   make -C xschem netlist   build/xschem/nosh_<leaf>.spice, one .subckt each
-#   make -C xschem check     each built netlist equal to spice/leaf/nosh_<leaf>.spice (netgen)
-#   make -C xschem op        check, then one ngspice operating point of core + oscillator on each set of leaves
 
 PDK_ROOT ?= /opt/pdk
 KIT      := ihp-sg13g2
@@ -10,7 +8,6 @@ ROOT     := $(abspath $(CURDIR)/..)
 BUILD    := $(ROOT)/build/xschem
 LEAVES   := nosh_mirror nosh_ladder nosh_thermo nosh_divider nosh_cco
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
-PYTHON   ?= python3
 
 # xschem keeps its state in $HOME/.xschem; with no HOME it gets one in the build folder. The kit's
 # xschemrc reads PDK as the kit's variant: it runs without one, so that it takes $(KIT).
@@ -21,7 +18,7 @@ XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set 
 
 # xschem runs started together can trip over each other's state: one at a time.
 .NOTPARALLEL:
-.PHONY: netlist check op clean
+.PHONY: netlist clean
 .DELETE_ON_ERROR:
 
 netlist: $(NETLISTS)
@@ -39,12 +36,6 @@ $(BUILD)/%.spice: %.sch %.sym | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
-
-check: netlist
-	$(PYTHON) check_netlists.py --built "$(BUILD)" --ref "$(ROOT)/spice/leaf" --work "$(BUILD)/check" $(LEAVES)
-
-op: netlist
-	$(PYTHON) check_netlists.py --op --built "$(BUILD)" --ref "$(ROOT)/spice/leaf" --work "$(BUILD)/check" $(LEAVES)
 
 clean:
 	rm -rf "$(BUILD)"

@@ -7,7 +7,7 @@ E {}
 T {nosh_cco: five current-starved stages. Each stage is a PMOS source at I_OUT against an NMOS switch} 0 -1400 0 0 0.35 0.35 {}
 T {in series with a 2 I_OUT sink: the output swings rail to rail at I_OUT both ways and turns where the} 0 -1370 0 0 0.35 0.35 {}
 T {switch carries I_OUT, so a period is 5 C_L vdda / I_OUT whatever the thresholds (R3). Schmitt restorer,} 0 -1340 0 0 0.35 0.35 {}
-T {buffer. hv MOS wherever a device carries sub-nA or is off (leakage at 70 C fast).} 0 -1310 0 0 0.35 0.35 {}
+T {buffer. hv MOS throughout: thick oxide, no gate tunnelling current on the high-impedance restorer nodes.} 0 -1310 0 0 0.35 0.35 {}
 T {Supply: vdda 1.08..1.32 V. Branch currents: Mpi, the diode at iin, carries I_OUT (0.1..40 nA), which the} 0 -1270 0 0 0.35 0.35 {layer=4}
 T {divider sinks; Mpb and Mnb carry I_OUT; in each stage the source Mps gives I_OUT and the sink Mns takes 2 I_OUT;} 0 -1240 0 0 0.35 0.35 {layer=4}
 T {the Schmitt restorer and the buffer draw current only on edges.} 0 -1210 0 0 0.35 0.35 {layer=4}
@@ -23,7 +23,7 @@ T {stage 3: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (h
 T {stage 4: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
 T {stage 5: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
 T {Schmitt restorer on n5: hv, long channel to bound the crowbar while n5 ramps slowly} 420 900 0 0 0.3 0.3 {layer=8}
-T {buffer: a long-channel lv inverter (small crowbar on the Schmitt's edge), then a drive inverter} 420 1278 0 0 0.3 0.3 {layer=8}
+T {buffer: hv 0.3/1 and 0.6/1 (long channel, small crowbar on the Schmitt's edge, no thin-oxide gate leak on so), then hv drive 0.5/0.5, 1/0.5} 420 1278 0 0 0.3 0.3 {layer=8}
 N 460 -850 500 -850 {lab=iin}
 N 540 -910 540 -880 {lab=vdda}
 N 540 -820 540 -790 {lab=iin}
@@ -574,23 +574,7 @@ C {devices/lab_pin.sym} 1820 1040 0 0 {name=l107 sig_type=std_logic lab=so}
 C {devices/lab_pin.sym} 1900 980 0 1 {name=l108 sig_type=std_logic lab=sy}
 C {devices/lab_pin.sym} 1900 1100 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 1040 0 1 {name=l110 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 510 1420 0 0 {name=Bn1
-w=0.15u
-l=1u
-ng=1
-m=1
-as=0.051p
-ad=0.051p
-ps=0.98u
-pd=0.98u
-model=sg13_lv_nmos
-spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 450 1420 0 0 {name=l111 sig_type=std_logic lab=so}
-C {devices/lab_pin.sym} 530 1360 0 1 {name=l112 sig_type=std_logic lab=b1}
-C {devices/lab_pin.sym} 530 1480 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 610 1420 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1420 0 0 {name=Bp1
+C {sg13g2_pr/sg13_hv_nmos.sym} 510 1420 0 0 {name=Bn1
 w=0.3u
 l=1u
 ng=1
@@ -599,39 +583,55 @@ as=0.102p
 ad=0.102p
 ps=1.28u
 pd=1.28u
-model=sg13_lv_pmos
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 450 1420 0 0 {name=l111 sig_type=std_logic lab=so}
+C {devices/lab_pin.sym} 530 1360 0 1 {name=l112 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 530 1480 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 610 1420 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1420 0 0 {name=Bp1
+w=0.6u
+l=1u
+ng=1
+m=1
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 720 1420 0 0 {name=l115 sig_type=std_logic lab=so}
 C {devices/lab_pin.sym} 800 1360 0 1 {name=l116 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 800 1480 0 1 {name=l117 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 880 1420 0 1 {name=l118 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1420 0 0 {name=Bn2
+C {sg13g2_pr/sg13_hv_nmos.sym} 1060 1420 0 0 {name=Bn2
 w=0.5u
-l=0.13u
+l=0.5u
 ng=1
 m=1
 as=0.17p
 ad=0.17p
 ps=1.68u
 pd=1.68u
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1000 1420 0 0 {name=l119 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1080 1360 0 1 {name=l120 sig_type=std_logic lab=do_osc}
 C {devices/lab_pin.sym} 1080 1480 0 1 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 1420 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1330 1420 0 0 {name=Bp2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1330 1420 0 0 {name=Bp2
 w=1u
-l=0.13u
+l=0.5u
 ng=1
 m=1
 as=0.34p
 ad=0.34p
 ps=2.68u
 pd=2.68u
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1270 1420 0 0 {name=l123 sig_type=std_logic lab=b1}

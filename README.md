@@ -17,10 +17,11 @@ turns I_OUT into pulses; logic counts them per window (later: raises the count t
 | e0_005 / e0_010 / e0_015 at slow | -1.97 / -0.13 / +0.11 % (codes 27, 53, 79) | same bench, `--corner slow`, 2026-12-22 |
 | e0_005 / e0_010 / e0_015 at fast | -1.59 / -0.20 / +0.43 % (codes 32, 65, 101) | same bench, `--corner fast`, 2026-12-22 |
 | stab (worst of the three codes) | 62.3 / 63.4 / 62.9 deg at slow / tt / fast | `signoff sim ... stab --corner X`, 2026-12-22 |
-| e0_mismatch, nominal sample | 0.1508 eV | `signoff sim ... e0_mismatch --corner tt --samples 0`, 2026-12-22 |
-| whole-chain transient rows (osc_f_cold, startup, idd, chain_tt, chain, track_tt) | no figure: ngspice stops | see signoff/pending and docs/design-notes.md N1 |
+| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 2.21 % (mean-normalised) | `signoff sim ... e0_mismatch --corner tt`, 2026-12-22 |
+| whole-chain transient rows (osc_f_cold, startup, idd, chain_tt, chain, track_tt, track_005, track_010) | no figure: ngspice 45 stops with the kit's lv devices present | see signoff/pending and docs/design-notes.md N1 |
 
-The 50-sample sigma row, and every row, are run by `make test`; their figures are in build/signoff/nosh_watch/ after it.
+Every row is run by `make test`; its figures are in build/signoff/nosh_watch/ after it. The planted fault
+(tests/faults/divider_no_cc.patch, the divider without its compensation capacitor) must make row stab fail.
 
 ## How to run
 
@@ -33,8 +34,7 @@ The 50-sample sigma row, and every row, are run by `make test`; their figures ar
 ## Where things are
 
 - xschem/: the five leaves (schematics, symbols), netlisted by `make -C xschem netlist` into build/xschem/
-- spice/: nosh_core.spice and nosh_watch.spice above the leaves, nosh_codes.spice (typical design codes);
-  spice/leaf/ holds the SPICE form of the leaves that `make -C xschem check` compares the schematics with
+- spice/: nosh_core.spice and nosh_watch.spice above the leaves, nosh_codes.spice (typical design codes)
 - rtl/: the window counter (SystemVerilog), its Icarus benches, the d_cosim wrapper
 - nosh/: the Arrhenius fit, trim search, ngspice runner (product code); tests/ their tests
 - benches/: the ngspice decks and command benches; signoff/: the configuration, locked limits, pending list

@@ -19,12 +19,38 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
 - N0. The trim search's upper end (code 127) gave a negative I_OUT at the slow corner, -20 C (-3.6 pA): leakage sets
   I_OUT there. Cause: I_D2 at full scale is a few pA at -20 C. Fix: the trim searches codes 0..110 (nosh/core_e0.py);
   the targets lie at codes 27..101. The source of the leakage into iout is not yet found.
-- N1 (open). Every whole-chain transient (core with the ring) stops in ngspice with "timestep too small" (trouble with
-  node vdda or iref), at tt and slow, with or without the d_cosim logic. Run: the osc bench at slow, code 79, and the
-  chain bench at tt 70 C, 2026-12-22. The ring alone (ideal current) runs, the core alone runs, and core plus ring runs
-  to the end when the mirror is replaced by ideal sources (a diagnosis only). Tried without success: reltol 1e-4 and
-  1e-2, abstol 1e-15..1e-8, gmin 1e-14 (1e-10 and 1e-9 left no figure), gshunt, rshunt, cshunt, trap, maxord 1,
-  KLU, pivrel, itl4, larger node capacitances, ideal supplies, no osc load, no .ic, ideal ladder resistors.
-  Until it is found, the transient rows stand in signoff/pending with no figure.
+- N1 (open). Whole-chain transients (core with the ring) stop in ngspice 45 with "timestep too small" after a few to a
+  few hundred oscillator periods, at every corner tried; the step is cut by 8 each time down to ~1e-17 s, so the Newton
+  iteration fails at any step from the last accepted point. The reported node (vdda, iin, the first free node of the
+  deck) says nothing: the same stop comes with a 1 nF decoupling capacitor on both supplies, at the same time point.
+  Runs of 2026-12-22 (hand decks from the osc and chain benches' run.sp; a to d below):
+  a. The ring alone, with its first lv restorer (lv 0.15/1, 0.3/1 inverter, lv 0.5/0.13, 1/0.13 drive), stops at
+     every I_OUT tried (0.3, 1, 2.4, 7, 24 nA, -20 C slow, ideal supply). With every restorer device hv it runs 500
+     periods at each of the five currents.
+  b. The hv ring with one static sg13g2_buf_1 of the kit, not even connected to it, stops once in five such runs;
+     the same ring with core and kit load stops within 30 periods (chain bench, tt, 70 C, code 29).
+  c. With the kit's model files copied and swigate = swgidl = swimpact = 0 in the lv model card only (a diagnosis,
+     never a product setting), the whole chain runs 150 periods at tt, 70 C (f = 30.27 kHz) and six periods at slow,
+     -20 C (f = 238 Hz, code 79); with the hv card's switches off instead it stops as before.
+  d. Switching off one of the three at a time in the lv card (same deck, tt, 70 C): swigate = 0 alone runs the 150
+     periods (f = 30.27 kHz); swgidl = 0 alone and swimpact = 0 alone stop at 1.8 ms and 2.0 ms.
+  So the stop follows the gate-tunnelling current of the lv devices in the kit's PSP 103.6 model under ngspice 45,
+  not a node or block of this design. A later PSP version (103.8.2) was brought into the open kit to help with convergence
+  problems in ngspice (IHP-Open-PDK pull request 931, "psp103 update to version 103.8.2"); it is not the kit on this
+  machine and was not tried. Options that did not help: reltol 1e-4..5e-3, abstol 1e-15..1e-11, vntol,
+  gmin, gshunt, rshunt 1e10..1e12, cshunt up to 1e-14 on the chain, trap, gear maxord 1, trtol up to 1e7,
+  chgtol, KLU, pivrel, itl4 200, tmax 0.2..1 us, rfmode=1 (the kit's NQS model), ideal ladder resistors and ideal
+  cmim capacitors. The lv devices that remain are the mirror (matching), the ladder's tap tree (the taps at
+  0.25..0.6 V need a thin-oxide switch) and the kit's standard-cell load, which the bench must keep.
+  Until a way round is found, the transient rows stand in signoff/pending with no figure.
+- N3. The restorer's first buffer was lv: its gates on the Schmitt output take 5..7 pA (PMOS 0.3/1) and 22..40 pA
+  (NMOS 0.15/1) of gate-tunnelling current at 1.08 V, -20..70 C (ngspice op, tt, 2026-12-22), against a Schmitt
+  output held by sub-nA stacks and an I_OUT of 0.2 nA at the cold end; the hv devices take none. Fix: the whole
+  restorer and buffer are hv (0.3/1, 0.6/1, then 0.5/0.5, 1/0.5); this is also what lets the ring run alone (N1 a).
+- N4. The sigma row failed in CI: 10 of 50 mismatch samples gave I_OUT = -12.5 pA at -20 C. Cause: the bench took
+  a cold .op at -20 C, which failed for those samples (gmin and source stepping both failed) and fell silently to
+  a transient operating point on a false state. Fix: e0_mismatch sweeps temperature from 70 C down to -20 C in 1 C
+  steps, each point starting from the last, and its post checks that it read the points at -20, 27 and 70 C.
+  Sigma of E0 at tt over 50 samples: 2.21 % (signoff sim e0_mismatch --corner tt, 2026-12-22).
 - N2. V_DS of M1c and M2 differ by up to 0.19 V at 0.15 eV (e0 log), against the plan's 20 mV: I_D2's turn-around
   diode sits at a lower current. Not fixed; the trim absorbs the constant part.

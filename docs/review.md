@@ -8,4 +8,4 @@
 | R4 lv NMOS cannot carry sub-nA branches | char_thermo table (docs/design-notes.md D1); e0 rows at every corner met | shown |
 | R5 start-up at the smallest I_OUT | startup bench at slow, code trimmed to 0.15 eV, slow nodes printed | pending: transient stops (N1) |
 | R6 ladder return headroom | e0 log: V_DS(M1) against 4 U_T at each temperature and corner | shown |
-| R7 sigma budget | e0_mismatch, 50 seeds (sigma rows); separate unit instances in the divider | run by make test |
+| R7 sigma budget | e0_mismatch, 50 seeds (sigma rows); separate unit instances in the divider | shown: 2.21 % at tt (signoff sim e0_mismatch, 2026-12-22) |
