@@ -19,6 +19,7 @@ def main() -> int:
     print(f"code = {t.code}")
     print(f"iout_dc_na = {iout_dc * 1e9:.4f}")
     print(f"iout_na = {r.iout_a * 1e9:.4f}")
+    print(f"# {r.periods} whole periods in {r.pieces} piece(s) of the run")
     print(f"f_hz = {r.f_hz:.4f}")
     return 0
 

@@ -1,5 +1,7 @@
-* osc_f: the whole chain at one code; oscillator frequency over three whole periods and the mean I_OUT over them (osc, track, cco benches)
-* tstop and tstep are set by the bench's script from the expected period; n1 starts at 0 V so that the ring starts at once.
+* osc_f: the whole chain at one code; the run that the osc, track and idd benches measure the oscillator in
+* nosh/osc.py sets {tstop} and {tstep} from the expected period, starts n1 at 0 V (.ic) so that the ring starts at
+* once, and continues the run where ngspice stops (Sim.run_continued, docs/design-notes.md N1): every node is saved
+* for that, and the piece is written to piece.raw. nosh/osc.py measures v(osc), i(Vm) and the supply currents.
 .param code=86
 .param tstop=40m
 .param tstep=10u
@@ -10,19 +12,11 @@
 xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core
 Vm iout iin 0
 xcco vdda 0 iin osc nosh_cco
-.ic v(xcco.n1)=0
 .tran {tstep} {tstop}
 .control
 set num_threads=1
-save v(osc) i(Vm) i(Via)
+save all
 run
-meas tran t1 when v(osc)=0.5 rise=3
-meas tran t2 when v(osc)=0.5 rise=6
-let f = 3/(t2-t1)
-meas tran io avg i(Vm) from=t1 to=t2
-meas tran ia avg i(Via) from=t1 to=t2
-echo "f_hz = $&f"
-echo "iout_a = $&io"
-echo "ia_a = $&ia"
+write $RUNDIR/piece.raw
 .endc
 .end

@@ -21,7 +21,7 @@ def main() -> int:
         k = [r.k for r in osc]
         for r in osc:
             print(f"# {target} eV code {t.code} {r.temp_c:6.1f} C: f {r.f_hz:.4g} Hz, I_OUT {r.iout_a:.4e} A, "
-                  f"f/I_OUT {r.k:.4e} Hz/A")
+                  f"f/I_OUT {r.k:.4e} Hz/A ({r.periods} periods, {r.pieces} piece(s))")
         e0 = fit_e0(FIT_TEMPS_C, [r.f_hz for r in osc]).e0_ev
         name = "err_pct" if tag == "015" else f"err_{tag}_pct"
         print(f"k_drift_{tag}_pct = {100 * (max(k) - min(k)) / (sum(k) / len(k)):.3f}")

@@ -1,18 +1,27 @@
 """Oscillator frequency of the whole chain at one code and temperature (benches/osc_f.sp).
 
 The run's length follows the period expected from the core's DC I_OUT: T = 5 C_L vdda / I_OUT (R3), with
-C_L about 0.235 pF on each stage including its parasitics; the deck measures three whole periods after two.
+C_L about 0.235 pF on each stage including its parasitics.  The run lasts 9 T; the first two rising edges of
+osc are start-up, and every whole period after them counts, as long as it lies inside one piece of the run
+(where ngspice stopped and the run was continued, the interval across the join is not a period: N1).  f is
+the number of periods over their summed length; I_OUT and the supply currents are averaged over the same
+periods.  Fewer than three periods is an error.
 """
 
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .sim import Sim
-from .spiceout import read_figures, require
+import numpy as np
+
+from .edges import rising_edges
+from .sim import Sim, SimError
 
 C_STAGE_F = 0.235e-12
 STAGES = 5
+RUN_PERIODS = 9
+SETTLE_EDGES = 2
+MIN_PERIODS = 3
 
 
 @dataclass(frozen=True)
@@ -22,6 +31,9 @@ class OscRun:
     f_hz: float
     iout_a: float
     ia_a: float
+    id_a: float
+    periods: int
+    pieces: int
 
     @property
     def k(self) -> float:
@@ -35,11 +47,51 @@ def expected_period(iout_a: float, vdd: float) -> float:
     return STAGES * C_STAGE_F * vdd / iout_a
 
 
+def _charge(t: np.ndarray, i: np.ndarray, a: float, b: float) -> float:
+    """Integral of i over [a, b] (trapezoids, ends interpolated)."""
+    q = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))))
+    return float(np.interp(b, t, q) - np.interp(a, t, q))
+
+
+def periods(pieces, level: float, settle_edges: int = SETTLE_EDGES):
+    """Whole periods of v(osc) in a continued run: (start, end, piece index) of each interval between two
+    rising edges of one piece, after the first `settle_edges` rising edges of the whole run."""
+    seen, out = 0, []
+    for k, p in enumerate(pieces):
+        edges = rising_edges(p.t, p.col("v(osc)"), level)
+        usable = [e for j, e in enumerate(edges) if seen + j >= settle_edges]
+        seen += len(edges)
+        out += [(a, b, k) for a, b in zip(usable, usable[1:])]
+    return out
+
+
+# Sign of each measured current as ngspice gives it: I_OUT leaves the oscillator's input through Vm (iout to
+# iin), so i(Vm) < 0; the supplies' currents pass Via and Vid from the source to the circuit, so i(Via) > 0.
+CURRENTS = (("i(vm)", -1.0), ("i(via)", 1.0), ("i(vid)", 1.0))
+
+
+def measure(pieces, level: float):
+    """f, and the means of I_OUT and of the analog and logic supply currents over the whole periods of the
+    run, each positive as it flows in the circuit; a mean of the wrong sign is an error."""
+    per = periods(pieces, level)
+    if len(per) < MIN_PERIODS:
+        raise SimError(f"the run gave {len(per)} whole oscillator periods, fewer than {MIN_PERIODS}")
+    span = sum(b - a for a, b, _ in per)
+    means = []
+    for name, sign in CURRENTS:
+        q = sum(_charge(pieces[k].t, pieces[k].col(name), a, b) for a, b, k in per)
+        mean = sign * q / span
+        if not mean > 0:
+            raise SimError(f"the mean of {name} over the periods, {sign * mean:.4g} A, has the wrong sign")
+        means.append(mean)
+    return len(per) / span, means, len(per)
+
+
 def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "") -> OscRun:
     vdd = float(sim.env.get("SIGNOFF_VDD", "1.2"))
     t = expected_period(iout_dc_a, vdd)
-    params = {"code": code, "tstop": f"{9 * t:.4g}", "tstep": f"{t / 400:.4g}"}
-    out = sim.run(name or f"osc_c{code:03d}_t{temp_c:+06.1f}", "osc_f.sp", params, temp=temp_c)
-    f_hz, io, ia = require(read_figures(out), ("f_hz", "iout_a", "ia_a"))
-    # i(Vm) is negative (I_OUT flows from the oscillator's input into the core), i(Via) too.
-    return OscRun(code, temp_c, f_hz, -io, -ia)
+    pieces = sim.run_continued(name or f"osc_c{code:03d}_t{temp_c:+06.1f}", "osc_f.sp",
+                               {"code": code, "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
+                               first_extra=".ic v(xcco.n1)=0\n", temp=temp_c)
+    f, (io, ia, idd), n = measure(pieces, vdd / 2)
+    return OscRun(code, temp_c, f, io, ia, idd, n, len(pieces))

@@ -16,6 +16,10 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
+from .spiceraw import read_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice lines that mean the run is void.
@@ -23,8 +27,47 @@ _FATAL = re.compile(r"^(Error|ERROR|.*\bfatal\b|.*simulation\(s\) aborted|.*Time
                     r".*singular matrix|.*no such vector|.*Error:)", re.IGNORECASE)
 
 
+# The lines by which ngspice 45 reports a transient that stopped with "timestep too small" (N1).
+_STOP = re.compile(r"^(.*Timestep too small|.*simulation\(s\) aborted)", re.IGNORECASE)
+# What ngspice 45 prints at the end of a batch run whose transient stopped: no error of its own.
+_AFTER_STOP = re.compile(r"^Error: incomplete or empty netlist$")
+
+
 class SimError(RuntimeError):
     """A simulation that did not run to its end."""
+
+
+@dataclass(frozen=True)
+class Piece:
+    """One piece of a continued transient: its start in the whole run's time and its raw data."""
+
+    t0: float
+    names: list
+    data: np.ndarray
+    stopped: bool
+
+    def col(self, name: str) -> np.ndarray:
+        try:
+            return self.data[:, self.names.index(name.lower())]
+        except ValueError:
+            raise SimError(f"the run saved no {name}") from None
+
+    @property
+    def t(self) -> np.ndarray:
+        """Time in the whole run."""
+        return self.t0 + self.col("time")
+
+
+def state_ic(names: list, row: np.ndarray) -> str:
+    """`.ic` lines that hold every circuit node at its value in `row`.  Nodes inside compiled device models
+    (names with '#') cannot take an .ic; the operating point that the held nodes set solves them."""
+    lines = []
+    for n, v in zip(names, row):
+        if n.startswith("v(") and n.endswith(")") and "#" not in n:
+            lines.append(f".ic {n}={v:.12g}")
+    if not lines:
+        raise SimError("the run saved no node voltages to continue from")
+    return "\n".join(lines) + "\n"
 
 
 def _spiceinit(pdk_root: str) -> str:
@@ -82,8 +125,10 @@ class Sim:
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{sets}{extra}{body}")
 
     def run(self, name: str, bench: str, params: dict | None = None, extra: str = "",
-            outputs: tuple[str, ...] = (), temp: float | None = None) -> str:
-        """Runs one deck in workdir/name and returns ngspice's output; files in `outputs` must be written."""
+            outputs: tuple[str, ...] = (), temp: float | None = None, stop_ok: bool = False) -> str:
+        """Runs one deck in workdir/name and returns ngspice's output; files in `outputs` must be written.
+        With stop_ok, a transient that stopped with "timestep too small" is not an error (the caller reads
+        where it stopped, see run_continued); every other error still is."""
         d = self.workdir / name
         d.mkdir(parents=True, exist_ok=True)
         (d / ".spiceinit").write_text(_spiceinit(self.env.get("PDK_ROOT", "/opt/pdk")))
@@ -101,9 +146,49 @@ class Sim:
         out = p.stdout + p.stderr
         (d / "run.log").write_text(out)
         bad = [ln for ln in out.splitlines() if _FATAL.match(ln.strip()) and "OSDI" not in ln]
-        if p.returncode != 0 or bad:
+        stopped = [ln for ln in bad if _STOP.match(ln.strip())]
+        if stop_ok and stopped:
+            bad = [ln for ln in bad if not (_STOP.match(ln.strip()) or _AFTER_STOP.match(ln.strip()))]
+        if bad or (p.returncode != 0 and not (stop_ok and stopped)):
             raise SimError(f"{deck}: ngspice failed (exit {p.returncode}): {' | '.join(bad[:3])}")
         for o in outputs:
             if not (d / o).is_file():
                 raise SimError(f"{deck}: ngspice wrote no {o}")
         return out
+
+    def run_continued(self, name: str, bench: str, params: dict, tstop: float, first_extra: str = "",
+                      temp: float | None = None, max_pieces: int = 80, each_piece=None) -> list:
+        """Runs a transient deck to tstop.  Where ngspice 45 stops with "timestep too small" (a stop that the
+        gate-tunnelling current of the kit's lv devices brings about, docs/design-notes.md N1), the run goes on
+        from the point before the last accepted one: every node is held there by .ic, and the operating point so
+        found starts the next piece.  The deck reads its length from {tstop}, saves all and writes
+        $RUNDIR/piece.raw after `run`.  each_piece(k, t0, folder, pieces so far), when given, is called before
+        piece k, which starts at t0 of the whole run, runs in `folder`, and returns more deck text for it.
+        Returns the pieces in order; raises when a piece makes no headway or when more than max_pieces are
+        needed."""
+        pieces, t0, extra = [], 0.0, first_extra
+        for k in range(max_pieces):
+            rem = tstop - t0
+            sub = f"{name}/p{k:02d}"
+            more = ""
+            if each_piece is not None:
+                (self.workdir / sub).mkdir(parents=True, exist_ok=True)
+                more = each_piece(k, t0, self.workdir / sub, pieces)
+            out = self.run(sub, bench, {**params, "tstop": f"{rem:.9g}"}, extra=extra + more, temp=temp,
+                           outputs=("piece.raw",), stop_ok=True)
+            stopped = any(_STOP.match(ln.strip()) for ln in out.splitlines())
+            raw = self.workdir / sub / "piece.raw"
+            names, data = read_raw(raw)
+            raw.unlink()
+            piece = Piece(t0, names, data, stopped)
+            tl = piece.col("time")
+            pieces.append(piece)
+            if not stopped:
+                if len(tl) == 0 or tl[-1] < rem * (1 - 1e-6):
+                    raise SimError(f"{sub}: the run ended at {tl[-1] if len(tl) else 0:.6g} s of {rem:.6g} s")
+                return pieces
+            if len(tl) < 3:
+                raise SimError(f"{sub}: ngspice stopped at the piece's start ({len(tl)} points)")
+            t0 += tl[-2]
+            extra = state_ic(names, data[-2])
+        raise SimError(f"{name}: ngspice still stops after {max_pieces} pieces")

@@ -1,8 +1,13 @@
 * chain: the whole chain on transistors with the window counter (rtl/nosh_counter.sv) co-simulated through d_cosim (rows chain_tt, chain)
 * Typical 0.05 eV code; rst_n released at 0.2 ms, wclk rising edges at 0.5 ms and 4.2 ms (about 100 oscillator periods
-* at 70 C typical); the counter's cnt after the second edge is the window (0.5 ms, 4.2 ms]. The post script counts the
-* oscillator's rising edges in the same window on the analog node and prints count_err = cnt - periods.
+* at 70 C typical); the counter's cnt after the second edge is the window (0.5 ms, 4.2 ms]. benches/chain.py runs this
+* deck in pieces where ngspice stops (docs/design-notes.md N1): it sets {tstop}, writes the window clock and reset
+* sources (vwclk, vrst: 10 kohm into 1 pF below, 20 ns edges, wclk pulses 1 us wide) from the piece's start on,
+* holds the nodes of a new piece by .ic, and hands the counter's state over through nosh_counter_state.in
+* (rtl/nosh_counter_cosim.sv). It then counts the oscillator's rising edges in the window on the analog node and
+* prints count_err = cnt - periods.
 * Needs $ROOT/build/rtl/nosh_counter_cosim.vvp (make rtl).
+.param tstop=4.4m
 .include $ROOT/spice/nosh_codes.spice
 .param code={code_005}
 .include $ROOT/benches/supply.spice
@@ -11,12 +16,9 @@
 .include $ROOT/spice/nosh_core.spice
 .include $ROOT/spice/nosh_watch.spice
 xwatch vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 osc nosh_watch
-.ic v(xwatch.xcco.n1)=0
-* window clock and reset from the bench through 10 kohm into 1 pF, 20 ns edges; wclk pulses 1 us wide
-vwclk wclk_src 0 pwl(0 0 0.5m 0 0.50002m {vddd} 0.50102m {vddd} 0.50104m 0 4.2m 0 4.20002m {vddd} 4.20102m {vddd} 4.20104m 0)
+* window clock and reset from the bench's sources vwclk (wclk_src) and vrst (rst_src), written by benches/chain.py
 rwclk wclk_src wclk 10k
 cwclk wclk 0 1p
-vrst rst_src 0 pwl(0 0 0.2m 0 0.20002m {vddd})
 rrst rst_src rst_n 10k
 crst rst_n 0 1p
 * the logic reads the buffered oscillator (osc_buf, the kit buffer's output) at vddd/2
@@ -28,17 +30,11 @@ acnt [osc_d wclk_d rst_n_d]
 adac [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d]
 + [cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 win] dac_d
 .model dac_d dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
-.tran 0.2u 4.4m
+.tran 0.2u {tstop}
 .control
 set num_threads=1
-save v(osc) v(wclk) v(win) v(cnt20) v(cnt19) v(cnt18) v(cnt17) v(cnt16) v(cnt15) v(cnt14) v(cnt13) v(cnt12) v(cnt11) v(cnt10) v(cnt9) v(cnt8) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0)
+save all
 run
-let last = length(time) - 1
-let cnt = 0
-foreach b cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
-  let cnt = 2 * cnt + (v($b)[last] gt 0.6)
-end
-echo "cnt = $&cnt"
-wrdata chain.txt v(osc) v(wclk)
+write $RUNDIR/piece.raw
 .endc
 .end

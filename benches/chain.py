@@ -1,0 +1,61 @@
+"""chain bench (rows chain_tt, chain): the whole chain on transistors with the window counter co-simulated
+(benches/chain_piece.sp), run in pieces where ngspice stops; prints periods (the oscillator's rising edges in the
+window), cnt (the counter's count of that window) and count_err = cnt - periods."""
+
+import re
+import sys
+from pathlib import Path
+
+from nosh.chain import cnt_at_end, counter_state_at, pwl_from, window_periods
+from nosh.sim import Sim, SimError
+
+TSTOP = 4.4e-3
+RST_AT = 0.2e-3              # rst_n rises here (20 ns edge)
+WCLK_AT = (0.5e-3, 4.2e-3)   # wclk rising edges (20 ns edges, 1 us high)
+EDGE = 20e-9
+HIGH = 1e-6
+
+
+def header_param(header: Path, name: str) -> float:
+    m = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", header.read_text(), flags=re.M)
+    if m is None:
+        raise ValueError(f"{header} sets no {name}")
+    return float(m.group(1))
+
+
+def main() -> int:
+    sim = Sim.from_env()
+    vdd, vddd = header_param(sim.header, "vdd"), header_param(sim.header, "vddd")
+    wclk = [(0.0, 0.0)]
+    for t in WCLK_AT:
+        wclk += [(t, 0.0), (t + EDGE, vddd), (t + EDGE + HIGH, vddd), (t + 2 * EDGE + HIGH, 0.0)]
+    rst = [(0.0, 0.0), (RST_AT, 0.0), (RST_AT + EDGE, vddd)]
+
+    def each_piece(k, t0, folder, pieces):
+        if k > 0:
+            prev = pieces[-1]
+            log = folder.parent / f"p{k - 1:02d}" / "nosh_counter_state.log"
+            if not log.is_file():
+                raise SimError(f"{log} is missing: the counter wrote no state")
+            (folder / "nosh_counter_state.in").write_text(counter_state_at(log.read_text(), t0 - prev.t0) + "\n")
+        return f"vwclk wclk_src 0 pwl({pwl_from(wclk, t0)})\nvrst rst_src 0 pwl({pwl_from(rst, t0)})\n"
+
+    pieces = sim.run_continued("chain", "chain_piece.sp", {}, TSTOP, first_extra=".ic v(xwatch.xcco.n1)=0\n",
+                               each_piece=each_piece)
+    periods, _ = window_periods(pieces, vdd / 2, vddd / 2)
+    cnt = cnt_at_end(pieces[-1], vddd / 2)
+    if cnt <= 0:
+        raise ValueError(f"the counter gave cnt = {cnt}: the logic did not run or saw no oscillator")
+    print(f"# {len(pieces)} piece(s) of the run")
+    print(f"cnt = {cnt}")
+    print(f"periods = {periods}")
+    print(f"count_err = {cnt - periods}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, ValueError, OSError) as e:
+        print(f"chain: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,49 @@
+"""idd bench (row idd): the whole chain at the typical 0.05 eV design code (spice/nosh_codes.spice) at this
+corner's 27 C and 1.2 V; prints the analog supply's mean current over whole oscillator periods (ia_ua: vdda,
+with I_REF's master) and the logic supply's apart (id_ua: the bench's kit-cell load on vddd)."""
+
+import math
+import re
+import sys
+
+from nosh.core_e0 import FIT_TEMPS_C, measure
+from nosh.osc import frequency
+from nosh.sim import ROOT, Sim, SimError
+
+
+def design_code(tag: str) -> int:
+    text = (ROOT / "spice" / "nosh_codes.spice").read_text()
+    m = re.search(rf"^\.param\s+code_{tag}\s*=\s*(\d+)\s*$", text, flags=re.M)
+    if m is None:
+        raise ValueError(f"spice/nosh_codes.spice has no code_{tag}")
+    return int(m.group(1))
+
+
+def main() -> int:
+    sim = Sim.from_env()
+    code = design_code("005")
+    iout = measure(sim, code).rows["iout"]
+    if not all(i > 0 for i in iout):
+        raise ValueError(f"code {code}: I_OUT {iout} is not positive at every fit temperature")
+    # DC I_OUT at this temperature, between the fit points on ln(I_OUT): it only sets the run's length.
+    ln_i = [math.log(i) for i in iout]
+    t = sim.temp
+    j = min(max(sum(1 for tc in FIT_TEMPS_C if tc <= t) - 1, 0), len(FIT_TEMPS_C) - 2)
+    w = (t - FIT_TEMPS_C[j]) / (FIT_TEMPS_C[j + 1] - FIT_TEMPS_C[j])
+    iout_dc = math.exp(ln_i[j] + w * (ln_i[j + 1] - ln_i[j]))
+    r = frequency(sim, code, t, iout_dc)
+    print(f"code = {code}")
+    print(f"f_hz = {r.f_hz:.4f}")
+    print(f"iout_na = {r.iout_a * 1e9:.4f}")
+    print(f"# {r.periods} whole periods in {r.pieces} piece(s) of the run")
+    print(f"id_ua = {r.id_a * 1e6:.5f}")
+    print(f"ia_ua = {r.ia_a * 1e6:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, ValueError) as e:
+        print(f"idd: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,79 @@
+"""nosh.osc: frequency and mean currents over the whole periods of a run in pieces, from synthetic waveforms."""
+
+import numpy as np
+import pytest
+
+from nosh.osc import expected_period, measure, periods
+from nosh.sim import Piece, SimError, state_ic
+
+NAMES = ["time", "v(osc)", "i(vm)", "i(via)", "i(vid)"]
+
+
+def piece(t0, t_end, f, vdd=1.2, ivm=-2e-9, ivia=1e-6, ivid=3e-9, phase=0.0, n=20000, stopped=False):
+    """A square-ish wave of frequency f (1 % rise time) from local time 0 to t_end; the piece starts at t0."""
+    t = np.linspace(0.0, t_end, n)
+    x = ((t0 + t) * f + phase) % 1.0
+    v = vdd * np.clip((x - 0.5) / 0.01, 0.0, 1.0) * (x < 0.98)
+    cols = [t, v, np.full(n, ivm), np.full(n, ivia), np.full(n, ivid)]
+    return Piece(t0, NAMES, np.column_stack(cols), stopped)
+
+
+def test_one_piece_known_frequency_and_currents():
+    f, (io, ia, idd), n = measure([piece(0.0, 9e-3, 1000.0)], 0.6)
+    assert f == pytest.approx(1000.0, rel=1e-3)
+    assert n >= 3
+    assert io == pytest.approx(2e-9, rel=1e-6)   # I_OUT flows out of iin: i(Vm) < 0, reported > 0
+    assert ia == pytest.approx(1e-6, rel=1e-6)
+    assert idd == pytest.approx(3e-9, rel=1e-6)
+
+
+def test_factor_of_two_is_seen():
+    f1, _, _ = measure([piece(0.0, 9e-3, 1000.0)], 0.6)
+    f2, _, _ = measure([piece(0.0, 9e-3, 2000.0)], 0.6)
+    assert f2 / f1 == pytest.approx(2.0, rel=1e-3)
+
+
+def test_pieces_join_is_not_a_period():
+    # A run stopped at 4.3 ms and continued: the edge interval across the join must not count.
+    a = piece(0.0, 4.3e-3, 1000.0, stopped=True)
+    b = piece(4.3e-3, 4.7e-3, 1000.0)
+    per = periods([a, b], 0.6)
+    for start, end, k in per:
+        p = [a, b][k]
+        assert p.t0 <= start < end <= p.t0 + p.col("time")[-1]
+    assert {k for _, _, k in per} == {0, 1}
+    f, _, n = measure([a, b], 0.6)
+    assert f == pytest.approx(1000.0, rel=1e-3)
+    whole = periods([piece(0.0, 9e-3, 1000.0)], 0.6)
+    assert n == len(whole) - 1
+
+
+def test_settling_edges_are_skipped():
+    # Rising edges at 0.5, 1.5, 2.5 ... ms (plus 0.05 % of a period to reach 0.6 V): the first two are skipped.
+    per = periods([piece(0.0, 9e-3, 1000.0)], 0.6)
+    assert per[0][0] == pytest.approx(2.505e-3, rel=1e-3)
+
+
+def test_wrong_sign_fails():
+    with pytest.raises(SimError, match="wrong sign"):
+        measure([piece(0.0, 9e-3, 1000.0, ivm=2e-9)], 0.6)
+    with pytest.raises(SimError, match="wrong sign"):
+        measure([piece(0.0, 9e-3, 1000.0, ivia=-1e-6)], 0.6)
+
+
+def test_too_few_periods_fails():
+    with pytest.raises(SimError, match="fewer than 3"):
+        measure([piece(0.0, 4e-3, 1000.0)], 0.6)
+
+
+def test_expected_period_needs_current():
+    assert expected_period(1e-9, 1.2) == pytest.approx(5 * 0.235e-12 * 1.2 / 1e-9)
+    with pytest.raises(ValueError):
+        expected_period(-1e-12, 1.2)
+
+
+def test_state_ic_holds_circuit_nodes_only():
+    text = state_ic(["time", "v(xcco.n1)", "v(n.xcco.xm1.nsg13_hv_pmos#gp)", "i(vm)"], np.array([1e-3, 0.5, 0.4, 1e-9]))
+    assert text == ".ic v(xcco.n1)=0.5\n"
+    with pytest.raises(SimError):
+        state_ic(["time", "i(vm)"], np.array([0.0, 1.0]))

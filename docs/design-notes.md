@@ -42,7 +42,13 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
   chgtol, KLU, pivrel, itl4 200, tmax 0.2..1 us, rfmode=1 (the kit's NQS model), ideal ladder resistors and ideal
   cmim capacitors. The lv devices that remain are the mirror (matching), the ladder's tap tree (the taps at
   0.25..0.6 V need a thin-oxide switch) and the kit's standard-cell load, which the bench must keep.
-  Until a way round is found, the transient rows stand in signoff/pending with no figure.
+  Way round for the benches without logic (osc, idd, track): nosh.sim.Sim.run_continued saves every node and, where
+  ngspice stops, starts the next piece of the run from the point before the last accepted one, every circuit node
+  held there by .ic (the nodes inside the compiled models are solved again by that operating point). nosh/osc.py
+  counts a period only between two rising edges of one piece. Check of the method (tt, 70 C, code 29, hand run of
+  the same deck, 2026-12-22): 16 pieces over 7 ms, 195 periods, f = 30.235 kHz, against 30.27 kHz from one unbroken
+  run with the lv card's swigate = 0 (0.1 %). The chain bench cannot be continued so: the counter's state in the
+  co-simulated logic does not carry over to a new piece, so chain_tt and chain stay in signoff/pending.
 - N3. The restorer's first buffer was lv: its gates on the Schmitt output take 5..7 pA (PMOS 0.3/1) and 22..40 pA
   (NMOS 0.15/1) of gate-tunnelling current at 1.08 V, -20..70 C (ngspice op, tt, 2026-12-22), against a Schmitt
   output held by sub-nA stacks and an I_OUT of 0.2 nA at the cold end; the hv devices take none. Fix: the whole
