@@ -1,8 +1,8 @@
 # nosh-watch: build and check.
 #   make test    what CI runs: netlists, RTL, the nosh/ tests, then signoff run on signoff/nosh_watch.toml
 #   make demo    the core at typical: the E0 trim and fit (e0 bench at tt)
-.PHONY: all netlist rtl pytest signoff test demo char_thermo clean
-all: netlist rtl
+.PHONY: all netlist rtl opguess pytest signoff test demo char_thermo clean
+all: netlist rtl opguess
 
 netlist:
 	$(MAKE) -C xschem netlist
@@ -11,10 +11,14 @@ rtl:
 	$(MAKE) -C rtl cosim
 	$(MAKE) -C rtl sim
 
+# the typical operating point as a .nodeset guess for the mismatch bench (design notes N4)
+opguess: netlist
+	PYTHONPATH=. python3 benches/op_guess.py
+
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist rtl
+signoff: netlist rtl opguess
 	@echo "== signoff/pending (not met or not built; printed, not skipped)"; cat signoff/pending
 	signoff run signoff/nosh_watch.toml
 

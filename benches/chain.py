@@ -40,8 +40,9 @@ def main() -> int:
             (folder / "nosh_counter_state.in").write_text(counter_state_at(log.read_text(), t0 - prev.t0) + "\n")
         return f"vwclk wclk_src 0 pwl({pwl_from(wclk, t0)})\nvrst rst_src 0 pwl({pwl_from(rst, t0)})\n"
 
+    # At the slow corner, -20 C, ngspice stops every 50..150 us: about 60 pieces for the 4.4 ms.
     pieces = sim.run_continued("chain", "chain_piece.sp", {}, TSTOP, first_extra=".ic v(xwatch.xcco.n1)=0\n",
-                               each_piece=each_piece)
+                               each_piece=each_piece, max_pieces=200)
     periods, _ = window_periods(pieces, vdd / 2, vddd / 2)
     cnt = cnt_at_end(pieces[-1], vddd / 2)
     if cnt <= 0:

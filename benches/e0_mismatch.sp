@@ -10,25 +10,31 @@ xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core
 Vm iout iin 0
 xcco vdda 0 iin osc nosh_cco
 Cosc osc 0 5f
+* Operating-point guess: the typical corner's solution at 27 C, built by make opguess (benches/op_guess.py).
+.include $ROOT/build/opguess/e0_mismatch_nodeset.spice
 .control
 set num_threads=1
-* One dc sweep from 70 C down to -20 C in 1 C steps: each point starts from the one before, so the
-* cold points never take a cold start (a failed .op turns silently into a transient one, and at -20 C
-* some samples landed there on a false near-zero state). Points 0, 43 and 90 are 70, 27 and -20 C.
-dc temp 70 -20 -1
-let iout = -i(Vm)
-let t = "temp-sweep"
-let i1 = iout[90]
-let i2 = iout[43]
-let i3 = iout[0]
-let t1 = t[90]
-let t2 = t[43]
-let t3 = t[0]
-echo "temp_m20 = $&t1"
+* Two dc sweeps that start from an operating point at 27 C, one up to 70 C and one down to -20 C in 1 C steps;
+* each point starts from the one before. A cold .op at -20 C failed for some samples and fell silently to a
+* transient operating point on a false state, and one at 70 C landed on a false state of lower I_OUT for others
+* (docs/design-notes.md N4). Each sweep's figures are printed before the next sweep replaces its vectors.
+dc temp 27 70 1
+let ia = -i(Vm)
+let ta = "temp-sweep"
+let i2 = ia[0]
+let i3 = ia[43]
+let t2 = ta[0]
+let t3 = ta[43]
 echo "temp_27 = $&t2"
 echo "temp_70 = $&t3"
-echo "iout_m20 = $&i1"
 echo "iout_27 = $&i2"
 echo "iout_70 = $&i3"
+dc temp 27 -20 -1
+let ib = -i(Vm)
+let tb = "temp-sweep"
+let i1 = ib[47]
+let t1 = tb[47]
+echo "temp_m20 = $&t1"
+echo "iout_m20 = $&i1"
 .endc
 .end

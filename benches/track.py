@@ -1,6 +1,7 @@
-"""track bench (row track_tt, and the project's rows track_005 and track_010): trim the code on I_OUT to each
-target E0 at this corner, run the whole chain at the five fit temperatures, fit ln(f) against 1/kT and print the
-error of E0 from the frequency; the log gives f / I_OUT at each temperature and its drift (R3)."""
+"""track benches (row track_tt: `track.py 015`; the project's rows track_005 and track_010: `track.py 005` and
+`track.py 010`, separate benches so that they run side by side): trim the code on I_OUT to each target E0 at this
+corner, run the whole chain at the five fit temperatures, fit ln(f) against 1/kT and print the error of E0 from the
+frequency; the log gives f / I_OUT at each temperature and its drift (R3)."""
 
 import sys
 
@@ -12,9 +13,12 @@ from nosh.sim import Sim, SimError
 TARGETS = {"015": 0.15, "005": 0.05, "010": 0.10}
 
 
-def main() -> int:
+def main(tags) -> int:
+    if not tags or any(t not in TARGETS for t in tags):
+        raise ValueError(f"give one or more of {', '.join(TARGETS)} (got {' '.join(tags) or 'none'})")
     sim = Sim.from_env()
-    for tag, target in TARGETS.items():
+    for tag in tags:
+        target = TARGETS[tag]
         t, runs = trim(sim, target)
         iout = runs[t.code].rows["iout"]
         osc = [frequency(sim, t.code, tc, i) for tc, i in zip(FIT_TEMPS_C, iout)]
@@ -32,7 +36,7 @@ def main() -> int:
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SimError, ValueError) as e:
         print(f"track: {e}", file=sys.stderr)
         sys.exit(1)

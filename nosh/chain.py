@@ -12,6 +12,7 @@ from __future__ import annotations
 import numpy as np
 
 from .edges import rising_edges
+from .osc import joined
 from .sim import SimError
 
 CNT_BITS = 21
@@ -51,21 +52,11 @@ def counter_state_at(log_text: str, t_s: float) -> str:
     return " ".join(str(v) for v in best)
 
 
-def _spans(pieces):
-    """Each piece's samples up to where the next piece starts (the pieces overlap by their last step)."""
-    for k, p in enumerate(pieces):
-        t = p.t
-        end = pieces[k + 1].t0 if k + 1 < len(pieces) else np.inf
-        keep = t <= end
-        yield p, t[keep], keep
-
-
 def window_periods(pieces, osc_level: float, wclk_level: float) -> tuple[int, list]:
-    """Rising edges of v(osc) in (w0, w1], w0 and w1 the rising edges of v(wclk); there must be two."""
-    osc_edges, w_edges = [], []
-    for p, t, keep in _spans(pieces):
-        osc_edges += rising_edges(t, p.col("v(osc)")[keep], osc_level)
-        w_edges += rising_edges(t, p.col("v(wclk)")[keep], wclk_level)
+    """Rising edges of v(osc) in (w0, w1], w0 and w1 the rising edges of v(wclk); there must be two.  The pieces
+    are joined where the next one starts (nosh.osc.joined)."""
+    osc_edges = rising_edges(*joined(pieces, "v(osc)"), osc_level)
+    w_edges = rising_edges(*joined(pieces, "v(wclk)"), wclk_level)
     if len(w_edges) != 2:
         raise SimError(f"wclk rose {len(w_edges)} times, not 2")
     return sum(1 for e in osc_edges if w_edges[0] < e <= w_edges[1]), w_edges

@@ -1,11 +1,12 @@
 """Oscillator frequency of the whole chain at one code and temperature (benches/osc_f.sp).
 
 The run's length follows the period expected from the core's DC I_OUT: T = 5 C_L vdda / I_OUT (R3), with
-C_L about 0.235 pF on each stage including its parasitics.  The run lasts 9 T; the first two rising edges of
-osc are start-up, and every whole period after them counts, as long as it lies inside one piece of the run
-(where ngspice stopped and the run was continued, the interval across the join is not a period: N1).  f is
-the number of periods over their summed length; I_OUT and the supply currents are averaged over the same
-periods.  Fewer than three periods is an error.
+C_L about 0.235 pF on each stage including its parasitics.  The run lasts 12 T; the first two rising edges of
+osc are start-up, and every whole period after them counts.  Where ngspice stopped and the run was continued
+(Sim.run_continued, N1), the pieces are joined where the next one starts (each piece overlaps the next by its
+last step, which is dropped), so a period may span a join: the next piece starts from every node of the point
+where it joins.  f is the number of periods over their summed length; I_OUT and the supply currents are
+averaged over the periods that lie inside one piece (see measure).  Fewer than three periods is an error.
 """
 
 from __future__ import annotations
@@ -19,7 +20,7 @@ from .sim import Sim, SimError
 
 C_STAGE_F = 0.235e-12
 STAGES = 5
-RUN_PERIODS = 9
+RUN_PERIODS = 12
 SETTLE_EDGES = 2
 MIN_PERIODS = 3
 
@@ -53,16 +54,22 @@ def _charge(t: np.ndarray, i: np.ndarray, a: float, b: float) -> float:
     return float(np.interp(b, t, q) - np.interp(a, t, q))
 
 
-def periods(pieces, level: float, settle_edges: int = SETTLE_EDGES):
-    """Whole periods of v(osc) in a continued run: (start, end, piece index) of each interval between two
-    rising edges of one piece, after the first `settle_edges` rising edges of the whole run."""
-    seen, out = 0, []
+def joined(pieces, name: str):
+    """Time in the whole run and the values of `name`, the pieces joined where the next one starts."""
+    ts, vs = [], []
     for k, p in enumerate(pieces):
-        edges = rising_edges(p.t, p.col("v(osc)"), level)
-        usable = [e for j, e in enumerate(edges) if seen + j >= settle_edges]
-        seen += len(edges)
-        out += [(a, b, k) for a, b in zip(usable, usable[1:])]
-    return out
+        t = p.t
+        keep = t < pieces[k + 1].t0 if k + 1 < len(pieces) else np.ones(len(t), bool)
+        ts.append(t[keep])
+        vs.append(p.col(name)[keep])
+    return np.concatenate(ts), np.concatenate(vs)
+
+
+def periods(pieces, level: float, settle_edges: int = SETTLE_EDGES):
+    """Whole periods of v(osc) over the joined run: (start, end) of each interval between two rising edges,
+    after the first `settle_edges` rising edges."""
+    edges = rising_edges(*joined(pieces, "v(osc)"), level)[settle_edges:]
+    return list(zip(edges, edges[1:]))
 
 
 # Sign of each measured current as ngspice gives it: I_OUT leaves the oscillator's input through Vm (iout to
@@ -76,15 +83,22 @@ def measure(pieces, level: float):
     per = periods(pieces, level)
     if len(per) < MIN_PERIODS:
         raise SimError(f"the run gave {len(per)} whole oscillator periods, fewer than {MIN_PERIODS}")
-    span = sum(b - a for a, b, _ in per)
+    # Currents are averaged only over the periods that lie inside one piece: across a join the run restarts from
+    # an operating point, and at sub-nA levels the means over periods that span joins came out up to 60 % high
+    # (I_OUT at 0.24 nA, -20 C, 8 pieces; design notes N1), while the edges, and so f, were not moved.
+    inner = [(a, b, k) for a, b in per for k, p in enumerate(pieces)
+             if p.t0 <= a and b < (pieces[k + 1].t0 if k + 1 < len(pieces) else np.inf)]
+    if not inner:
+        raise SimError(f"none of the {len(per)} whole periods lies inside one piece of the run")
+    span = sum(b - a for a, b, _ in inner)
     means = []
     for name, sign in CURRENTS:
-        q = sum(_charge(pieces[k].t, pieces[k].col(name), a, b) for a, b, k in per)
+        q = sum(_charge(pieces[k].t, pieces[k].col(name), a, b) for a, b, k in inner)
         mean = sign * q / span
         if not mean > 0:
             raise SimError(f"the mean of {name} over the periods, {sign * mean:.4g} A, has the wrong sign")
         means.append(mean)
-    return len(per) / span, means, len(per)
+    return len(per) / (per[-1][1] - per[0][0]), means, len(per)
 
 
 def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "") -> OscRun:

@@ -58,13 +58,13 @@ class Piece:
         return self.t0 + self.col("time")
 
 
-def state_ic(names: list, row: np.ndarray) -> str:
-    """`.ic` lines that hold every circuit node at its value in `row`.  Nodes inside compiled device models
-    (names with '#') cannot take an .ic; the operating point that the held nodes set solves them."""
+def state_ic(names: list, row: np.ndarray, card: str = ".ic") -> str:
+    """`.ic` lines (or `.nodeset` ones) for every circuit node at its value in `row`.  Nodes inside compiled
+    device models (names with '#') cannot take one; the operating point that the held nodes set solves them."""
     lines = []
     for n, v in zip(names, row):
         if n.startswith("v(") and n.endswith(")") and "#" not in n:
-            lines.append(f".ic {n}={v:.12g}")
+            lines.append(f"{card} {n}={v:.12g}")
     if not lines:
         raise SimError("the run saved no node voltages to continue from")
     return "\n".join(lines) + "\n"
@@ -108,10 +108,10 @@ class Sim:
     def corner(self) -> str:
         return self.env.get("SIGNOFF_CORNER", "tt")
 
-    def deck(self, bench: str, params: dict | None = None, extra: str = "", temp: float | None = None) -> str:
+    def deck(self, bench, params: dict | None = None, extra: str = "", temp: float | None = None) -> str:
         """The text of a run: title, header, netlist, params, then the bench deck without its title.
         `temp` runs the deck at another temperature than the corner's (ngspice `option temp`)."""
-        src = (ROOT / "benches" / bench).read_text()
+        src = (bench if isinstance(bench, Path) else ROOT / "benches" / bench).read_text()
         title, _, body = src.partition("\n")
         body = body.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", self.env.get("PDK_ROOT", "/opt/pdk"))
         if temp is not None:

@@ -33,19 +33,17 @@ def test_factor_of_two_is_seen():
     assert f2 / f1 == pytest.approx(2.0, rel=1e-3)
 
 
-def test_pieces_join_is_not_a_period():
-    # A run stopped at 4.3 ms and continued: the edge interval across the join must not count.
+def test_pieces_join_like_one_run():
+    # A run stopped at 4.3 ms and continued from its last-but-one point: the pieces overlap by one step, which
+    # must neither add nor lose an edge; a period may span the join.
+    whole = piece(0.0, 9e-3, 1000.0)
     a = piece(0.0, 4.3e-3, 1000.0, stopped=True)
-    b = piece(4.3e-3, 4.7e-3, 1000.0)
-    per = periods([a, b], 0.6)
-    for start, end, k in per:
-        p = [a, b][k]
-        assert p.t0 <= start < end <= p.t0 + p.col("time")[-1]
-    assert {k for _, _, k in per} == {0, 1}
-    f, _, n = measure([a, b], 0.6)
+    t_join = a.t[-2]
+    b = piece(t_join, 9e-3 - t_join, 1000.0)
+    assert len(periods([a, b], 0.6)) == len(periods([whole], 0.6))
+    f, (io, _, _), n = measure([a, b], 0.6)
     assert f == pytest.approx(1000.0, rel=1e-3)
-    whole = periods([piece(0.0, 9e-3, 1000.0)], 0.6)
-    assert n == len(whole) - 1
+    assert io == pytest.approx(2e-9, rel=1e-6)
 
 
 def test_settling_edges_are_skipped():
@@ -77,3 +75,24 @@ def test_state_ic_holds_circuit_nodes_only():
     assert text == ".ic v(xcco.n1)=0.5\n"
     with pytest.raises(SimError):
         state_ic(["time", "i(vm)"], np.array([0.0, 1.0]))
+
+
+def test_current_means_leave_out_periods_across_a_join():
+    a = piece(0.0, 4.3e-3, 1000.0, stopped=True)
+    t_join = a.t[-2]
+    b = piece(t_join, 9e-3 - t_join, 1000.0)
+    b.data[:10, NAMES.index("i(vm)")] = -1e-6   # a disturbance right after the join
+    f, (io, _, _), n = measure([a, b], 0.6)
+    assert f == pytest.approx(1000.0, rel=1e-3)
+    assert io == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_no_period_inside_a_piece_fails():
+    # stops every 0.9 ms against a 1 ms period: every period spans a join
+    ps, t0 = [], 0.0
+    while t0 < 9e-3:
+        p = piece(t0, min(0.9e-3, 9e-3 - t0), 1000.0, n=2000)
+        ps.append(p)
+        t0 = p.t[-2] if t0 + 0.9e-3 < 9e-3 else 9e-3
+    with pytest.raises(SimError, match="inside one piece"):
+        measure(ps, 0.6)

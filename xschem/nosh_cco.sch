@@ -13,15 +13,15 @@ T {divider sinks; Mpb and Mnb carry I_OUT; in each stage the source Mps gives I_
 T {the Schmitt restorer and the buffer draw current only on edges.} 0 -1210 0 0 0.35 0.35 {layer=4}
 T {Region: Mpi, Mpb, Mnb and the sources Mps in weak to moderate inversion, saturated; the sinks Mns saturated} 0 -1180 0 0 0.35 0.35 {layer=4}
 T {while they discharge C_L; the switches Msw, the Schmitt restorer and the buffer switch.} 0 -1150 0 0 0.35 0.35 {layer=4}
-T {Matching: Mpi, Mpb and Mps1..Mps5; Mnb with Mns1..Mns5 (1:2); the five stages alike (Msw1..Msw5, Cl1..Cl5).} 0 -1120 0 0 0.35 0.35 {layer=4}
+T {Matching: Mpi, Mpb and Mps1..Mps5; Mnb with Mns1..Mns5 (1:2, m = 2 of the same 0.5/10 unit: a 1/10 device carries about 1.5x two 0.5/10 in weak inversion, N5); the five stages alike (Msw1..Msw5, Cl1..Cl5).} 0 -1120 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1080 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1010 0 0 0.3 0.3 {layer=8}
 T {I_OUT input diode and the NMOS sink bias: hv 0.5/10 (W/L 1/20, small gate load for start-up at 0.15 nA)} 420 -990 0 0 0.3 0.3 {layer=8}
-T {stage 1: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 1340 -990 0 0 0.3 0.3 {layer=8}
-T {stage 2: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 -612 0 0 0.3 0.3 {layer=8}
-T {stage 3: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 -234 0 0 0.3 0.3 {layer=8}
-T {stage 4: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
-T {stage 5: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (hv NMOS 1/10), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
+T {stage 1: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 1340 -990 0 0 0.3 0.3 {layer=8}
+T {stage 2: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 -612 0 0 0.3 0.3 {layer=8}
+T {stage 3: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 -234 0 0 0.3 0.3 {layer=8}
+T {stage 4: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
+T {stage 5: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
 T {Schmitt restorer on n5: hv, long channel to bound the crowbar while n5 ramps slowly} 420 900 0 0 0.3 0.3 {layer=8}
 T {buffer: hv 0.3/1 and 0.6/1 (long channel, small crowbar on the Schmitt's edge, no thin-oxide gate leak on so), then hv drive 0.5/0.5, 1/0.5} 420 1278 0 0 0.3 0.3 {layer=8}
 N 460 -850 500 -850 {lab=iin}
@@ -231,14 +231,14 @@ C {devices/lab_pin.sym} 1740 -910 0 1 {name=l22 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1740 -790 0 1 {name=l23 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1820 -850 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1990 -850 0 0 {name=Mns1
-w=1u
+w=0.5u
 l=10u
 ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+m=2
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -287,14 +287,14 @@ C {devices/lab_pin.sym} 820 -530 0 1 {name=l36 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l37 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -470 0 0 {name=Mns2
-w=1u
+w=0.5u
 l=10u
 ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+m=2
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -343,14 +343,14 @@ C {devices/lab_pin.sym} 820 -160 0 1 {name=l50 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 820 -40 0 1 {name=l51 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 900 -100 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -100 0 0 {name=Mns3
-w=1u
+w=0.5u
 l=10u
 ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+m=2
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -399,14 +399,14 @@ C {devices/lab_pin.sym} 820 220 0 1 {name=l64 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 820 340 0 1 {name=l65 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 900 280 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1070 280 0 0 {name=Mns4
-w=1u
+w=0.5u
 l=10u
 ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+m=2
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -455,14 +455,14 @@ C {devices/lab_pin.sym} 820 600 0 1 {name=l78 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l79 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 900 660 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1070 660 0 0 {name=Mns5
-w=1u
+w=0.5u
 l=10u
 ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
+m=2
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -45,18 +45,44 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
   Way round for the benches without logic (osc, idd, track): nosh.sim.Sim.run_continued saves every node and, where
   ngspice stops, starts the next piece of the run from the point before the last accepted one, every circuit node
   held there by .ic (the nodes inside the compiled models are solved again by that operating point). nosh/osc.py
-  counts a period only between two rising edges of one piece. Check of the method (tt, 70 C, code 29, hand run of
-  the same deck, 2026-12-22): 16 pieces over 7 ms, 195 periods, f = 30.235 kHz, against 30.27 kHz from one unbroken
-  run with the lv card's swigate = 0 (0.1 %). The chain bench cannot be continued so: the counter's state in the
-  co-simulated logic does not carry over to a new piece, so chain_tt and chain stay in signoff/pending.
+  joins the pieces where the next one starts, so a period may span a join (counting only periods inside one piece
+  left two periods of nine at -20 C, where ngspice stopped every 6..11 ms against a 6 ms period). Check of the
+  method (tt, 70 C, code 29, hand run of the same deck with the first sink sizes, 2026-12-22): 16 pieces over 7 ms,
+  195 periods inside pieces, f = 30.235 kHz, against 30.27 kHz from one unbroken run with the lv card's swigate = 0
+  (0.1 %). Currents are averaged only over periods inside one piece: over periods that spanned joins the mean
+  I_OUT came out up to 60 % high at sub-nA levels (0.376 nA against 0.236 nA DC at -20 C, 0.15 eV, 8 pieces;
+  signoff sim track --corner tt, 2026-12-22) while f gave E0 within 0.3 %. The cause of that bias is not yet found. The chain bench (benches/chain.py) continues the same way and hands
+  the counter's state over: the co-simulation wrapper (rtl/nosh_counter_cosim.sv, simulation only) logs the
+  counter's registers with the time at each change, and a new piece loads the last state logged before its start
+  10 ps after it begins; the bench's wclk and rst_n sources are rewritten from the piece's start. Run: signoff sim
+  chain --corner tt, 2026-12-22: at 70 C 7 pieces, cnt 112 = 112 periods; at 27 C 9 pieces, cnt 90 = 90 periods.
+  The state hand-over is the bench's; the counter's count over the window is still its own, and any slip at a join
+  shows as a count error.
 - N3. The restorer's first buffer was lv: its gates on the Schmitt output take 5..7 pA (PMOS 0.3/1) and 22..40 pA
   (NMOS 0.15/1) of gate-tunnelling current at 1.08 V, -20..70 C (ngspice op, tt, 2026-12-22), against a Schmitt
   output held by sub-nA stacks and an I_OUT of 0.2 nA at the cold end; the hv devices take none. Fix: the whole
   restorer and buffer are hv (0.3/1, 0.6/1, then 0.5/0.5, 1/0.5); this is also what lets the ring run alone (N1 a).
 - N4. The sigma row failed in CI: 10 of 50 mismatch samples gave I_OUT = -12.5 pA at -20 C. Cause: the bench took
   a cold .op at -20 C, which failed for those samples (gmin and source stepping both failed) and fell silently to
-  a transient operating point on a false state. Fix: e0_mismatch sweeps temperature from 70 C down to -20 C in 1 C
-  steps, each point starting from the last, and its post checks that it read the points at -20, 27 and 70 C.
-  Sigma of E0 at tt over 50 samples: 2.21 % (signoff sim e0_mismatch --corner tt, 2026-12-22).
+  a transient operating point on a false state. First fix: one sweep from 70 C down to -20 C in 1 C steps (sigma
+  2.21 % over 50 samples, signoff sim e0_mismatch --corner tt, 2026-12-22). With the ring's new sinks (N5) the cold
+  start at 70 C then landed three samples on a false state (I_OUT at 70 C 0.11 nA, not 1.5 nA; E0 -0.04 eV; sigma
+  27 %, signoff run, 2026-12-22); a cold start at 27 C failed too (6 of 50 samples), with the same log: gmin and
+  source stepping fail for those samples, and ngspice takes a transient operating point that has not settled
+  (sample 7: I_D2's mirror output id2 at 0.10 V against 0.37 V). Fix: two sweeps from an operating point at 27 C,
+  up to 70 C and down to -20 C, whose start takes the typical corner's solution as .nodeset (build/opguess, made
+  by make opguess: benches/op_guess.py); the typical op converges by itself, and sample 7 then converges at once.
+  Sigma 2.21 % over 50 samples (signoff sim e0_mismatch --corner tt, 2026-12-22). The post checks that it read the
+  points at -20, 27 and 70 C.
+- N5. f/I_OUT of the ring fell with temperature and rose at low current: k_drift (max - min over -20..70 C, against
+  the mean) was 16.3 % at the 0.15 eV code, 12.5 % at 0.10 eV and 5.5 % at 0.05 eV (track bench at tt, 2026-12-22),
+  and E0 fitted from f was -8.46 %, -10.94 % and -10.13 % off, where the core alone is within 1 %. Cause: each
+  stage's sink was one hv NMOS 1/10 against the bias diode Mnb 0.5/10, and the narrow device does not scale with W:
+  in a hand run of the ring alone (tt, 0.3 nA, -20 C) a node fell from 1.1 V to 0.1 V in 0.38 ms and rose in
+  0.74 ms, so the sink carried about 3 I_OUT, not 2, and the ratio moves with inversion level and temperature.
+  Fix: each sink is m = 2 of Mnb's own 0.5/10 unit. Ring alone, ideal input current, tt (hand runs, 2026-12-22):
+  f/I_OUT 7.41e11 / 7.38e11 Hz/A at 0.3 nA and 7.40e11 / 7.43e11 at 20 nA, -20 / 70 C (0.5 % drift, flat in current),
+  against 1.03e12 / 9.22e11 and 8.41e11 / 8.04e11 before. Whole chain (signoff sim track, track_005, track_010
+  --corner tt, 2026-12-22): E0 from f 0.15034 eV (+0.22 %), 0.09968 eV (-0.32 %), 0.05047 eV (+0.95 %).
 - N2. V_DS of M1c and M2 differ by up to 0.19 V at 0.15 eV (e0 log), against the plan's 20 mV: I_D2's turn-around
   diode sits at a lower current. Not fixed; the trim absorbs the constant part.
