@@ -18,17 +18,19 @@ Whole-chain transients run in pieces where ngspice 45 stops (docs/design-notes.m
 | e0_005 / e0_010 / e0_015 at tt | -0.90 / -0.58 / +0.53 % (codes 29, 57, 86) | `signoff sim signoff/nosh_watch.toml e0 --corner tt`, 2026-12-22 |
 | e0_005 / e0_010 / e0_015 at slow | -1.97 / -0.13 / +0.11 % (codes 27, 53, 79) | same bench, `--corner slow`, 2026-12-22 |
 | e0_005 / e0_010 / e0_015 at fast | -1.59 / -0.20 / +0.43 % (codes 32, 65, 101) | same bench, `--corner fast`, 2026-12-22 |
-| stab (worst of the three codes) | 62.3 / 63.4 / 62.9 deg at slow / tt / fast | `signoff sim ... stab --corner X`, 2026-12-22 |
-| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 2.21 % (mean-normalised) | `signoff sim ... e0_mismatch --corner tt`, 2026-12-22 |
-| osc_f_cold (slow, -20 C, 1.08 V, code 79 = 0.15 eV) | 183.1 Hz (at least 40) | `signoff run`, 2026-12-22 (5 pieces, N1) |
-| idd (27 C, 1.2 V, code 29 = 0.05 eV) | 1.239 / 1.292 / 1.376 uA at slow / tt / fast (at most 1.5) | `signoff run`, 2026-12-22; means over periods inside one piece from this change on (N1) |
-| startup (slow, -20 C, code 79) | I_OUT error at 5 ms -0.001 % against the settled value | `signoff run`, 2026-12-22 |
-| chain_tt (tt, 70 C, code 29, counter co-simulated) | cnt 106 = 106 periods, count_err 0 (6 pieces) | `signoff run`, 2026-12-22 |
-| chain at slow / tt / fast | count_err 0 / 0 / 0 (cnt 48 / 83 / 123; 32 / 8 / 2 pieces) | `signoff run`, 2026-12-22 |
-| track_tt / track_010 / track_005 (E0 from f, tt) | +0.22 % / -0.32 % / +0.95 % (0.15034 / 0.09968 / 0.05047 eV) | `signoff sim ... track, track_010, track_005 --corner tt`, 2026-12-22 |
+| stab (worst of the three codes) | 62.3 deg worst (slow), 63.4 at most | same CI run |
+| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 2.21 % (mean-normalised) | same CI run |
+| osc_f_cold (slow, -20 C, 1.08 V, code 79 = 0.15 eV) | 183.1 Hz (at least 40; 8 periods, 6 pieces) | `make test` on a clean clone (CI run), 2026-12-22 |
+| idd (27 C, 1.2 V, code 29 = 0.05 eV) | 1.239 / 1.292 / 1.376 uA at slow / tt / fast (at most 1.5) | same CI run; means over periods inside one piece (N1) |
+| startup (slow, -20 C, code 79) | I_OUT error at 5 ms -0.001 % against the settled value | same CI run |
+| chain_tt (tt, 70 C, code 29, counter co-simulated) | cnt 106 = 106 periods, count_err 0 (6 pieces) | same CI run |
+| chain at slow / tt / fast | count_err 0 / 0 / 0 (cnt 48 / 83 / 123; 32 / 8 / 2 pieces) | same CI run |
+| track_tt / track_010 / track_005 (E0 from f, tt) | +0.22 % / -0.32 % / +0.95 % (0.15034 / 0.09968 / 0.05047 eV) | same CI run |
 
-Every row is run by `make test`; its figures are in build/signoff/nosh_watch/ after it. The planted fault
-(tests/faults/divider_no_cc.patch, the divider without its compensation capacitor) must make row stab fail.
+Every row is run by `make test` (17 minutes on a clean clone, 2026-12-22: SIGNOFF OPEN, every unmet row in
+signoff/pending); its figures are in build/signoff/nosh_watch/ after it. The planted fault
+(tests/faults/divider_no_cc.patch, the divider without its compensation capacitor) makes row stab fail: 24.3 deg
+at slow in that run.
 
 ## How to run
 
