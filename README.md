@@ -18,9 +18,9 @@ Whole-chain transients run in pieces where ngspice 45 stops (docs/design-notes.m
 | e0_005 / e0_010 / e0_015 at tt | -0.90 / -0.58 / +0.53 % (codes 29, 57, 86) | `signoff sim signoff/nosh_watch.toml e0 --corner tt`, 2026-12-22 |
 | e0_005 / e0_010 / e0_015 at slow | -1.97 / -0.13 / +0.11 % (codes 27, 53, 79) | same bench, `--corner slow`, 2026-12-22 |
 | e0_005 / e0_010 / e0_015 at fast | -1.59 / -0.20 / +0.43 % (codes 32, 65, 101) | same bench, `--corner fast`, 2026-12-22 |
-| stab (worst of the three codes) | 62.3 deg worst (slow), 63.4 at most | same CI run |
-| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 2.21 % (mean-normalised) | same CI run |
-| osc_f_cold (slow, -20 C, 1.08 V, code 79 = 0.15 eV) | 183.1 Hz (at least 40; 8 periods, 6 pieces) | `make test` on a clean clone (CI run), 2026-12-22 |
+| stab (worst of the three codes) | 62.3 deg worst (slow), 63.4 at most | `make test` on a clean clone (CI run), 2026-12-22 |
+| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 2.21 % (mean-normalised) | the same CI run |
+| osc_f_cold (slow, -20 C, 1.08 V, code 79 = 0.15 eV) | 183.1 Hz (at least 40; 8 periods, 6 pieces) | same CI run |
 | idd (27 C, 1.2 V, code 29 = 0.05 eV) | 1.239 / 1.292 / 1.376 uA at slow / tt / fast (at most 1.5) | same CI run; means over periods inside one piece (N1) |
 | startup (slow, -20 C, code 79) | I_OUT error at 5 ms -0.001 % against the settled value | same CI run |
 | chain_tt (tt, 70 C, code 29, counter co-simulated) | cnt 106 = 106 periods, count_err 0 (6 pieces) | same CI run |
