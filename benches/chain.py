@@ -3,10 +3,10 @@
 window), cnt (the counter's count of that window) and count_err = cnt - periods."""
 
 import re
-import sys
 from pathlib import Path
 
 from nosh.chain import cnt_at_end, counter_state_at, pwl_from, window_periods
+from nosh import bench
 from nosh.sim import Sim, SimError
 
 TSTOP = 4.4e-3
@@ -55,8 +55,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, ValueError, OSError) as e:
-        print(f"chain: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("chain", main)

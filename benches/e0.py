@@ -2,11 +2,10 @@
 E0 and print the fitted E0's error after trim. The log also gives, at each trimmed code and temperature,
 M1's V_DS against 4 U_T (R6), the divider's source v(s) (R1) and the V_DS of M1c and M2."""
 
-import sys
-
 from nosh.arrhenius import K_EV, err_pct
 from nosh.core_e0 import FIT_TEMPS_C, trim
-from nosh.sim import Sim, SimError
+from nosh import bench
+from nosh.sim import Sim
 
 TARGETS = {"005": 0.05, "010": 0.10, "015": 0.15}
 
@@ -31,8 +30,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, ValueError) as e:
-        print(f"e0: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("e0", main)

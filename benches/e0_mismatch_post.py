@@ -1,9 +1,9 @@
 """Post script of e0_mismatch: fits ln(I_OUT) at -20, 27 and 70 C (from the run's log) against 1/kT, prints e0_ev."""
 
 import os
-import sys
 from pathlib import Path
 
+from nosh import bench
 from nosh.arrhenius import fit_e0
 from nosh.spiceout import read_figures, require
 
@@ -22,8 +22,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (KeyError, ValueError, OSError) as e:
-        print(f"e0_mismatch_post: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("e0_mismatch_post", main)

@@ -4,11 +4,11 @@ with I_REF's master) and the logic supply's apart (id_ua: the bench's kit-cell l
 
 import math
 import re
-import sys
 
 from nosh.core_e0 import FIT_TEMPS_C, measure
 from nosh.osc import frequency
-from nosh.sim import ROOT, Sim, SimError
+from nosh import bench
+from nosh.sim import ROOT, Sim
 
 
 def design_code(tag: str) -> int:
@@ -42,8 +42,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, ValueError) as e:
-        print(f"idd: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("idd", main)

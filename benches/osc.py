@@ -1,11 +1,10 @@
 """osc bench (row osc_f_cold): at this corner, trim the code to 0.15 eV, then run the whole chain at the
 corner's temperature and print the oscillator frequency over whole periods."""
 
-import sys
-
 from nosh.core_e0 import FIT_TEMPS_C, trim
 from nosh.osc import frequency
-from nosh.sim import Sim, SimError
+from nosh import bench
+from nosh.sim import Sim
 
 
 def main() -> int:
@@ -25,8 +24,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, ValueError) as e:
-        print(f"osc: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("osc", main)

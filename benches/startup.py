@@ -2,10 +2,9 @@
 supplies from 0 in 100 us, and print I_OUT's error 5 ms after the ramp against its settled (DC) value, with the
 voltage of each slow node of the I_D2 and I_OUT paths at 5 ms (R5)."""
 
-import sys
-
 from nosh.core_e0 import FIT_TEMPS_C, trim
-from nosh.sim import Sim, SimError
+from nosh import bench
+from nosh.sim import Sim
 from nosh.spiceout import read_figures, require
 
 NODES = ("g2", "id2s", "id2", "s", "d5", "iin")
@@ -28,8 +27,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, ValueError) as e:
-        print(f"startup: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("startup", main)

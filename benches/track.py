@@ -8,7 +8,8 @@ import sys
 from nosh.arrhenius import err_pct, fit_e0
 from nosh.core_e0 import FIT_TEMPS_C, trim
 from nosh.osc import frequency
-from nosh.sim import Sim, SimError
+from nosh import bench
+from nosh.sim import Sim
 
 TARGETS = {"015": 0.15, "005": 0.05, "010": 0.10}
 
@@ -35,8 +36,4 @@ def main(tags) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (SimError, ValueError) as e:
-        print(f"track: {e}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("track", main, sys.argv[1:])
