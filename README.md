@@ -27,7 +27,7 @@ Whole-chain transients run in pieces where ngspice 45 stops (docs/design-notes.m
 | chain at slow / tt / fast | count_err 0 / 0 / 0 (cnt 48 / 83 / 123; 32 / 8 / 2 pieces) | same CI run |
 | track_tt / track_010 / track_005 (E0 from f, tt) | +0.22 % / -0.32 % / +0.95 % (0.15034 / 0.09968 / 0.05047 eV) | same CI run |
 
-Every row is run by `make test` (17 minutes on a clean clone, 2026-12-22: SIGNOFF OPEN, every unmet row in
+Every row is run by `make test` (about 11 minutes on a clean clone with ../shared beside it, 2026-12-22: SIGNOFF OPEN, lock passed, every unmet row in
 signoff/pending); its figures are in build/signoff/nosh_watch/ after it. The planted fault
 (tests/faults/divider_no_cc.patch, the divider without its compensation capacitor) makes row stab fail: 24.3 deg
 at slow in that run.
