@@ -12,8 +12,9 @@ TARGETS = {"005": 0.05, "010": 0.10, "015": 0.15}
 
 def main() -> int:
     sim = Sim.from_env()
+    runs = {}
     for tag, target in TARGETS.items():
-        t, runs = trim(sim, target)
+        t, runs = trim(sim, target, runs)
         run = runs[t.code]
         print(f"# target {target} eV: code {t.code}, E0 {t.e0_ev:.5f} eV, {t.evaluations} runs"
               + (f", clipped {t.clipped}" if t.clipped else ""))

@@ -11,13 +11,13 @@ Vm iout iin 0
 xcco vdda 0 iin osc nosh_cco
 Cosc osc 0 5f
 * Operating-point guess: the typical corner's solution at 27 C, built by make opguess (benches/op_guess.py).
-.include $ROOT/build/opguess/e0_mismatch_nodeset.spice
+.include $ROOT/build/opguess/core_nodeset.spice
 .control
 set num_threads=1
 * Two dc sweeps that start from an operating point at 27 C, one up to 70 C and one down to -20 C in 1 C steps;
 * each point starts from the one before. A cold .op at -20 C failed for some samples and fell silently to a
 * transient operating point on a false state, and one at 70 C landed on a false state of lower I_OUT for others
-* (docs/design-notes.md N4). Each sweep's figures are printed before the next sweep replaces its vectors.
+* (doc/design-notes.md N4). Each sweep's figures are printed before the next sweep replaces its vectors.
 dc temp 27 70 1
 let ia = -i(Vm)
 let ta = "temp-sweep"

@@ -1,10 +1,14 @@
-* startup: the core and the oscillator from a 100 us ramp of both supplies; I_OUT and the slow nodes at 5 ms and settled (row startup, R5)
+* startup: the core and the oscillator from a ramp of both supplies over {tramp}; I_OUT and the slow nodes at 5 ms (rows startup, startup_10us; R5, RV4)
+* benches/startup.py continues the run where ngspice stops (Sim.run_continued, design notes N1) and gives each piece
+* its start t0 in the whole run, so that the supply ramp goes on from where the last piece left it.
 .param code=86
+.param tramp=100u
+.param tstop=5.1m
 .options abstol=1e-15
-Vsa vsa 0 pwl(0 0 100u {vdd})
+Vsa vsa 0 pwl(0 {vdd*min(t0/tramp, 1)} {max(tramp-t0, 1n)} {vdd})
 Via vsa vsa1 0
 Rsa vsa1 vdda 10
-Vsd vsd 0 pwl(0 0 100u {vddd})
+Vsd vsd 0 pwl(0 {vddd*min(t0/tramp, 1)} {max(tramp-t0, 1n)} {vddd})
 Rsd vsd vddd 10
 .include $ROOT/benches/drive.spice
 .include $ROOT/spice/nosh_core.spice
@@ -12,17 +16,11 @@ xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core
 Vm iout iin 0
 xcco vdda 0 iin osc nosh_cco
 Cosc osc 0 5f
-.tran 1u 5.1m
+.tran 1u {tstop}
 .control
 set num_threads=1
-save i(Vm) v(xcore.g2) v(xcore.id2s) v(xcore.id2) v(xcore.xdiv.s) v(xcore.d5) v(iin)
+save all
 run
-meas tran iout_5ms avg i(Vm) from=4.9m to=5.1m
-meas tran v_g2_5ms find v(xcore.g2) at=5m
-meas tran v_id2s_5ms find v(xcore.id2s) at=5m
-meas tran v_id2_5ms find v(xcore.id2) at=5m
-meas tran v_s_5ms find v(xcore.xdiv.s) at=5m
-meas tran v_d5_5ms find v(xcore.d5) at=5m
-meas tran v_iin_5ms find v(iin) at=5m
+write $RUNDIR/piece.raw
 .endc
 .end

@@ -1,5 +1,5 @@
 """Measurements of the chain bench (benches/chain.py): the whole chain with the co-simulated window counter, run
-in pieces where ngspice stops (Sim.run_continued, docs/design-notes.md N1).
+in pieces where ngspice stops (Sim.run_continued, doc/design-notes.md N1).
 
 - pwl_from: a bench source given by absolute breakpoints, as a PWL that starts at a piece's start t0.
 - counter_state_at: the counter's state at a time of a piece, from the log that rtl/nosh_counter_cosim.sv writes.

@@ -33,8 +33,28 @@ _STOP = re.compile(r"^(.*Timestep too small|.*simulation\(s\) aborted)", re.IGNO
 _AFTER_STOP = re.compile(r"^Error: incomplete or empty netlist$")
 
 
+# ngspice's fall-back when gmin and source stepping fail: it takes the operating point from a short transient,
+# which may not have settled (review RV1: I_OUT -3.9 pA where +70 pA is right). In a DC or OP analysis that is a
+# failed run; a transient's own starting point may take it, since the transient goes on settling.
+_OPTRAN = re.compile(r"^Note: Transient op started", re.IGNORECASE)
+# Analyses that are DC or operating points: op, dc, and ac, noise, tf, pz and sens, which start from an op.
+_DC_OP = re.compile(r"^\s*\.?(op|dc|ac|noise|tf|pz|sens)\b", re.IGNORECASE | re.MULTILINE)
+
+
 class SimError(RuntimeError):
     """A simulation that did not run to its end."""
+
+
+def log_faults(deck: str, out: str, stop_ok: bool = False) -> list[str]:
+    """The lines of ngspice's output `out` that void a run of `deck`: errors, a transient that stopped (unless
+    stop_ok), and the transient-op fall-back where the deck runs a DC or OP analysis."""
+    lines = [ln.strip() for ln in out.splitlines()]
+    bad = [ln for ln in lines if _FATAL.match(ln) and "OSDI" not in ln]
+    if stop_ok and any(_STOP.match(ln) for ln in bad):
+        bad = [ln for ln in bad if not (_STOP.match(ln) or _AFTER_STOP.match(ln))]
+    if _DC_OP.search(deck):
+        bad += [f"{ln} (the DC or OP analysis did not converge)" for ln in lines if _OPTRAN.match(ln)]
+    return bad
 
 
 @dataclass(frozen=True)
@@ -145,10 +165,8 @@ class Sim:
             raise SimError(f"{deck}: ngspice ran past {self.timeout_s} s") from None
         out = p.stdout + p.stderr
         (d / "run.log").write_text(out)
-        bad = [ln for ln in out.splitlines() if _FATAL.match(ln.strip()) and "OSDI" not in ln]
-        stopped = [ln for ln in bad if _STOP.match(ln.strip())]
-        if stop_ok and stopped:
-            bad = [ln for ln in bad if not (_STOP.match(ln.strip()) or _AFTER_STOP.match(ln.strip()))]
+        stopped = any(_STOP.match(ln.strip()) for ln in out.splitlines())
+        bad = log_faults(deck.read_text(), out, stop_ok)
         if bad or (p.returncode != 0 and not (stop_ok and stopped)):
             raise SimError(f"{deck}: ngspice failed (exit {p.returncode}): {' | '.join(bad[:3])}")
         for o in outputs:
@@ -159,7 +177,7 @@ class Sim:
     def run_continued(self, name: str, bench: str, params: dict, tstop: float, first_extra: str = "",
                       temp: float | None = None, max_pieces: int = 80, each_piece=None) -> list:
         """Runs a transient deck to tstop.  Where ngspice 45 stops with "timestep too small" (a stop that the
-        gate-tunnelling current of the kit's lv devices brings about, docs/design-notes.md N1), the run goes on
+        gate-tunnelling current of the kit's lv devices brings about, doc/design-notes.md N1), the run goes on
         from the point before the last accepted one: every node is held there by .ic, and the operating point so
         found starts the next piece.  The deck reads its length from {tstop}, saves all and writes
         $RUNDIR/piece.raw after `run`.  each_piece(k, t0, folder, pieces so far), when given, is called before

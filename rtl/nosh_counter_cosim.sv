@@ -10,7 +10,7 @@
 // Ports as nosh_counter, in the same order: d_cosim takes the inputs in port order, then the
 // outputs, each vector MSB first.
 //
-// Continued runs (benches/chain.py, docs/design-notes.md N1): ngspice 45 can stop a whole-chain
+// Continued runs (benches/chain.py, doc/design-notes.md N1): ngspice 45 can stop a whole-chain
 // transient, and the bench then starts a new piece of the run from an earlier point. So that the
 // counter goes on as it was, this wrapper writes the counter's whole state, with the time, to
 // nosh_counter_state.log in the run's folder each time the state changes, and a new piece whose
