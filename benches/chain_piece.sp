@@ -11,6 +11,7 @@
 .include $ROOT/spice/nosh_codes.spice
 .param code={code_005}
 .include $ROOT/benches/supply.spice
+.param iref=200n
 .include $ROOT/benches/drive.spice
 .include $ROOT/benches/osc_load.spice
 .include $ROOT/spice/nosh_core.spice

@@ -1,7 +1,8 @@
 * Bench drive shared by the nosh-watch benches (not part of the IP): the bench's I_REF source and the E0 code pins.
-* I_REF: 200 nA pulled out of iref by a current source with 1 Gohm beside it (a real source's output resistance).
+* I_REF: {iref} (200 nA, set by each deck) pulled out of iref by a current source with 1 Gohm beside it (a real
+* source's output resistance).
 * Code pins: each bit of {code} from a source at vddd or 0 through 1 kohm, with 1 us edges where a bench ramps them.
-Iref iref 0 200n
+Iref iref 0 {iref}
 Rref iref 0 1G
 Ve0 ve0 0 {vddd*(code-2*floor(code/2))}
 Ve1 ve1 0 {vddd*(floor(code/2)-2*floor(code/4))}

@@ -4,6 +4,7 @@
 .param code={code_015}
 .options abstol=1e-15
 .include $ROOT/benches/supply.spice
+.param iref=200n
 .include $ROOT/benches/drive.spice
 .include $ROOT/spice/nosh_core.spice
 xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core

@@ -6,6 +6,7 @@
 .param tstop=40m
 .param tstep=10u
 .include $ROOT/benches/supply.spice
+.param iref=200n
 .include $ROOT/benches/drive.spice
 .include $ROOT/benches/osc_load.spice
 .include $ROOT/spice/nosh_core.spice

@@ -1,12 +1,14 @@
 * stab: phase margin of the divider's source-setting loop (row stab), worst of the typical codes for 0.05, 0.10, 0.15 eV (R1)
-* The core's blocks are instanced one by one so that the loop can be opened at M7's gate: 1 GH closes it for DC,
-* and 1 F brings the AC test signal; loop gain T = -v(d5)/v(vg7). The oscillator's input loads iout.
+* The core's blocks are instanced one by one so that the loop can be broken at M7's gate, a capacitive load only: a
+* series source there (0 V at DC) injects the AC test signal, and T = -v(d5)/v(vg7). The oscillator's input loads
+* iout. (A 1 GH / 1 F break gave a response corrupted above 1 MHz by its 1e24 impedance ratio: design notes N9.)
 .param code=29
 .include $ROOT/spice/nosh_codes.spice
 .csparam code_005={code_005}
 .csparam code_010={code_010}
 .csparam code_015={code_015}
 .include $ROOT/benches/supply.spice
+.param iref=200n
 .include $ROOT/benches/drive.spice
 xmir vdda 0 iref g1 d5 id1s id1 id2s id2 nosh_mirror
 xlad vddd 0 g1 d1 g2 e6 e5 e4 e3 e2 e1 e0 nosh_ladder
@@ -23,9 +25,7 @@ cw_id1 id1 0 5f
 cw_id2s id2s 0 5f
 cw_id2 id2 0 5f
 cw_iout iout 0 5f
-Lbrk d5 vg7 1G
-Cinj vg7 vinj 1
-Vinj vinj 0 dc 0 ac 1
+Vinj vg7 d5 dc 0 ac 1
 xcco vdda 0 iout osc nosh_cco
 .control
 set num_threads=1

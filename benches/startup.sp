@@ -10,6 +10,7 @@ Via vsa vsa1 0
 Rsa vsa1 vdda 10
 Vsd vsd 0 pwl(0 {vddd*min(t0/tramp, 1)} {max(tramp-t0, 1n)} {vddd})
 Rsd vsd vddd 10
+.param iref=200n
 .include $ROOT/benches/drive.spice
 .include $ROOT/spice/nosh_core.spice
 xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core

@@ -1,14 +1,105 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-1. With n = 2 and E0 near 0.15 eV the flag cannot trip within a shelf life: acc[63:48] needs 2^48, and cnt^2 at
-   70 C is about 4.9e8 a window. Rule for the logic (not built yet): for n = 2 form cnt^2 x 2^21 before the
-   ashift, so both powers use one accumulator and threshold range. Listed in signoff/pending.
-2. A wclk pulse shorter than an oscillator period was missed by a level synchroniser. Fixed in rtl/nosh_counter.sv:
-   a toggle flop on wclk's rising edge, synchronised into the osc domain, every change a window edge; the counter's
-   bench (rtl/tb/tb_nosh_counter.sv) has 2 ns wclk pulses against a 1 us oscillator.
-3. The f/I_OUT drift budget (5 %) is 8 % of E0 at 0.05 eV. Project rows track_005 and track_010 fit E0 from f at
-   0.05 and 0.10 eV within 10 %. They first measured f/I_OUT drifting 16.3 / 12.5 / 5.5 % over -20..70 C and E0
-   from f -10.1 % off at 0.05 eV: each ring sink, one 1/10 device, ran at about 3 I_OUT against its 0.5/10 bias
-   diode instead of 2 I_OUT. Sinks made of the diode's own unit bring the ring's drift to 0.5 %, and E0 from f to
-   +0.95 % (0.05 eV), -0.32 % (0.10 eV) and +0.22 % (0.15 eV) at typical (docs/design-notes.md N5).
+Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3) and the review of the first
+whole chain (RV1..RV6): the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml and
+signoff/nosh_core.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - The divider's shared source s has no operating point with equal devices (V_s = 0), every corner and code.
+     - serious
+     - Current-density ratio k = 10 in the loop (S5 = k S3, S6 = k S4, separate unit instances): v(s) 64..89 mV.
+     - Row stab at every corner (phase margin); v(s) in the e0 bench's log at every trimmed code and temperature.
+   * - R2
+     - Accumulator and flag cannot span the legal settings (n = 3 at 0.05 eV saturates; n = 2 at 0.15 eV never
+       trips).
+     - serious
+     - ashift[5:0] pin; logic not built yet (next release).
+     - Pending: rows logic_bench, logic_reset (signoff/pending).
+   * - R3
+     - f/I_OUT of the ring drifts with temperature, so E0 from f reads low (track_tt).
+     - serious
+     - Each ring sink made of the bias diode's own unit (design notes N5): drift 0.5 % over -20..70 C.
+     - Rows track_tt, track_005, track_010 at typical.
+   * - R4
+     - lv NMOS cannot carry the sub-nA branches (V_GS near 0, off-current above I_D2).
+     - serious
+     - sg13_hv_nmos for M1, M1c, M2 and M3..M7 (decision D1).
+     - Bench char_thermo (make char_thermo, design notes D1); rows e0_* and core_e0_* at every corner.
+   * - R5
+     - Start-up budgeted at 0.2 nA where the smallest legal I_OUT is about 0.15..0.25 nA.
+     - moderate
+     - Row startup at the code trimmed to 0.15 eV at the slow corner; slow nodes printed.
+     - Rows startup (100 us ramp) and startup_10us at slow.
+   * - R6
+     - A separate ladder sink enters triode at the hot end.
+     - moderate
+     - Decision D2: the ladder inside M1's diode connection, M1 the return.
+     - e0 bench's log: V_DS(M1) against 4 U_T at every trimmed code, temperature and corner.
+   * - R7
+     - The sigma budget did not add up (6.8 mV, not 5 mV, on the ratio path).
+     - moderate
+     - Unit areas per the budget, separate instances for matched devices; the drawn leaves common-centroid and
+       interdigitated with dummies.
+     - Rows sigma and sigma_stretch (e0_mismatch, 50 fixed seeds).
+   * - 2nd review, case 1
+     - n = 2 at 0.15 eV: the flag cannot trip within a shelf life.
+     - serious
+     - Rule: form cnt^2 x 2^21 before the shift; logic not built yet (next release).
+     - Pending: issue4_case1_flag_reach (signoff/pending).
+   * - 2nd review, case 2
+     - A wclk pulse shorter than an oscillator period is missed.
+     - serious
+     - Toggle synchroniser in rtl/nosh_counter.sv.
+     - rtl/tb/tb_nosh_counter.sv (2 ns wclk pulses against a 1 us oscillator), run by make rtl.
+   * - 2nd review, case 3
+     - The 5 % f/I_OUT drift budget is 8 % of E0 at 0.05 eV.
+     - moderate
+     - The ring's sink fix (R3); project rows at 0.05 and 0.10 eV.
+     - Rows track_005, track_010.
+   * - RV1
+     - Fast, 1.08 V, code 110: the cold point of the core's sweep falls back to a transient op and I_OUT reads
+       -3.9 pA; the trim aborts. Design note N0 was the same fall-back.
+     - serious
+     - The runner fails any DC or OP run whose log shows the fall-back (nosh/sim.py log_faults); the e0 sweeps
+       start at 25 C from the typical solution and step up and down; the trim searches 0..127 again (N6).
+     - tests/test_sim_log.py on tests/cases/optran_fallback.log; rows e0_* and core_e0_* at every corner, and
+       e0_*_fast_lv.
+   * - RV2
+     - The crossing fast, hot, 1.08 V had never been run.
+     - serious
+     - make crossings (benches/crossings/crossings.toml) runs e0, stab and osc at four crossings once; what failed
+       there was mended (N6: a hot start; N9: the stab bench's loop break). The fast, 1.08 V case stays as rows.
+     - Rows e0_005_fast_lv, e0_010_fast_lv, e0_015_fast_lv, osc_f_fast_lv; make crossings (figures in N10).
+   * - RV3
+     - Fast, 70 C, 1.08 V, 0.05 eV: 2.08e6 pulses in 60 s against cnt's 2,097,151.
+     - serious
+     - Measured with I_REF 10 % low and high (bench count_range, make crossings); the largest count is in N11. The
+       widths follow in the next release.
+     - make crossings (count_range at fast_lv); the logic bench's case at that count is pending (logic_bench).
+   * - RV4
+     - A 10 us supply ramp stopped ngspice at 6 us and the bench read nothing.
+     - moderate
+     - The startup bench continues across stops (Sim.run_continued) and gives each piece the ramp's progress (N7).
+     - Row startup_10us at slow, beside row startup.
+   * - RV5
+     - f falls 18 % from 1.08 to 1.32 V; I_OUT falls 4.4 % (-20 C) and 2.1 % (70 C).
+     - moderate
+     - Sensitivities measured and the devices named (N8); no cheap reduction found, so none made; the rate's
+       supply sensitivity is the ring's (period 5 C vdda / I_OUT) and is stated.
+     - make supply_sens (bench supply_sens at typical).
+   * - RV6
+     - The specification names sg13_lv_nmos for the thermosensor; the design uses sg13_hv_nmos.
+     - minor
+     - Stated in the README with the char_thermo figures behind it (decision D1).
+     - make char_thermo; README section "Thermosensor device".

@@ -1,7 +1,8 @@
 """E0 of the core at one corner: the five-temperature fit of I_OUT for a code, and the trim to a target.
 
-Used by the e0, osc, startup and track benches. `measure(sim, code)` runs benches/e0_core.sp once (a .dc sweep
-of temperature from 70 C down to -20 C: 70, 47.5, 25, 2.5, -20 C) and fits ln(I_OUT) against 1/kT;
+Used by the e0, osc, startup and track benches. `measure(sim, code)` runs benches/e0_core.sp (two .dc sweeps of
+temperature from 25 C, up to 47.5 and 70 C and down to 2.5 and -20 C) and fits ln(I_OUT) against 1/kT; where a
+sweep does not converge (the run fails: nosh.sim.log_faults), it starts again from 47.5 C, then from 2.5 C;
 `trim(sim, target, runs)` searches the code whose fitted E0 is nearest the target (nosh.trim.search), reusing the
 runs of codes that an earlier search of the same bench made.
 """
@@ -11,14 +12,16 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .arrhenius import Fit, fit_e0
-from .sim import Sim
+from .sim import NO_DC, Sim, SimError
 from .spiceout import read_table
 from .trim import Trim, search
 
 FIT_TEMPS_C = (-20.0, 2.5, 25.0, 47.5, 70.0)
+# Where the sweeps start: a step that Newton cannot finish from one start it finishes from another (design notes N6).
+START_TEMPS_C = (25.0, 47.5, 2.5)
 # The whole code range (design notes N0: the negative I_OUT once read at code 127 was the transient-op fall-back).
 TRIM_LO, TRIM_HI = 0, 127
-COLUMNS = ("iout", "d1", "g1", "s", "id1s", "id2s")
+COLUMNS = ("iout", "d1", "g1", "s", "id1s", "id2s", "viout", "d5")
 
 
 @dataclass(frozen=True)
@@ -28,17 +31,30 @@ class CoreRun:
     rows: dict  # name -> tuple of values at FIT_TEMPS_C
 
 
-def measure(sim: Sim, code: int) -> CoreRun:
+def measure(sim: Sim, code: int, params: dict | None = None, name: str = "") -> CoreRun:
+    """The sweep at `code`; `params` sets more of the deck's parameters (vdd, vddd, iref), in a run named `name`."""
     if not 0 <= code <= 127:
         raise ValueError(f"code {code} is outside 0..127")
-    d = sim.workdir / f"code{code:03d}"
-    sim.run(d.name, "e0_core.sp", {"code": code}, outputs=("e0.txt",))
-    cols = [c[::-1] for c in read_table(d / "e0.txt", 2 * len(COLUMNS))]  # the sweep runs downwards
-    temps = cols[0]
-    if len(temps) != len(FIT_TEMPS_C) or any(abs(a - b) > 1e-6 for a, b in zip(temps, FIT_TEMPS_C)):
-        raise ValueError(f"code {code}: the sweep gave temperatures {temps}, not {FIT_TEMPS_C}")
-    rows = {name: tuple(cols[2 * i + 1]) for i, name in enumerate(COLUMNS)}
-    return CoreRun(code, fit_e0(temps, rows["iout"]), rows)
+    base = name or f"code{code:03d}"
+    for start in START_TEMPS_C:
+        d = sim.workdir / (base if start == START_TEMPS_C[0] else f"{base}_from{start:g}")
+        try:
+            sim.run(d.name, "e0_core.sp", {**(params or {}), "code": code, "tstart": start},
+                    outputs=("e0_down.txt", "e0_up.txt"))
+            break
+        except SimError as e:
+            if NO_DC not in str(e) or start == START_TEMPS_C[-1]:
+                raise
+    points = {}  # temperature -> values of COLUMNS; the two sweeps share their first point
+    for part in ("e0_down.txt", "e0_up.txt"):
+        cols = read_table(d / part, 2 * len(COLUMNS))
+        for k, tc in enumerate(cols[0]):
+            points[round(tc, 6)] = [cols[2 * i + 1][k] for i in range(len(COLUMNS))]
+    missing = [tc for tc in FIT_TEMPS_C if tc not in points]
+    if missing:
+        raise ValueError(f"code {code}: the sweeps gave no point at {missing} C")
+    rows = {n: tuple(points[tc][i] for tc in FIT_TEMPS_C) for i, n in enumerate(COLUMNS)}
+    return CoreRun(code, fit_e0(FIT_TEMPS_C, rows["iout"]), rows)
 
 
 def trim(sim: Sim, target_ev: float, runs: dict | None = None) -> tuple[Trim, dict]:

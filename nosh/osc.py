@@ -101,11 +101,14 @@ def measure(pieces, level: float):
     return len(per) / (per[-1][1] - per[0][0]), means, len(per)
 
 
-def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "") -> OscRun:
-    vdd = float(sim.env.get("SIGNOFF_VDD", "1.2"))
+def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "",
+              params: dict | None = None) -> OscRun:
+    """f of the whole chain at `code` and `temp_c`; `params` sets more of the deck's parameters (vdd, vddd, iref)."""
+    params = params or {}
+    vdd = float(params.get("vdd", sim.env.get("SIGNOFF_VDD", "1.2")))
     t = expected_period(iout_dc_a, vdd)
     pieces = sim.run_continued(name or f"osc_c{code:03d}_t{temp_c:+06.1f}", "osc_f.sp",
-                               {"code": code, "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
+                               {**params, "code": code, "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
                                first_extra=".ic v(xcco.n1)=0\n", temp=temp_c)
     f, (io, ia, idd), n = measure(pieces, vdd / 2)
     return OscRun(code, temp_c, f, io, ia, idd, n, len(pieces))

@@ -41,6 +41,9 @@ _OPTRAN = re.compile(r"^Note: Transient op started", re.IGNORECASE)
 _DC_OP = re.compile(r"^\s*\.?(op|dc|ac|noise|tf|pz|sens)\b", re.IGNORECASE | re.MULTILINE)
 
 
+NO_DC = "the DC or OP analysis did not converge"
+
+
 class SimError(RuntimeError):
     """A simulation that did not run to its end."""
 
@@ -53,7 +56,7 @@ def log_faults(deck: str, out: str, stop_ok: bool = False) -> list[str]:
     if stop_ok and any(_STOP.match(ln) for ln in bad):
         bad = [ln for ln in bad if not (_STOP.match(ln) or _AFTER_STOP.match(ln))]
     if _DC_OP.search(deck):
-        bad += [f"{ln} (the DC or OP analysis did not converge)" for ln in lines if _OPTRAN.match(ln)]
+        bad += [f"{ln} ({NO_DC})" for ln in lines if _OPTRAN.match(ln)]
     return bad
 
 
