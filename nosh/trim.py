@@ -1,14 +1,17 @@
 """Trim-code search: the code whose measured E0 is nearest a target.
 
-E0 rises with the 7-bit code (0..127).  Each E0 costs a five-temperature simulation
-and fit, so the search is a bisection: the two ends, then ceil(log2(hi - lo)) midpoints,
-9 calls for 0..127.  Each code is simulated at most once per search.
+E0 rises with the 7-bit code (0..127), nearly in proportion (E0 = e dV / eta, dV = code x LSB).
+Each E0 costs a five-temperature simulation and fit, so the search interpolates: the two ends,
+then, each round, the code that the line through the bracket's ends gives (about 4 calls for a
+straight E0(code)).  A round that does not halve the bracket ends with a bisection step, so
+that a curved E0(code) costs at most about twice the bisection's ceil(log2(hi - lo)).  Each code is
+simulated at most once per search.
 
 Rules:
   * e0(lo) < e0(hi) is required (checked at the ends); otherwise TrimError.
   * A target below e0(lo) returns lo with clipped = "low"; above e0(hi) returns hi
     with clipped = "high".  A target equal to an end's E0 is not clipped.
-  * Otherwise bisection keeps e0(a) < target <= e0(b) until b = a + 1, and the two
+  * Otherwise the search keeps e0(a) < target <= e0(b) until b = a + 1, and the two
     neighbours are compared: the target at or below 0.5 * (e0(a) + e0(b)) returns
     a, above it returns b.  A target exactly between two codes returns the lower.
 The result depends only on the E0 values returned, never on timing or order of arrival.
@@ -91,12 +94,22 @@ def search(
         return done(hi, "high")
 
     a, b = lo, hi  # e0(a) < target <= e0(b)
+
+    def probe(code: int) -> None:
+        nonlocal a, b
+        if a < code < b:
+            if e0(code) < target:
+                a = code
+            else:
+                b = code
+
     while b - a > 1:
-        mid = (a + b) // 2
-        if e0(mid) < target:
-            a = mid
-        else:
-            b = mid
+        width = b - a
+        guess = a + round((target - cache[a]) / (cache[b] - cache[a]) * width)
+        guess = min(max(guess, a + 1), b - 1)
+        probe(guess)
+        if b - a > 1 and 2 * (b - a) > width:
+            probe((a + b) // 2)
     if target <= 0.5 * (cache[a] + cache[b]):
         return done(a)
     return done(b)

@@ -6,7 +6,7 @@ import pytest
 
 from nosh.trim import Trim, TrimError, search
 
-MAX_EVALS = 9  # two ends + ceil(log2(127)) bisection steps
+MAX_EVALS = 10  # two ends and at most eight probes on these curves (interpolation with a bisection guard)
 
 
 def linear(code):
@@ -50,6 +50,13 @@ def test_nearest_code(f, target):
     assert t.evaluations == len(e0.calls) <= MAX_EVALS
     assert len(set(e0.calls)) == len(e0.calls)  # no code simulated twice
     assert [c for c, _ in t.trace] == e0.calls
+
+
+@pytest.mark.parametrize("target", [0.05, 0.10, 0.15])
+def test_straight_curve_needs_few_calls(target):
+    """E0 nearly in proportion to the code, as the ladder makes it: the interpolation saves the bisection's calls."""
+    e0 = Counted(linear)
+    assert search(e0, target).evaluations <= 5
 
 
 def test_linear_known_codes():
