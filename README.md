@@ -14,8 +14,9 @@ accumulates it). Headline: activation energy within 10 % at under 1.5 uA.
 
 nosh_thermo, nosh_mirror and nosh_divider are drawn (layout/) and every bench simulates their extraction; the ladder
 and the ring are schematic. Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).
-Figures from `signoff run signoff/nosh_watch.toml` and `signoff run signoff/nosh_core.toml` on this machine,
-2026-12-22 (the same runs as CI's `make test`), unless a row names another run.
+Figures from the CI run: `.ci/run` (`make test`: `signoff run` on signoff/nosh_watch.toml and signoff/nosh_core.toml)
+on a clean clone with ../shared beside it and an empty HOME, 2026-12-22: exit 0 in 27.1 minutes, SIGNOFF OPEN for
+nosh_watch (every open row in signoff/pending), SIGNOFF PASS for nosh_core; its figures are in build/signoff/ after it.
 
 | row | figure | netlist |
 |---|---|---|
@@ -23,9 +24,9 @@ Figures from `signoff run signoff/nosh_watch.toml` and `signoff run signoff/nosh
 | e0_005 / e0_010 / e0_015 at slow | -1.84 / +0.07 / +0.29 % (codes 27, 53, 79) | extracted core |
 | e0_005 / e0_010 / e0_015 at fast | -1.27 / +0.14 / -0.26 % (codes 32, 65, 100) | extracted core |
 | e0_*_fast_lv (fast, 70 C, 1.08 V; project rows, RV2) | -0.98 / -0.69 / -0.22 % (codes 32, 63, 95) | extracted core |
-| core_e0_005 / 010 / 015 (nosh_core.toml), worst corner | -1.86 % (slow) / -0.35 % (tt) / -0.46 % (tt) | extracted core |
-| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim) | 1.98 % (stretch 2.5 % met) | extracted core |
-| stab (worst of the three typical codes) | 64.7 deg (slow); 65.9 tt, 65.6 fast | extracted core |
+| core_e0_005 / 010 / 015 (nosh_core.toml), worst corner | -1.84 % (slow) / -0.34 % (tt) / -0.46 % (tt) | extracted core |
+| sigma (E0 at 0.15 eV over 50 mismatch samples, before trim, code 85) | 2.00 % (stretch 2.5 % met) | extracted core |
+| stab (worst of the three typical codes) | 64.7 deg (slow); 65.9 tt, 65.7 fast | extracted core |
 | osc_f_cold (slow, -20 C, 1.08 V, code 79 = 0.15 eV) | 182.1 Hz (at least 40) | extracted core, schematic ring |
 | osc_f_fast_lv (fast, 70 C, 1.08 V, code 95; project row) | 1259.8 Hz (40..25,000) | extracted core, schematic ring |
 | idd (27 C, 1.2 V, code 29 = 0.05 eV) | 1.240 / 1.294 / 1.377 uA at slow / tt / fast (at most 1.5) | extracted core, schematic ring |
@@ -34,7 +35,7 @@ Figures from `signoff run signoff/nosh_watch.toml` and `signoff run signoff/nosh
 | chain_tt (tt, 70 C, code 29, counter co-simulated) | cnt 106, count_err 0 | extracted core, schematic ring, RTL |
 | chain at slow / tt / fast | count_err 0 / 0 / 0 (cnt 48 / 83 / 124; 36 / 11 / 4 pieces) | extracted core, schematic ring, RTL |
 | track_tt / track_010 / track_005 (E0 from f, tt) | -0.77 % / -0.10 % / +1.07 % | extracted core, schematic ring |
-| planted faults | divider without Cc: stab fails (36.7..42.4 deg); divider pattern slip: lvs fails | |
+| planted faults | divider without Cc: stab fails (36.7..42.4 deg); divider pattern slip: lvs of nosh_divider fails | extracted core |
 
 Rows not built yet (the model, the power, accumulate and flag logic, the flow) stand in signoff/pending with their
 reasons; the verdict is SIGNOFF OPEN for nosh_watch until they are, and SIGNOFF PASS for nosh_core.

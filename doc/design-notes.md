@@ -176,3 +176,13 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
 The specification names sg13_lv_nmos for the thermosensor; the design uses sg13_hv_nmos for M1, M1c and M2 (and
 M3..M7). D1 above gives the char_thermo figures behind it: at 0.15 nA the lv device's V_GS is 0.3 mV at fast, 70 C,
 so g1 cannot clear the ladder's full scale, and its off-current (22 nA at fast, 70 C) exceeds I_D2.
+
+## CI time
+- .ci/run on a clean clone (2026-12-22, this machine, 8 cores): 34.6 min with the drawn leaves extracted, against 11 min
+  before. The chain bench at fast (20 min, its continued transient) was the longest run, and started six minutes
+  into the run; nosh_core.toml's run after it took 7 min, most of it three e0 trims of about 20 simulations each.
+  Changes: the trim search interpolates on the nearly proportional E0(code) with a bisection guard (nosh/trim.py:
+  4 to 7 simulations a target on near-straight curves, at most 10 on the tests' curved ones, against 9), and the
+  chain bench is listed first in signoff/nosh_watch.toml. Then (clean clone, 2026-12-22): 27.1 min, exit 0; the e0
+  bench at tt took 9 simulations for its three targets; the chain at fast, about 21 min from its start four minutes
+  in, is still the longest run.
