@@ -56,7 +56,7 @@ signoff/nosh_core.toml.
      - n = 2 at 0.15 eV: the flag cannot trip within a shelf life.
      - serious
      - Rule: form cnt^2 x 2^21 before the shift; logic not built yet (next release).
-     - Pending: issue4_case1_flag_reach (signoff/pending).
+     - Pending: flag_reach_n2 (signoff/pending).
    * - 2nd review, case 2
      - A wclk pulse shorter than an oscillator period is missed.
      - serious
