@@ -50,7 +50,7 @@ reasons; the verdict is SIGNOFF OPEN for nosh_watch until they are, and SIGNOFF 
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 87.4 x 34.7 um | 3,035 um^2 | 22 units (M3, M4, ten M5, ten M6) common centroid in a ring of dummies; M7 and Cc beside |
 
-KLayout DRC clean on the kit's deck, LVS matched and extracted (C only) by `signoff run signoff/nosh_core.toml`; the
+Sizes and areas, KLayout DRC clean on the kit's deck, LVS matched and extracted (C only): `signoff run signoff/nosh_core.toml` in the CI run above (2026-12-22); the
 picture is `make layout_png`.
 
 ### Crossings (RV2)
