@@ -26,10 +26,10 @@ crst rst_n 0 1p
 aadc [osc_buf wclk rst_n] [osc_d wclk_d rst_n_d] adc_half
 .model adc_half adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
 acnt [osc_d wclk_d rst_n_d]
-+ [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d] nosh_counter_vl
++ [c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d] nosh_counter_vl
 .model nosh_counter_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/nosh_counter_cosim.vvp"] delay=1n
-adac [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d]
-+ [cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 win] dac_d
+adac [c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d]
++ [cnt21 cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 win] dac_d
 .model dac_d dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
 .tran 0.2u {tstop}
 .control

@@ -30,15 +30,15 @@ aadc  [osc wclk rst_n] [osc_d wclk_d rst_n_d] adc_vdd2
 
 * ---- the counter: inputs in the module's port order, then outputs, vectors MSB first
 acnt  [osc_d wclk_d rst_n_d]
-+     [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10
++     [c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10
 +      c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d] nosh_counter_vl
 .model nosh_counter_vl d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/nosh_counter_cosim.vvp"] delay=1n
 
 * ---- digital to analog
-adac  [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10
+adac  [c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10
 +      c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 win_d]
-+     [cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10
++     [cnt21 cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10
 +      cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0 win] dac_vdd
 .model dac_vdd dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
@@ -47,7 +47,7 @@ adac  [c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10
 .control
 set num_threads=1
 save v(osc) v(wclk) v(win)
-save v(cnt20) v(cnt19) v(cnt18) v(cnt17) v(cnt16) v(cnt15) v(cnt14) v(cnt13) v(cnt12) v(cnt11) v(cnt10)
+save v(cnt21) v(cnt20) v(cnt19) v(cnt18) v(cnt17) v(cnt16) v(cnt15) v(cnt14) v(cnt13) v(cnt12) v(cnt11) v(cnt10)
 save v(cnt9) v(cnt8) v(cnt7) v(cnt6) v(cnt5) v(cnt4) v(cnt3) v(cnt2) v(cnt1) v(cnt0)
 tran 1u 50m
 * osc rising edges in (wclk edge 2, wclk edge 3], from the analog node
@@ -60,7 +60,7 @@ let periods = floor((tw3 - to1) / tosc) - floor((tw2 - to1) / tosc)
 * cnt at the end of the run, bits read at vdd/2
 let last = length(time) - 1
 let cnt = 0
-foreach b cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
+foreach b cnt21 cnt20 cnt19 cnt18 cnt17 cnt16 cnt15 cnt14 cnt13 cnt12 cnt11 cnt10 cnt9 cnt8 cnt7 cnt6 cnt5 cnt4 cnt3 cnt2 cnt1 cnt0
   let cnt = 2 * cnt + (v($b)[last] gt 0.6)
 end
 echo "cnt = $&cnt"

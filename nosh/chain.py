@@ -4,7 +4,7 @@ in pieces where ngspice stops (Sim.run_continued, doc/design-notes.md N1).
 - pwl_from: a bench source given by absolute breakpoints, as a PWL that starts at a piece's start t0.
 - counter_state_at: the counter's state at a time of a piece, from the log that rtl/nosh_counter_cosim.sv writes.
 - window_periods: the oscillator's rising edges between the first two rising edges of wclk, over all pieces.
-- cnt_at_end: the counter's cnt[20:0] read from its bridged outputs at the end of the last piece.
+- cnt_at_end: the counter's cnt[21:0] read from its bridged outputs at the end of the last piece.
 """
 
 from __future__ import annotations
@@ -15,7 +15,7 @@ from .edges import rising_edges
 from .osc import joined
 from .sim import SimError
 
-CNT_BITS = 21
+CNT_BITS = 22
 STATE_FIELDS = 6  # rsyn wtog wsyn run cnt win
 
 
@@ -63,7 +63,7 @@ def window_periods(pieces, osc_level: float, wclk_level: float) -> tuple[int, li
 
 
 def cnt_at_end(piece, level: float) -> int:
-    """cnt[20:0] from v(cnt20) .. v(cnt0) at the last point; a bit between the levels is an error."""
+    """cnt[21:0] from v(cnt21) .. v(cnt0) at the last point; a bit between the levels is an error."""
     cnt = 0
     for b in range(CNT_BITS - 1, -1, -1):
         v = float(piece.col(f"v(cnt{b})")[-1])

@@ -24,11 +24,11 @@ module nosh_counter (
     input  logic        osc,    // oscillator pulses, the block's clock
     input  logic        wclk,   // window clock (rising edge = window edge), asynchronous
     input  logic        rst_n,  // asynchronous reset, active low
-    output logic [20:0] cnt,    // osc pulses in the last complete window, saturating
+    output logic [21:0] cnt,    // osc pulses in the last complete window, saturating
     output logic        win     // one osc cycle high after a window edge has updated cnt
 );
 
-    localparam int CNT_W  = 21;  // count width: 60 s at 20 kHz is 1.2e6 < 2^21
+    localparam int CNT_W  = 22;  // largest window 2,245,920 (N11, RV3): 22 bits, 1.87x margin
     localparam int RSYN_W = 2;   // reset synchroniser stages
     localparam int WSYN_W = 3;   // window toggle: two synchroniser stages + one history flop
     localparam logic [CNT_W-1:0] CNT_MAX = {CNT_W{1'b1}};

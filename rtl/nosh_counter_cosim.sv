@@ -25,7 +25,7 @@ module nosh_counter_cosim (
     input  wire        osc,
     input  wire        wclk,
     input  wire        rst_n,
-    output wire [20:0] cnt,
+    output wire [21:0] cnt,
     output wire        win
 );
 
@@ -61,8 +61,8 @@ module nosh_counter_cosim (
             counter.rsyn = s_rsyn[1:0];
             counter.wtog = s_wtog[0];
             counter.wsyn = s_wsyn[2:0];
-            counter.run  = s_run[20:0];
-            counter.cnt  = s_cnt[20:0];
+            counter.run  = s_run[21:0];
+            counter.cnt  = s_cnt[21:0];
             counter.win  = s_win[0];
         end
     end

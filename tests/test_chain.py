@@ -49,7 +49,7 @@ def test_state_at_garbled_fails():
         counter_state_at("abc 0 0 0 0 0 0\n", 1e-3)
 
 
-NAMES = ["time", "v(osc)", "v(wclk)"] + [f"v(cnt{b})" for b in range(21)]
+NAMES = ["time", "v(osc)", "v(wclk)"] + [f"v(cnt{b})" for b in range(22)]
 
 
 def chain_piece(t0, t_end, f, wclk_at, cnt=0, n=40000, stopped=False):
@@ -59,7 +59,7 @@ def chain_piece(t0, t_end, f, wclk_at, cnt=0, n=40000, stopped=False):
     wclk = np.zeros(n)
     for w in wclk_at:
         wclk[(t0 + t >= w) & (t0 + t < w + 1e-6)] = 1.2
-    bits = [np.full(n, 1.2 * ((cnt >> b) & 1)) for b in range(21)]
+    bits = [np.full(n, 1.2 * ((cnt >> b) & 1)) for b in range(22)]
     return Piece(t0, NAMES, np.column_stack([t, osc, wclk] + bits), stopped)
 
 
@@ -83,7 +83,7 @@ def test_window_needs_two_wclk_edges():
 
 def test_cnt_read_out():
     assert cnt_at_end(chain_piece(0.0, 1e-4, 30000.0, (), cnt=111, n=100), 0.6) == 111
-    assert cnt_at_end(chain_piece(0.0, 1e-4, 30000.0, (), cnt=(1 << 21) - 1, n=100), 0.6) == (1 << 21) - 1
+    assert cnt_at_end(chain_piece(0.0, 1e-4, 30000.0, (), cnt=(1 << 22) - 1, n=100), 0.6) == (1 << 22) - 1
 
 
 def test_cnt_unknown_bit_fails():

@@ -2,13 +2,13 @@
 //
 // Reference: the bench counts every osc rising edge itself and snapshots that count at each
 // wclk rising edge; the window between wclk edges k-1 and k must give exactly the number of
-// osc rising edges in (t_{k-1}, t_k], saturated at 2^21-1. osc edges fall on odd picoseconds
+// osc rising edges in (t_{k-1}, t_k], saturated at 2^22-1. osc edges fall on odd picoseconds
 // and wclk edges on even picoseconds, so the two never coincide and the reference is exact.
 // The first window after any reset is partial and is only checked for arriving.
 //
 // Cases: incommensurate periods with 2 ns wclk pulses against a 1 us osc period; random
 // windows of 3..300 osc periods; a wclk pulse longer than many osc periods; a faster osc;
-// saturation (windows of 2^21-1 and 2^21 edges), then recovery; reset in mid-window.
+// saturation (windows of 2^22-1 and 2^22 edges), then recovery; reset in mid-window.
 // Last line: "N passed, M failed"; exit code 1 on any failure.
 
 `default_nettype none
@@ -16,7 +16,7 @@
 
 module tb_nosh_counter;
 
-    localparam int          CNT_W   = 21;
+    localparam int          CNT_W   = 22;
     localparam longint      CNT_MAX = (64'd1 << CNT_W) - 1;
     localparam int          SEED    = 20240531;
 
@@ -186,8 +186,8 @@ module tb_nosh_counter;
         end
         drain("phase 3");
 
-        // Phase 4: fast osc (6.668 ns) and saturation: windows of 2^21-1 and 2^21 edges
-        // (both give 2^21-1), then normal windows (running count restarted). 1 ns pulses.
+        // Phase 4: fast osc (6.668 ns) and saturation: windows of 2^22-1 and 2^22 edges
+        // (both give 2^22-1), then normal windows (running count restarted). 1 ns pulses.
         set_osc_hp(3_334);
         repeat (4) @(posedge osc);
         wclk_after_edges(10, 1_000);

@@ -13,7 +13,7 @@
 
 module tb_nosh_counter_reset;
 
-    localparam int CNT_W = 21;
+    localparam int CNT_W = 22;
     localparam int OUT_W = CNT_W + 1;         // cnt and win
 
     logic             osc;                    // x until the oscillator starts

@@ -9,7 +9,7 @@ logic comes later.
 | osc | in | oscillator pulses; the clock of the whole block |
 | wclk | in | window clock, asynchronous; a rising edge ends a window (its pulse may be far shorter than an osc period) |
 | rst_n | in | asynchronous reset, released in the osc domain through a two-flop synchroniser |
-| cnt[20:0] | out | osc pulses in the last complete window, saturating at 2^21-1 |
+| cnt[21:0] | out | osc pulses in the last complete window, saturating at 2^22-1 |
 | win | out | high for one osc cycle when a window edge has been taken and cnt updated |
 
 How it works: a toggle flop clocked by wclk's rising edge (reset by rst_n) changes once per
@@ -18,7 +18,7 @@ synchronised toggle is a window edge. The edge is taken on the third osc rising 
 the wclk edge; that osc edge stores the running count in cnt and counts as the first pulse of
 the new window. So cnt is the number of osc rising edges in (t_a, t_b] for consecutive wclk
 edges t_a, t_b: a window of N osc periods gives N exactly, and no pulse is lost or counted
-twice. The running count saturates at 2^21-1 and stays there until the window edge.
+twice. The running count saturates at 2^22-1 and stays there until the window edge.
 49 flip-flops, all with asynchronous reset (Yosys `synth`: 49 DFFs, 84 gates).
 
 Limits of use:
@@ -50,8 +50,8 @@ The main bench counts every osc edge itself and snapshots the count at each wclk
 expected value of each window is exact (osc edges sit on odd picoseconds, wclk edges on even
 ones: they never coincide). Cases: incommensurate periods with 2 ns wclk pulses against a
 1 us osc period, 60 random windows of 3..300 periods, windows of exactly 1, 2, 3, 4, 37, 38
-and 1000 edges, a wclk pulse 40 osc periods long, windows of 2^21-1 and 2^21 edges (both give
-2^21-1) and the recovery after them, reset in mid-window. Mutations tried and caught:
+and 1000 edges, a wclk pulse 40 osc periods long, windows of 2^22-1 and 2^22 edges (both give
+2^22-1) and the recovery after them, reset in mid-window. Mutations tried and caught:
 off-by-one at the window edge (either way), no saturation, wrong edge detection, toggle
 stuck, win stuck high, cnt or the toggle not reset. Not caught (not visible in zero-delay
 RTL): registers reset by rst_n directly instead of the synchronised reset.
