@@ -1,8 +1,10 @@
-# nosh-watch: build and check.
+# ----------------------------------------------------------------------------
+# Makefile: nosh-watch build, checks and design runs
+# ----------------------------------------------------------------------------
 #   make test       what CI runs: netlists, layout, RTL, the nosh/ tests, then signoff run on both configurations
 #   make demo       the core at typical: the E0 trim and fit (e0 bench at tt)
 #   make crossings  the blocks' shortest benches at the crossings of the ranges (not in CI)
-.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens crossings layout_png clean
+.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens crossings layout_png plots datasheet ring model model_smoke logic flow clean
 all: netlist rtl opguess
 
 netlist:
@@ -24,6 +26,17 @@ layout:
 # doc/nosh_core_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout
 	$(or $(PYTHON_EXE),python3) doc/plot_layout.py
+
+# the datasheet's plots and figure tables from a sign-off run's folder (RUN; LABEL names the run in the docs)
+RUN   ?= build/signoff/nosh_watch
+LABEL ?=
+plots:
+	python3 -m pip install --quiet matplotlib
+	python3 doc/plots.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
+
+# rewrites the generated blocks of doc/datasheet.md and README.md
+datasheet:
+	python3 doc/datasheet_tables.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # the typical operating point as a .nodeset guess for the mismatch bench (design notes N4)
 opguess: netlist
@@ -58,6 +71,31 @@ crossings: netlist layout opguess
 	  --out build/signoff/crossings 2>&1 | tee build/crossings.log
 	-signoff sim benches/crossings/crossings.toml count_range --corner fast_lv \
 	  --out build/signoff/count_range 2>&1 | tee build/count_range.log
+
+# the ring alone: f / I_OUT at the five fit temperatures, one corner at a time (design bench ring, R3)
+ring: netlist layout opguess
+	for c in tt slow fast; do signoff sim signoff/nosh_watch.toml ring --corner $$c --out build/signoff/ring_$$c || exit 1; done
+
+# the model's rows (bench model) one corner at a time, outside signoff run
+model: netlist layout opguess
+	for c in tt slow fast; do signoff sim signoff/nosh_watch.toml model --corner $$c --out build/signoff/model_$$c || exit 1; done
+
+# the model's smoke bench against known answers, in Icarus and in Verilator (also run by make pytest)
+model_smoke:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/tb_nosh_afe.vvp model/nosh_afe.sv model/tb/tb_nosh_afe.sv
+	vvp -n build/model/tb_nosh_afe.vvp +nosh_afe_params=tests/cases/nosh_afe_synthetic.params
+	verilator --binary --timing -Wall -Wno-fatal -j 1 --Mdir build/model/vl --top-module tb_nosh_afe -o vtb \
+	  model/nosh_afe.sv model/tb/tb_nosh_afe.sv > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	build/model/vl/vtb +nosh_afe_params=tests/cases/nosh_afe_synthetic.params
+
+# the logic bench (model parameters at typical, tb_nosh_logic in Icarus and Verilator, reset test)
+logic: netlist layout opguess
+	signoff sim signoff/nosh_watch.toml logic --corner tt --out build/signoff/logic
+
+# nosh_logic through the stock OpenROAD flow (flow/run.sh, work folder under the run's folder), slack and violations
+flow:
+	signoff sim signoff/nosh_watch.toml flow --corner tt --out build/signoff/flow
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
-"""chain bench (rows chain_tt, chain): the whole chain on transistors with the window counter co-simulated
-(benches/chain_piece.sp), run in pieces where ngspice stops; prints periods (the oscillator's rising edges in the
-window), cnt (the counter's count of that window) and count_err = cnt - periods."""
+# ----------------------------------------------------------------------------
+# benches/chain.py: the whole chain with the window counter co-simulated
+# ----------------------------------------------------------------------------
+"""Rows chain_tt, chain: prints periods, cnt and count_err = cnt - periods."""
 
 import re
 from pathlib import Path

@@ -1,11 +1,8 @@
-* chain: the whole chain on transistors with the window counter (rtl/nosh_counter.sv) co-simulated through d_cosim (rows chain_tt, chain)
-* Typical 0.05 eV code; rst_n released at 0.2 ms, wclk rising edges at 0.5 ms and 4.2 ms (about 100 oscillator periods
-* at 70 C typical); the counter's cnt after the second edge is the window (0.5 ms, 4.2 ms]. benches/chain.py runs this
-* deck in pieces where ngspice stops (doc/design-notes.md N1): it sets {tstop}, writes the window clock and reset
-* sources (vwclk, vrst: 10 kohm into 1 pF below, 20 ns edges, wclk pulses 1 us wide) from the piece's start on,
-* holds the nodes of a new piece by .ic, and hands the counter's state over through nosh_counter_state.in
-* (rtl/nosh_counter_cosim.sv). It then counts the oscillator's rising edges in the window on the analog node and
-* prints count_err = cnt - periods.
+* ----------------------------------------------------------------------------
+* benches/chain_piece.sp: one piece of the chain bench's run
+* ----------------------------------------------------------------------------
+* Rows chain_tt, chain: the whole chain with rtl/nosh_counter.sv co-simulated (d_cosim), typical 0.05 eV code,
+* the corner's temperature; benches/chain.py sets {tstop}, the wclk and rst_n sources and the counter's state.
 * Needs $ROOT/build/rtl/nosh_counter_cosim.vvp (make rtl).
 .param tstop=4.4m
 .include $ROOT/spice/nosh_codes.spice

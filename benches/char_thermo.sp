@@ -1,7 +1,8 @@
-* char_thermo: decision D1 (and R4): V_GS of sg13_lv_nmos and sg13_hv_nmos candidates at the design currents, and their
-* off-current (V_GS = 0, V_DS = 0.6 V), at the corner's temperature (run at slow, -20 C, and fast, 70 C). Design bench.
-* Candidates: the thermosensor and divider unit (6/4) at 200 nA (M1, M1c, M3) and at 0.15 nA (M2, M4 at 0.15 eV, cold),
-* and a long narrow lv device (1/10).
+* ----------------------------------------------------------------------------
+* benches/char_thermo.sp: V_GS and off-current of lv and hv NMOS candidates
+* ----------------------------------------------------------------------------
+* Decision D1 (R4), design bench at slow and fast: 6/4 units at 200 nA and 0.15 nA, lv 1/10 at 200 nA,
+* off-current at V_GS = 0, V_DS = 0.6 V.
 I1 0 a1 200n
 Xhv1 a1 a1 0 0 sg13_hv_nmos w=6u l=4u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 I2 0 a2 200n

@@ -1,11 +1,8 @@
-* cosim_smoke: nosh_counter (rtl/nosh_counter.sv) co-simulated in ngspice through d_cosim (Icarus)
-* Serves no locked row: shows that the d_cosim set-up works (the chain benches use the same).
-* No PDK: ideal sources, 1.2 V logic levels, room temperature.
-* osc 1 kHz, wclk 1 us pulses every 20.5 ms from 5 ms, rst_n low for the first 2 ms.
-* Prints cnt = the count of the last complete window (wclk edges 2 and 3), periods = the osc
-* rising edges between those wclk edges counted from the analog waveform (expected: equal).
-* Needs $ROOT/build/rtl/nosh_counter_cosim.vvp (make -C rtl cosim). $ROOT is the repository
-* root, filled in by the sign-off tool; by hand: make -C rtl smoke (see rtl/README.md).
+* ----------------------------------------------------------------------------
+* benches/cosim_smoke.sp: the window counter co-simulated through d_cosim, ideal sources
+* ----------------------------------------------------------------------------
+* No row and no kit: shows the d_cosim set-up that the chain bench uses; cnt and periods must be equal.
+* Needs $ROOT/build/rtl/nosh_counter_cosim.vvp; by hand: make -C rtl smoke (rtl/README.md).
 
 .param vdd=1.2
 

@@ -1,6 +1,7 @@
-"""count_range bench (review RV3; make crossings, at fast, 70 C, 1.08 V): trim the code to 0.05 eV at this corner
-with I_REF at 200 nA, then run the whole chain with I_REF at 180, 200 and 220 nA and print f and the pulses in a
-60 s window; the largest is what the window counter must hold."""
+# ----------------------------------------------------------------------------
+# benches/count_range.py: the largest window count against I_REF
+# ----------------------------------------------------------------------------
+"""Design bench (RV3): the code is trimmed at I_REF 200 nA, then I_REF runs at 180, 200 and 220 nA."""
 
 from nosh.core_e0 import FIT_TEMPS_C, measure, trim
 from nosh.osc import frequency

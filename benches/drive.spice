@@ -1,7 +1,7 @@
-* Bench drive shared by the nosh-watch benches (not part of the IP): the bench's I_REF source and the E0 code pins.
-* I_REF: {iref} (200 nA, set by each deck) pulled out of iref by a current source with 1 Gohm beside it (a real
-* source's output resistance).
-* Code pins: each bit of {code} from a source at vddd or 0 through 1 kohm, with 1 us edges where a bench ramps them.
+* ----------------------------------------------------------------------------
+* benches/drive.spice: the benches' I_REF source and E0 code pins
+* ----------------------------------------------------------------------------
+* Not part of the IP. I_REF: {iref} with 1 Gohm beside it; each code bit from vddd or 0 through 1 kohm.
 Iref iref 0 {iref}
 Rref iref 0 1G
 Ve0 ve0 0 {vddd*(code-2*floor(code/2))}

@@ -1,6 +1,7 @@
-"""e0 bench (rows e0_005, e0_010, e0_015 and their stretch rows): at this corner, trim the code to each target
-E0 and print the fitted E0's error after trim. The log also gives, at each trimmed code and temperature,
-M1's V_DS against 4 U_T (R6), the divider's source v(s) (R1) and the V_DS of M1c and M2."""
+# ----------------------------------------------------------------------------
+# benches/e0.py: E0 error after trim at 0.05, 0.10, 0.15 eV
+# ----------------------------------------------------------------------------
+"""Rows e0_*; the log gives V_DS(M1) against 4 U_T (R6), v(s) (R1) and V_DS of M1c, M2."""
 
 from nosh.arrhenius import K_EV, err_pct
 from nosh.core_e0 import FIT_TEMPS_C, trim

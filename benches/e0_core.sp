@@ -1,12 +1,7 @@
-* e0: I_OUT of the core, loaded by the oscillator, at the five fit temperatures -20..70 C (rows e0_*; code set by the trim)
-* Two .dc sweeps from {tstart} (25 C; 47.5 or 2.5 C where nosh/core_e0.py starts again), one up to 70 C and one down
-* to -20 C in 22.5 C steps, each point starting from the one before; the first point is solved from the typical
-* solution as a guess. A cold point solved from nothing failed at fast, 1.08 V, and a hot one at ff MOS with wcs
-* passives, each falling back to an unsettled transient op (review RV1, design notes N6). itl2 = 200 (50 by default)
-* lets Newton finish each step where its currents are a few pA (code 127).
-* Each writes temperature, I_OUT, M1's drain d1 (its V_DS, R6), g1, the
-* divider's source s (R1), the thermosensor drains id1s, id2s (V_DS of M1c and M2), and the drains of M6 (iout)
-* and M5 (d5).
+* ----------------------------------------------------------------------------
+* benches/e0_core.sp: I_OUT of the core at the five fit temperatures
+* ----------------------------------------------------------------------------
+* Rows e0_* (code set by the trim): two .dc sweeps from {tstart} up to 70 C and down to -20 C (design notes N6).
 .param code=30
 .param tstart=25
 .csparam tstart={tstart}

@@ -1,5 +1,7 @@
-* e0_mismatch: E0 of the core at the typical 0.15 eV design code, before trim, fitted at -20, 27 and 70 C (rows sigma, sigma_stretch)
-* One mismatch sample a run; the post script fits ln(I_OUT) against 1/kT and prints e0_ev.
+* ----------------------------------------------------------------------------
+* benches/e0_mismatch.sp: E0 of one mismatch sample, typical 0.15 eV code
+* ----------------------------------------------------------------------------
+* Rows sigma, sigma_stretch: before trim, I_OUT at -20, 27 and 70 C; the post script fits and prints e0_ev.
 .include $ROOT/spice/nosh_codes.spice
 .param code={code_015}
 .options abstol=1e-15

@@ -1,4 +1,7 @@
-"""Post script of e0_mismatch: fits ln(I_OUT) at -20, 27 and 70 C (from the run's log) against 1/kT, prints e0_ev."""
+# ----------------------------------------------------------------------------
+# benches/e0_mismatch_post.py: E0 of one mismatch sample from three temperatures
+# ----------------------------------------------------------------------------
+"""Fails unless the log's sweep points are at -20, 27 and 70 C."""
 
 import os
 from pathlib import Path

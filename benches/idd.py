@@ -1,6 +1,7 @@
-"""idd bench (row idd): the whole chain at the typical 0.05 eV design code (spice/nosh_codes.spice) at this
-corner's 27 C and 1.2 V; prints the analog supply's mean current over whole oscillator periods (ia_ua: vdda,
-with I_REF's master) and the logic supply's apart (id_ua: the bench's kit-cell load on vddd)."""
+# ----------------------------------------------------------------------------
+# benches/idd.py: supply currents over whole oscillator periods
+# ----------------------------------------------------------------------------
+"""Row idd (ia_ua, with I_REF's master); id_ua is vddd's, the bench's kit-cell load."""
 
 import math
 import re

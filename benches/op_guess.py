@@ -1,9 +1,7 @@
-"""Builds build/opguess/core_nodeset.spice (make opguess): the typical operating point (27 C, 1.2 V, no mismatch) of
-the core loaded by the oscillator, as .nodeset lines, the guess from which the e0 and e0_mismatch sweeps start.
-
-Without it some starts fall back to an unsettled transient op (design notes N4, RV1). The code pins are left out
-(each run sets its own code); nodes that a netlist lacks (inside an extracted leaf) are ignored by ngspice.
-"""
+# ----------------------------------------------------------------------------
+# benches/op_guess.py: typical operating point as .nodeset for the sweeps
+# ----------------------------------------------------------------------------
+"""Writes build/opguess/core_nodeset.spice (make opguess; design notes N4, N6); code pins left out."""
 
 import os
 import re

@@ -1,5 +1,7 @@
-"""osc bench (row osc_f_cold): at this corner, trim the code to 0.15 eV, then run the whole chain at the
-corner's temperature and print the oscillator frequency over whole periods."""
+# ----------------------------------------------------------------------------
+# benches/osc.py: oscillator frequency at the code trimmed to 0.15 eV
+# ----------------------------------------------------------------------------
+"""Rows osc_f_cold, osc_f_fast_lv; the corner's temperature must be a fit temperature."""
 
 from nosh.core_e0 import FIT_TEMPS_C, trim
 from nosh.osc import frequency

@@ -1,7 +1,7 @@
-* osc_f: the whole chain at one code; the run that the osc, track and idd benches measure the oscillator in
-* nosh/osc.py sets {tstop} and {tstep} from the expected period, starts n1 at 0 V (.ic) so that the ring starts at
-* once, and continues the run where ngspice stops (Sim.run_continued, doc/design-notes.md N1): every node is saved
-* for that, and the piece is written to piece.raw. nosh/osc.py measures v(osc), i(Vm) and the supply currents.
+* ----------------------------------------------------------------------------
+* benches/osc_f.sp: the whole chain at one code, for f
+* ----------------------------------------------------------------------------
+* Run by nosh/osc.py for the osc, track and idd benches, in pieces where ngspice stops (design notes N1).
 .param code=86
 .param tstop=40m
 .param tstep=10u

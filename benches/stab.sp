@@ -1,7 +1,8 @@
-* stab: phase margin of the divider's source-setting loop (row stab), worst of the typical codes for 0.05, 0.10, 0.15 eV (R1)
-* The core's blocks are instanced one by one so that the loop can be broken at M7's gate, a capacitive load only: a
-* series source there (0 V at DC) injects the AC test signal, and T = -v(d5)/v(vg7). The oscillator's input loads
-* iout. (A 1 GH / 1 F break gave a response corrupted above 1 MHz by its 1e24 impedance ratio: design notes N9.)
+* ----------------------------------------------------------------------------
+* benches/stab.sp: phase margin of the divider's source-setting loop
+* ----------------------------------------------------------------------------
+* Row stab, worst of the typical codes for 0.05, 0.10, 0.15 eV (R1): an AC source in series with M7's gate,
+* T = -v(d5)/v(vg7) (design notes N9); the oscillator's input loads iout.
 .param code=29
 .include $ROOT/spice/nosh_codes.spice
 .csparam code_005={code_005}

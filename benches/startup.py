@@ -1,8 +1,7 @@
-"""startup bench (rows startup, startup_10us): trim the code to 0.15 eV at this corner (the smallest legal I_OUT),
-ramp both supplies from 0 over the ramp time given (100u or 10u), and print I_OUT's error at 5 ms against its
-settled (DC) value, with each slow node of the I_D2 and I_OUT paths at 5 ms (R5). A fast ramp stops ngspice
-(design notes N1, RV4): the run goes on in pieces, and I_OUT is averaged over the part of 4.9..5.1 ms that lies in
-the piece holding 5 ms."""
+# ----------------------------------------------------------------------------
+# benches/startup.py: I_OUT 5 ms after a supply ramp
+# ----------------------------------------------------------------------------
+"""Rows startup (100u), startup_10us (10u); I_OUT averaged over 4.9..5.1 ms of one piece (N1, RV4)."""
 
 import sys
 

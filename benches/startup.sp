@@ -1,6 +1,7 @@
-* startup: the core and the oscillator from a ramp of both supplies over {tramp}; I_OUT and the slow nodes at 5 ms (rows startup, startup_10us; R5, RV4)
-* benches/startup.py continues the run where ngspice stops (Sim.run_continued, design notes N1) and gives each piece
-* its start t0 in the whole run, so that the supply ramp goes on from where the last piece left it.
+* ----------------------------------------------------------------------------
+* benches/startup.sp: core and oscillator from a ramp of both supplies
+* ----------------------------------------------------------------------------
+* Rows startup, startup_10us (R5, RV4): benches/startup.py sets {tramp} and each piece's start t0 (N1).
 .param code=86
 .param tramp=100u
 .param tstop=5.1m

@@ -1,5 +1,7 @@
-* Bench supplies (not part of the IP): vdda and vddd from {vdd} and {vddd} through 10 ohm each;
-* Via and Vid read the supply currents.
+* ----------------------------------------------------------------------------
+* benches/supply.spice: the benches' supplies through 10 ohm
+* ----------------------------------------------------------------------------
+* Not part of the IP: vdda from {vdd}, vddd from {vddd}; Via and Vid read the supply currents.
 Vsa vsa 0 {vdd}
 Via vsa vsa1 0
 Rsa vsa1 vdda 10

@@ -1,7 +1,7 @@
-"""supply_sens bench (review RV5; a design bench, `make supply_sens`): at this corner, trim the code to 0.15 eV, then
-take I_OUT at -20, 25 and 70 C and the oscillator's f at 25 C with both supplies at 1.08 and at 1.32 V; print each
-sensitivity in %/V (the change over the mean), f / I_OUT's, and the rate's for n = 1, 2, 3 (the rate goes as f^n).
-The log gives the V_DS of the divider's outputs M6 (iout - s) and M5 (d5 - s) at each supply."""
+# ----------------------------------------------------------------------------
+# benches/supply_sens.py: supply sensitivity of I_OUT, f and the rate
+# ----------------------------------------------------------------------------
+"""Design bench (RV5): both supplies at 1.08 and 1.32 V; %/V is the change over the mean."""
 
 from nosh.core_e0 import FIT_TEMPS_C, measure, trim
 from nosh.osc import frequency

@@ -1,7 +1,7 @@
-"""track benches (row track_tt: `track.py 015`; the project's rows track_005 and track_010: `track.py 005` and
-`track.py 010`, separate benches so that they run side by side): trim the code on I_OUT to each target E0 at this
-corner, run the whole chain at the five fit temperatures, fit ln(f) against 1/kT and print the error of E0 from the
-frequency; the log gives f / I_OUT at each temperature and its drift (R3)."""
+# ----------------------------------------------------------------------------
+# benches/track.py: E0 from the oscillator's frequency over five temperatures
+# ----------------------------------------------------------------------------
+"""Rows track_tt (015), track_005, track_010: the code is trimmed on I_OUT, not on f."""
 
 import sys
 

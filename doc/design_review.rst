@@ -24,18 +24,22 @@ signoff/nosh_core.toml.
      - Accumulator and flag cannot span the legal settings (n = 3 at 0.05 eV saturates; n = 2 at 0.15 eV never
        trips).
      - serious
-     - ashift[5:0] pin; logic not built yet (next release).
-     - Pending: rows logic_bench, logic_reset (signoff/pending).
+     - ashift[5:0] pin: acc += cnt^n >> ashift, saturating (rtl/nosh_accum.sv); ashift 16 for n = 3 at 0.05 eV.
+     - Row logic_bench (bench logic, tb_nosh_logic's 30-day records on the model's counts): n = 3, 0.05 eV, 70 C,
+       ashift 16: acc[63:48] 11,559 at 30 days, no saturation; n = 2, 0.15 eV, -20 C, ashift 0: 0x8000 reached
+       after 24.0 days (tt, 2026-12-23).
    * - R3
      - f/I_OUT of the ring drifts with temperature, so E0 from f reads low (track_tt).
      - serious
      - Each ring sink made of the bias diode's own unit (design notes N5): drift 0.5 % over -20..70 C.
-     - Rows track_tt, track_005, track_010 at typical.
+     - Rows track_tt, track_005, track_010 at typical; design bench ring (make ring: f/I_OUT at the five fit
+       temperatures, drift 0.43..0.68 % at tt, slow, fast); rows model_f_* (the model takes K(T) from it).
    * - R4
      - lv NMOS cannot carry the sub-nA branches (V_GS near 0, off-current above I_D2).
      - serious
      - sg13_hv_nmos for M1, M1c, M2 and M3..M7 (decision D1).
-     - Bench char_thermo (make char_thermo, design notes D1); rows e0_* and core_e0_* at every corner.
+     - Bench char_thermo (make char_thermo, design notes D1); rows e0_* and core_e0_* at every corner; planted fault
+       tests/faults/divider_m7_lv.patch (M7 as lv: row model_f_27 fails at fast).
    * - R5
      - Start-up budgeted at 0.2 nA where the smallest legal I_OUT is about 0.15..0.25 nA.
      - moderate
@@ -55,8 +59,9 @@ signoff/nosh_core.toml.
    * - 2nd review, case 1
      - n = 2 at 0.15 eV: the flag cannot trip within a shelf life.
      - serious
-     - Rule: form cnt^2 x 2^21 before the shift; logic not built yet (next release).
-     - Pending: flag_reach_n2 (signoff/pending).
+     - Rule: n = 2 forms cnt^2 x 2^21 before the shift (rtl/nosh_accum.sv).
+     - Row logic_bench: n = 2, 0.15 eV, constant 5 C, ashift 0, thr 0x8000: the flag trips after 7.0 days (bench
+       logic at tt, 2026-12-23).
    * - 2nd review, case 2
      - A wclk pulse shorter than an oscillator period is missed.
      - serious
@@ -84,9 +89,10 @@ signoff/nosh_core.toml.
    * - RV3
      - Fast, 70 C, 1.08 V, 0.05 eV: 2.08e6 pulses in 60 s against cnt's 2,097,151.
      - serious
-     - Measured with I_REF 10 % low and high (bench count_range, make crossings); the largest count is in N11. The
-       widths follow in the next release.
-     - make crossings (count_range at fast_lv); the logic bench's case at that count is pending (logic_bench).
+     - Measured with I_REF 10 % low and high (bench count_range, make crossings); the largest count is in N11. cnt
+       is 22 bits, the power 66 bits, acc 64 bits (rtl/nosh_logic.sv).
+     - make crossings (count_range at fast_lv); row logic_bench: windows of 2,245,920 and 2^22-1 in tb_nosh_logic
+       (2,245,920^3 exact in acc).
    * - RV4
      - A 10 us supply ramp stopped ngspice at 6 us and the bench read nothing.
      - moderate

@@ -1,8 +1,7 @@
-"""Draws doc/nosh_core_layout.png, the core's three drawn leaves side by side (make layout_png).
-
-Reads build/layout/nosh_{thermo,mirror,divider}.gds (make layout) with KLayout's Python module, places them in one
-view with their names, and shows the layers that tell the drawing: n-well, active, poly, metal 1..3, TopMetal1.
-"""
+# ----------------------------------------------------------------------------
+# doc/plot_layout.py: the core's three drawn leaves side by side
+# ----------------------------------------------------------------------------
+"""make layout_png: reads build/layout/*.gds with KLayout's Python module ($PYTHON_EXE)."""
 
 import sys
 from pathlib import Path

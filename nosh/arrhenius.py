@@ -1,13 +1,8 @@
-"""Arrhenius fit: activation energy E0 from a value measured at several temperatures.
-
-The IP gives I_OUT = I_REF * exp(-E0 / (k*T)).  Taking logs,
-
-    ln(I_OUT) = ln(I_REF) - E0 * x,    x = 1 / (k*T),  T = temp_c + 273.15 K,
-
-so a least-squares line of ln(value) against x has slope -E0 (in eV, with k in eV/K)
-and intercept ln(prefactor), the value extrapolated to x = 0 (infinite temperature).
-A value that falls as the temperature falls gives a positive E0.
-"""
+# ----------------------------------------------------------------------------
+# nosh/arrhenius.py: activation energy from ln(value) against 1/kT
+# ----------------------------------------------------------------------------
+"""ln(value) = ln(prefactor) - E0 / kT, T = temp_c + 273.15 K: a value that falls
+as the temperature falls gives E0 > 0."""
 
 from __future__ import annotations
 

@@ -1,4 +1,6 @@
-"""Entry point shared by the command benches and post scripts in benches/."""
+# ----------------------------------------------------------------------------
+# nosh/bench.py: entry point of the command benches and post scripts
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 

@@ -1,11 +1,7 @@
-"""Measurements of the chain bench (benches/chain.py): the whole chain with the co-simulated window counter, run
-in pieces where ngspice stops (Sim.run_continued, doc/design-notes.md N1).
-
-- pwl_from: a bench source given by absolute breakpoints, as a PWL that starts at a piece's start t0.
-- counter_state_at: the counter's state at a time of a piece, from the log that rtl/nosh_counter_cosim.sv writes.
-- window_periods: the oscillator's rising edges between the first two rising edges of wclk, over all pieces.
-- cnt_at_end: the counter's cnt[21:0] read from its bridged outputs at the end of the last piece.
-"""
+# ----------------------------------------------------------------------------
+# nosh/chain.py: the chain bench's measurements over a run's pieces
+# ----------------------------------------------------------------------------
+"""Pieces come from Sim.run_continued (N1); the state log from rtl/nosh_counter_cosim.sv."""
 
 from __future__ import annotations
 

@@ -1,11 +1,7 @@
-"""E0 of the core at one corner: the five-temperature fit of I_OUT for a code, and the trim to a target.
-
-Used by the e0, osc, startup and track benches. `measure(sim, code)` runs benches/e0_core.sp (two .dc sweeps of
-temperature from 25 C, up to 47.5 and 70 C and down to 2.5 and -20 C) and fits ln(I_OUT) against 1/kT; where a
-sweep does not converge (the run fails: nosh.sim.log_faults), it starts again from 47.5 C, then from 2.5 C;
-`trim(sim, target, runs)` searches the code whose fitted E0 is nearest the target (nosh.trim.search), reusing the
-runs of codes that an earlier search of the same bench made.
-"""
+# ----------------------------------------------------------------------------
+# nosh/core_e0.py: the core's five-temperature E0 fit and code trim
+# ----------------------------------------------------------------------------
+"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6); trim reuses earlier runs."""
 
 from __future__ import annotations
 

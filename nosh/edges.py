@@ -1,4 +1,6 @@
-"""Threshold crossings of a sampled waveform."""
+# ----------------------------------------------------------------------------
+# nosh/edges.py: threshold crossings of a sampled waveform
+# ----------------------------------------------------------------------------
 
 from __future__ import annotations
 

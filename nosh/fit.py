@@ -1,13 +1,7 @@
-"""Command line: Arrhenius fit of a two-column file.
-
-    python3 -m nosh.fit FILE [--target EV]
-
-FILE holds one point a line: temperature in C, then the current in A, separated by
-whitespace; '#' starts a comment.  Prints `e0_ev = ...`, `prefactor = ...`,
-`max_resid = ...` and `points = ...` (and `err_pct = ...` with --target), one
-`name = number` a line.  Exits 2 with a message on stderr when the file is missing,
-garbled or cannot be fitted.
-"""
+# ----------------------------------------------------------------------------
+# nosh/fit.py: command line Arrhenius fit of a two-column file
+# ----------------------------------------------------------------------------
+"""python3 -m nosh.fit FILE [--target EV]; exits 2 on a missing, garbled or unfittable file."""
 
 from __future__ import annotations
 

@@ -1,13 +1,7 @@
-"""Oscillator frequency of the whole chain at one code and temperature (benches/osc_f.sp).
-
-The run's length follows the period expected from the core's DC I_OUT: T = 5 C_L vdda / I_OUT (R3), with
-C_L about 0.235 pF on each stage including its parasitics.  The run lasts 12 T; the first two rising edges of
-osc are start-up, and every whole period after them counts.  Where ngspice stopped and the run was continued
-(Sim.run_continued, N1), the pieces are joined where the next one starts (each piece overlaps the next by its
-last step, which is dropped), so a period may span a join: the next piece starts from every node of the point
-where it joins.  f is the number of periods over their summed length; I_OUT and the supply currents are
-averaged over the periods that lie inside one piece (see measure).  Fewer than three periods is an error.
-"""
+# ----------------------------------------------------------------------------
+# nosh/osc.py: oscillator frequency of the whole chain at one code
+# ----------------------------------------------------------------------------
+"""f counts periods across the joins of pieces; currents average only periods inside one piece (N1)."""
 
 from __future__ import annotations
 
@@ -102,13 +96,14 @@ def measure(pieces, level: float):
 
 
 def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "",
-              params: dict | None = None) -> OscRun:
-    """f of the whole chain at `code` and `temp_c`; `params` sets more of the deck's parameters (vdd, vddd, iref)."""
+              params: dict | None = None, run_periods: int = RUN_PERIODS) -> OscRun:
+    """f of the whole chain at `code` and `temp_c`; `params` sets more of the deck's parameters (vdd, vddd, iref);
+    the run lasts `run_periods` expected periods."""
     params = params or {}
     vdd = float(params.get("vdd", sim.env.get("SIGNOFF_VDD", "1.2")))
     t = expected_period(iout_dc_a, vdd)
     pieces = sim.run_continued(name or f"osc_c{code:03d}_t{temp_c:+06.1f}", "osc_f.sp",
-                               {**params, "code": code, "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
+                               {**params, "code": code, "tstep": f"{t / 400:.4g}"}, run_periods * t,
                                first_extra=".ic v(xcco.n1)=0\n", temp=temp_c)
     f, (io, ia, idd), n = measure(pieces, vdd / 2)
     return OscRun(code, temp_c, f, io, ia, idd, n, len(pieces))

@@ -1,12 +1,7 @@
-"""Runs ngspice decks for the command benches.
-
-A command bench (signoff's `command = ...`) gets the corner's model header and the cells' netlist as files
-($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and a folder of its own ($SIGNOFF_DIR). `Sim` joins them with one of the
-project's bench decks (benches/*.sp, plain ngspice decks with a title line), sets `.param` values in front of
-the deck's own defaults, runs ngspice in batch with one thread, and returns its output. Any failure (ngspice
-exits non-zero, prints an error, or leaves out a file the deck writes) raises SimError: a simulation that
-could not run is never read as a result.
-"""
+# ----------------------------------------------------------------------------
+# nosh/sim.py: runs ngspice decks for the command benches
+# ----------------------------------------------------------------------------
+"""Every failure raises SimError, the transient-op fall-back in a DC or OP run too (N6)."""
 
 from __future__ import annotations
 

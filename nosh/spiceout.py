@@ -1,10 +1,7 @@
-"""Readers for ngspice output: `name = number` figures and `wrdata` number tables.
-
-Numbers are plain decimals with an optional exponent (5, -3.2, .5, 1.234e-09, 1E+3).
-nan, inf, SPICE scale suffixes (1.2u) and anything else are not numbers here, and a
-figure or table entry that is not a number raises: a measurement that did not run
-must not pass as a value.
-"""
+# ----------------------------------------------------------------------------
+# nosh/spiceout.py: readers of name = number figures and wrdata tables
+# ----------------------------------------------------------------------------
+"""nan, inf and SPICE suffixes (1.2u) are not numbers here: such a figure raises."""
 
 from __future__ import annotations
 

@@ -1,8 +1,7 @@
-"""Reader for ngspice's binary raw files (the control command `write FILE` in a batch run).
-
-Only real data is read (transient and dc plots). A header without its fields, complex data, or a body whose
-length does not match the header raises SpiceOutError: a file cut short is not a shorter run.
-"""
+# ----------------------------------------------------------------------------
+# nosh/spiceraw.py: reader of ngspice binary raw files
+# ----------------------------------------------------------------------------
+"""Real data only; a body shorter than its header says raises (not a shorter run)."""
 
 from __future__ import annotations
 

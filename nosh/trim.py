@@ -1,21 +1,8 @@
-"""Trim-code search: the code whose measured E0 is nearest a target.
-
-E0 rises with the 7-bit code (0..127), nearly in proportion (E0 = e dV / eta, dV = code x LSB).
-Each E0 costs a five-temperature simulation and fit, so the search interpolates: the two ends,
-then, each round, the code that the line through the bracket's ends gives (about 4 calls for a
-straight E0(code)).  A round that does not halve the bracket ends with a bisection step, so
-that a curved E0(code) costs at most about twice the bisection's ceil(log2(hi - lo)).  Each code is
-simulated at most once per search.
-
-Rules:
-  * e0(lo) < e0(hi) is required (checked at the ends); otherwise TrimError.
-  * A target below e0(lo) returns lo with clipped = "low"; above e0(hi) returns hi
-    with clipped = "high".  A target equal to an end's E0 is not clipped.
-  * Otherwise the search keeps e0(a) < target <= e0(b) until b = a + 1, and the two
-    neighbours are compared: the target at or below 0.5 * (e0(a) + e0(b)) returns
-    a, above it returns b.  A target exactly between two codes returns the lower.
-The result depends only on the E0 values returned, never on timing or order of arrival.
-"""
+# ----------------------------------------------------------------------------
+# nosh/trim.py: the code whose measured E0 is nearest a target
+# ----------------------------------------------------------------------------
+"""Needs e0(lo) < e0(hi); ties go to the lower code; a target outside e0(lo)..e0(hi)
+returns that end with clipped set."""
 
 from __future__ import annotations
 

@@ -1,21 +1,9 @@
-// nosh_counter: window counter of nosh-watch (architecture.md sections 2 and 6).
-//
-// Counts the oscillator pulses osc in each window marked by the rising edges of wclk.
-// osc is the clock of the whole block. wclk is asynchronous and its pulse may be much
-// shorter than one osc period, so its level is never sampled: a toggle flop clocked by
-// wclk's rising edge changes once per edge, a two-flop synchroniser brings the toggle into
-// the osc domain, and every change of the synchronised toggle is a window edge.
-//
-// Timing in osc edges: a wclk edge at time t is taken at the third osc rising edge after t
-// (first edge: sync stage 1, second: sync stage 2, third: the latch). Every osc rising edge
-// belongs to exactly one window (the edge that latches starts the new window), so cnt is the
-// number of osc rising edges in (t_a, t_b] for consecutive wclk edges t_a, t_b: a window of
-// N osc periods gives N exactly. At least one osc edge must fall between two wclk edges (two
-// wclk edges within one osc period cancel in the toggle); keep windows above two osc periods
-// for margin against metastability. The first window after reset is partial.
-//
-// rst_n asserts asynchronously everywhere; its release reaches the osc domain through a
-// two-flop reset synchroniser.
+// ----------------------------------------------------------------------------
+// nosh_counter.sv: window counter, osc pulses between wclk edges
+// ----------------------------------------------------------------------------
+// wclk's level is never sampled: a toggle on its rising edge, synchronised into osc's
+// domain. cnt is the number of osc rising edges in (t_a, t_b] for wclk edges t_a, t_b;
+// wclk edges must be more than one osc period apart. The first window after reset is partial.
 
 `default_nettype none
 `timescale 1ns/1ps

@@ -1,22 +1,9 @@
-// nosh_counter_cosim: top level for ngspice's d_cosim (simulation="ivlng"); simulation only.
-//
-// d_cosim's Icarus shim writes 0 to every input at the start of simulation, before any
-// process waits on it, and afterwards passes only changes. A rst_n held low from t = 0 thus
-// never gives the negedge that the asynchronous resets wait for: the wclk-domain toggle
-// (clocked only by wclk, which has no edge during reset) stays x, and so do win and, after
-// the first window, cnt. Here the inputs reach the counter one tick (1 ps) late, so each
-// starts as x and its first value arrives as an edge (x -> 0 on rst_n is a negedge).
-//
-// Ports as nosh_counter, in the same order: d_cosim takes the inputs in port order, then the
-// outputs, each vector MSB first.
-//
-// Continued runs (benches/chain.py, doc/design-notes.md N1): ngspice 45 can stop a whole-chain
-// transient, and the bench then starts a new piece of the run from an earlier point. So that the
-// counter goes on as it was, this wrapper writes the counter's whole state, with the time, to
-// nosh_counter_state.log in the run's folder each time the state changes, and a new piece whose
-// folder holds nosh_counter_state.in (one line of that log, written by the bench) loads that state
-// 10 ps after its start, after the first input values have arrived as edges. Without that file the
-// counter starts from reset as before. The counter itself has no such port.
+// ----------------------------------------------------------------------------
+// nosh_counter_cosim.sv: nosh_counter for ngspice d_cosim, simulation only
+// ----------------------------------------------------------------------------
+// Inputs reach the counter 1 ps late, so a rst_n held low from t = 0 still arrives as an
+// edge (d_cosim's Icarus shim writes 0 before any process waits). State logged to
+// nosh_counter_state.log and loaded from nosh_counter_state.in for continued runs (N1).
 
 `default_nettype none
 `timescale 1ns/1ps

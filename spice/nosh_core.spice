@@ -1,6 +1,7 @@
-* nosh_core: mirror, ladder, thermosensor and divider. Ports: supplies, the bench's I_REF pin, the E0 code,
-* and iout, the divider's output (M6's drain), which sinks I_OUT from the oscillator's input diode.
-* Estimated wire loads: 5 fF on every net of this level (dropped for a block once it is drawn).
+* ----------------------------------------------------------------------------
+* spice/nosh_core.spice: mirror, ladder, thermosensor and divider
+* ----------------------------------------------------------------------------
+* iout is M6's drain, sinking I_OUT from the oscillator's input diode. Wire loads: 5 fF a net (estimates).
 .subckt nosh_core vdda vddd vss iref di_ecode[6] di_ecode[5] di_ecode[4] di_ecode[3] di_ecode[2] di_ecode[1] di_ecode[0] iout
 xmir vdda vss iref g1 d5 id1s id1 id2s id2 nosh_mirror
 xlad vddd vss g1 d1 g2 di_ecode[6] di_ecode[5] di_ecode[4] di_ecode[3] di_ecode[2] di_ecode[1] di_ecode[0] nosh_ladder

@@ -1,5 +1,7 @@
-* nosh_watch: the analog part of the IP: the core and the oscillator, with the estimated wire loads between blocks
-* (20 fF a net, dropped once the level is drawn). The logic (rtl/) takes do_osc; benches co-simulate it.
+* ----------------------------------------------------------------------------
+* spice/nosh_watch.spice: the IP's analog part, core and oscillator
+* ----------------------------------------------------------------------------
+* Wire loads between blocks: 20 fF a net (estimates). The logic (rtl/) takes do_osc.
 .subckt nosh_watch vdda vddd vss iref di_ecode[6] di_ecode[5] di_ecode[4] di_ecode[3] di_ecode[2] di_ecode[1] di_ecode[0] do_osc
 xcore vdda vddd vss iref di_ecode[6] di_ecode[5] di_ecode[4] di_ecode[3] di_ecode[2] di_ecode[1] di_ecode[0] iout nosh_core
 xcco vdda vss iout do_osc nosh_cco

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_arrhenius.py: the Arrhenius fit and its command line
+# ----------------------------------------------------------------------------
 """Arrhenius fit (nosh.arrhenius) and its command line (nosh.fit).
 
 Known answers: synthetic I = 200e-9 * exp(-E0/(k*T)) at -20, 2.5, 25, 47.5 and 70 C,

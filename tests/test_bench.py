@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_bench.py: a bench's exit code and one-line failure
+# ----------------------------------------------------------------------------
 """nosh.bench.run: a bench's exit code, and the one-line failure of a bench that could not measure."""
 
 import pytest

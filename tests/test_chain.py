@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_chain.py: the chain bench's measurements on synthetic pieces
+# ----------------------------------------------------------------------------
 """nosh.chain: source shifting, the counter's state log, the window count over pieces and the cnt read-out."""
 
 import numpy as np

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_core_e0.py: the core's sweeps joined, and their restarts
+# ----------------------------------------------------------------------------
 """nosh.core_e0.measure: the two sweeps joined into the five fit temperatures, and the restarts from other
 temperatures where a sweep did not converge (the runs are faked; their tables carry a known E0)."""
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_osc.py: oscillator frequency and currents from synthetic waveforms
+# ----------------------------------------------------------------------------
 """nosh.osc: frequency and mean currents over the whole periods of a run in pieces, from synthetic waveforms."""
 
 import numpy as np

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_sim_log.py: which ngspice output lines void a run
+# ----------------------------------------------------------------------------
 """nosh.sim.log_faults: which lines of ngspice's output void a run."""
 
 from pathlib import Path

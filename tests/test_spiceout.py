@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_spiceout.py: the figure and table readers of ngspice output
+# ----------------------------------------------------------------------------
 """ngspice output readers (nosh.spiceout): figures from `name = number` lines, wrdata tables."""
 
 import pytest

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_spiceraw.py: the binary raw reader, whole, garbled and cut short
+# ----------------------------------------------------------------------------
 """nosh.spiceraw: a binary raw file of known content, and files that are garbled or cut short."""
 
 import numpy as np

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# tests/test_trim.py: trim search on synthetic E0(code) curves
+# ----------------------------------------------------------------------------
 """Trim-code search (nosh.trim) against synthetic E0(code) curves with known nearest codes."""
 
 import math

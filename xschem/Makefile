@@ -1,4 +1,6 @@
-# nosh-watch leaf schematics, the only source of the leaves: netlist them with xschem.
+# ----------------------------------------------------------------------------
+# xschem/Makefile: netlists the five leaf schematics with xschem
+# ----------------------------------------------------------------------------
 #   make -C xschem netlist   build/xschem/nosh_<leaf>.spice, one .subckt each
 
 PDK_ROOT ?= /opt/pdk

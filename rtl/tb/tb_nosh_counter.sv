@@ -1,15 +1,8 @@
-// tb_nosh_counter: self-checking Icarus bench for rtl/nosh_counter.sv.
-//
-// Reference: the bench counts every osc rising edge itself and snapshots that count at each
-// wclk rising edge; the window between wclk edges k-1 and k must give exactly the number of
-// osc rising edges in (t_{k-1}, t_k], saturated at 2^22-1. osc edges fall on odd picoseconds
-// and wclk edges on even picoseconds, so the two never coincide and the reference is exact.
-// The first window after any reset is partial and is only checked for arriving.
-//
-// Cases: incommensurate periods with 2 ns wclk pulses against a 1 us osc period; random
-// windows of 3..300 osc periods; a wclk pulse longer than many osc periods; a faster osc;
-// saturation (windows of 2^22-1 and 2^22 edges), then recovery; reset in mid-window.
-// Last line: "N passed, M failed"; exit code 1 on any failure.
+// ----------------------------------------------------------------------------
+// tb_nosh_counter.sv: self-checking Icarus bench of nosh_counter
+// ----------------------------------------------------------------------------
+// osc edges on odd ps, wclk edges on even ps: the bench's own edge count is exact.
+// Last line: "N passed, M failed"; exit code 1 on a failure.
 
 `default_nettype none
 `timescale 1ns/1ps

@@ -1,12 +1,8 @@
-// tb_nosh_counter_reset: reset test for rtl/nosh_counter.sv.
-//
-// Every register starts unknown (Icarus 4-state). osc and wclk are unknown at first too and
-// wclk rises while the block is in reset. rst_n falls with no osc edge around, so the
-// asynchronous reset alone must clear the outputs; then osc runs through the reset, the
-// release, and four windows. Every output bit is sampled shortly after rst_n falls and in
-// the middle of every osc cycle after that.
-// Prints "reset_x = N", N = number of output bits seen as x or z in any sample (0 expected);
-// exit code 1 if N > 0.
+// ----------------------------------------------------------------------------
+// tb_nosh_counter_reset.sv: reset test of nosh_counter
+// ----------------------------------------------------------------------------
+// Every output bit sampled from rst_n's fall on (no clock yet), through release and windows.
+// Prints "reset_x = N" (bits seen x or z); exit code 1 if N > 0.
 
 `default_nettype none
 `timescale 1ns/1ps

@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# benches/model.py: the model against the transistors, and its ntot
+# ----------------------------------------------------------------------------
+"""Rows model_f_m20, model_f_27, model_f_70, model_ntot (doc/design-notes.md, "Model"); writes nosh_afe.params and
+model_f.csv in $SIGNOFF_DIR for the datasheet."""
+
+from nosh import bench, model_params, model_run
+from nosh.arrhenius import err_pct
+from nosh.core_e0 import FIT_TEMPS_C
+from nosh.osc import frequency
+from nosh.sim import Sim, SimError
+
+F_TEMPS_C = (-20.0, 27.0, 70.0)
+NTOT_TEMPS_C = (-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0)
+NTOT_WINDOWS = 2      # 60 s windows at each temperature
+NTOT_TARGET_EV = 0.45
+CHAIN_PERIODS = 9     # expected periods a chain run (about 6 measured after the start-up edges)
+IREF_A = model_params.IREF0_A
+
+
+def main() -> int:
+    sim = Sim.from_env()
+    d = sim.workdir
+    b = model_params.collect(sim, "trim")
+    p = b.params
+    pfile = d / "nosh_afe.params"
+    pfile.write_text(model_params.format_params(p))
+    print(model_params.report(b))
+    code = b.codes[0.15]
+
+    # the transistors: the whole chain at the trimmed 0.15 eV code
+    f_tr = {}
+    for tc in F_TEMPS_C:
+        rows = b.core[code].rows["iout"]
+        i_dc = rows[FIT_TEMPS_C.index(tc)] if tc in FIT_TEMPS_C else p.iout_a(code, tc)
+        r = frequency(sim, code, tc, i_dc, name=f"chain_t{tc:+06.1f}", run_periods=CHAIN_PERIODS)
+        print(f"# chain code {code} {tc:6.1f} C: f {r.f_hz:.5g} Hz, I_OUT {r.iout_a:.4e} A "
+              f"({r.periods} periods, {r.pieces} piece(s))")
+        f_tr[tc] = r.f_hz
+
+    # the model: the three codes at the fit temperatures, and the 0.15 eV code at 27 C
+    cases = [(c, tc, p.vdda0, IREF_A) for c in b.codes.values() for tc in FIT_TEMPS_C]
+    cases += [(code, tc, p.vdda0, IREF_A) for tc in F_TEMPS_C if tc not in FIT_TEMPS_C]
+    pts = model_run.points(pfile, cases, d / "model_points")
+    for c, tc, i, f in pts:
+        want = p.f_hz(c, tc)
+        if abs(f / want - 1) > 1e-6:
+            raise SimError(f"the model gives {f:.6g} Hz at code {c}, {tc} C; its equations give {want:.6g} Hz")
+    f_model = {(c, tc): (i, f) for c, tc, i, f in pts}
+    for tc, name in zip(F_TEMPS_C, ("m20", "27", "70")):
+        fm = f_model[(code, tc)][1]
+        print(f"# model code {code} {tc:6.1f} C: f {fm:.5g} Hz against {f_tr[tc]:.5g} Hz")
+        print(f"f_err_{name}_pct = {err_pct(fm, f_tr[tc]):.4f}")
+
+    target = {c: t for t, c in b.codes.items()}
+    lines = ["code,target_ev,temp_c,iout_model_a,f_model_hz,f_transistor_hz"]
+    for c, tc, _, _ in cases:
+        i, f = f_model[(c, tc)]
+        ftr = f"{f_tr[tc]:.6g}" if c == code and tc in f_tr else ""
+        lines.append(f"{c},{target[c]:.2f},{tc:g},{i:.6e},{f:.6e},{ftr}")
+    (d / "model_f.csv").write_text("\n".join(lines) + "\n")
+
+    # ntot: n = 3, 60 s windows of the model's counts into the accumulator
+    cnt_top = 1.05 * 60.0 * max(p.f_hz(code, tc) for tc in NTOT_TEMPS_C)
+    ashift = model_run.choose_ashift(cnt_top)
+    win = model_run.ntot(pfile, code, p.vdda0, NTOT_TEMPS_C, ashift, NTOT_WINDOWS, d / "model_ntot")
+    inc = model_run.increments(win)
+    for tc, cnt, acc in win:
+        print(f"# ntot {tc:6.1f} C: window count {cnt}, acc {acc}")
+    e_tot = model_run.ntot_ev(inc)
+    print(f"# ntot: code {code}, ashift {ashift}, {NTOT_WINDOWS} windows of 60 s at each of "
+          + ", ".join(f"{t:g}" for t in NTOT_TEMPS_C) + " C")
+    print(f"ntot_ev = {e_tot:.6f}")
+    print(f"ntot_err_pct = {err_pct(e_tot, NTOT_TARGET_EV):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run("model", main)

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# tests/test_datasheet_tables.py: marked blocks rewritten, and runs that cannot be read
+# ----------------------------------------------------------------------------
+"""The generator rewrites only what lies between its marks and fails on a run it cannot read."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+from doc import datasheet_tables as dt
+from nosh.results import ResultsError
+
+DOC = """# head
+keep this
+<!-- begin: a -->
+old text
+<!-- end: a -->
+keep that
+<!-- begin: b -->
+<!-- end: b -->
+"""
+
+
+def test_rewrites_only_marked_blocks(tmp_path, monkeypatch):
+    monkeypatch.setattr(dt, "BLOCKS", {"a": lambda run: "new a\n", "b": lambda run: "new b\n"})
+    p = tmp_path / "doc.md"
+    p.write_text(DOC)
+    assert dt.rewrite(p, run=None) == ["a", "b"]
+    assert p.read_text() == DOC.replace("old text\n", "new a\n").replace("<!-- begin: b -->\n", "<!-- begin: b -->\nnew b\n")
+    assert dt.rewrite(p, run=None) == ["a", "b"]   # a second run gives the same text
+    assert p.read_text().count("new a") == 1
+
+
+def test_unknown_or_unclosed_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dt, "BLOCKS", {"a": lambda run: "x\n"})
+    p = tmp_path / "doc.md"
+    p.write_text(DOC)                              # block b has no generator
+    with pytest.raises(ResultsError):
+        dt.rewrite(p, run=None)
+    p.write_text("<!-- begin: a -->\nno end\n")
+    with pytest.raises(ResultsError):
+        dt.rewrite(p, run=None)
+    assert p.read_text() == "<!-- begin: a -->\nno end\n"  # left as it was
+
+
+def test_run_without_values_fails(tmp_path, monkeypatch, capsys):
+    run = tmp_path / "nosh_watch"
+    (run / "spec").mkdir(parents=True)
+    (run / "report.json").write_text('{"verdict": "OPEN"}')
+    doc = tmp_path / "doc.md"
+    doc.write_text(DOC)
+    monkeypatch.setattr(sys, "argv", ["datasheet_tables.py", "--run", str(run), str(doc)])
+    assert dt.main() == 1
+    assert "values.csv" in capsys.readouterr().err
+    assert doc.read_text() == DOC

@@ -148,7 +148,7 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
 
 ## Layout (release 0.2)
 - layout/nosh_core.tcl (make layout) runs Magic in batch on the kit's rc and draws each leaf by the proc of its name in
-  layout/nosh_thermo.tcl, nosh_mirror.tcl, nosh_divider.tcl, with the kit's device generators and the few helpers of
+  layout/nosh_thermo.tcl, nosh_mirror.tcl, nosh_divider.tcl, with the kit's device generators and the few procs of
   layout/nosh_lib.tcl; one GDS a leaf in build/layout. signoff/nosh_core.toml (kind analog) checks KLayout DRC, LVS
   and extraction, and the core's E0 rows on the extracted leaves; signoff/nosh_watch.toml simulates the same
   extraction in every bench. No wire load was inside the three leaves; the estimates on the nets between leaves
@@ -176,6 +176,157 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
 The specification names sg13_lv_nmos for the thermosensor; the design uses sg13_hv_nmos for M1, M1c and M2 (and
 M3..M7). D1 above gives the char_thermo figures behind it: at 0.15 nA the lv device's V_GS is 0.3 mV at fast, 70 C,
 so g1 cannot clear the ladder's full scale, and its off-current (22 nA at fast, 70 C) exceeds I_D2.
+
+## Benches and measurement code
+What the files' heads no longer say (each head names the file's rows; N1, N4, N6 and N9 give the reasons).
+- Command benches (signoff's `command`) get $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR; nosh/sim.py puts the
+  deck's title line first, then the header, the netlist and the run's `.param` values (which replace the deck's own
+  `.param` defaults of the same name), then the deck; ngspice runs in batch with one thread. A non-zero exit, an error
+  line or a file the deck should have written and did not voids the run (SimError).
+- benches/e0_core.sp and nosh/core_e0.py: each sweep steps 22.5 C, each point from the one before, the first from the
+  typical solution (build/opguess); itl2 = 200 (50 by default) lets Newton finish steps where currents are a few pA
+  (code 127). Columns: temperature, I_OUT, d1 (M1's V_DS, R6), g1, s (R1), id1s and id2s (V_DS of M1c and M2), the
+  drains of M6 (iout) and M5 (d5).
+- nosh/trim.py: E0 rises nearly in proportion to the code, so each round probes where the line through the
+  bracket's ends meets the target (about 4 simulations on a straight E0(code)); a round that does not halve the
+  bracket ends with a bisection step (at most about twice ceil(log2(hi - lo)) on a curved one). Each code runs once a
+  search; the bracket keeps e0(a) < target <= e0(b) down to b = a + 1, and the nearer neighbour wins, the lower on a
+  tie. A target equal to an end's E0 is not clipped. The result depends only on the E0 values, not on their order.
+- benches/osc_f.sp and nosh/osc.py: the run lasts 12 periods of T = 5 C_L vdda / I_OUT (C_L 0.235 pF a stage with its
+  parasitics) at the core's DC I_OUT; n1 starts at 0 V so that the ring starts at once; the first two rising edges of
+  osc are start-up; fewer than three whole periods is an error. Pieces overlap by their last step, which is dropped.
+- benches/chain_piece.sp and nosh/chain.py: rst_n rises at 0.2 ms, wclk at 0.5 and 4.2 ms (about 100 periods at 70 C,
+  typical), both from 10 kohm into 1 pF with 20 ns edges (wclk 1 us high); the window is (0.5 ms, 4.2 ms]. cnt[21:0]
+  is read from the bridged outputs at the end of the last piece.
+- benches/op_guess.py: the typical op (27 C, 1.2 V, no mismatch) of benches/e0_mismatch.sp; nodes a netlist lacks
+  (inside an extracted leaf) are ignored by ngspice.
+- benches/cosim_smoke.sp: osc 1 kHz, wclk 1 us pulses every 20.5 ms from 5 ms, rst_n low for 2 ms; cnt is the
+  window between wclk edges 2 and 3.
+- nosh/fit.py: one point a line, temperature in C and current in A; prints e0_ev, prefactor, max_resid, points (and
+  err_pct with --target).
+
+## Ring bench (R3)
+benches/ring.sp and nosh/ring.py: nosh_cco with its Schmitt, buffer and the kit buffer load of osc_f.sp, fed at iin by
+a current sink with 100 Gohm beside it (about 7 pA at iin's 0.7 V, counted in i(Vm) with the rest); 8 expected
+periods, measured as nosh/osc.py measures the chain. Bench ring (make ring) feeds the core's I_OUT at the typical
+0.15 and 0.05 eV design codes (85, 29) at the five fit temperatures. K = f / I_OUT (signoff sim ring, 2026-12-23):
+| corner | K at -20 / 70 C, 0.15 eV code (Hz/A) | drift over -20..70 C, 0.15 / 0.05 eV code | K(0.05 eV) / K(0.15 eV) |
+|---|---|---|---|
+| tt | 7.416e11 / 7.378e11 | 0.51 % / 1.20 % | 0.998 .. 1.015 |
+| slow | 7.514e11 / 7.463e11 | 0.68 % / 1.12 % | 0.996 .. 1.014 |
+| fast | 7.457e11 / 7.425e11 | 0.43 % / 0.92 % | 1.003 .. 1.017 |
+1 / (5 C_L vdda) is 7.6e11 Hz/A for C_L 0.22 pF at 1.2 V; at slow (1.08 V, cap wcs) and fast (1.32 V, cap bcs) the
+supply and the capacitor's corner move K in opposite directions.
+
+## Model (release 0.3)
+model/nosh_afe.sv, with parameters from the same corner's block runs (nosh/model_params.py), in the symbols of
+architecture.md section 1:
+- I_OUT = A(code) I_REF exp(-E0(code) / kT); E0(code) = E0_0 + dE0 code (I_REF / I_REF0), dE0 = e LSB / eta (dV =
+  code x LSB, and LSB follows I_REF); ln A(code) = lnA_0 + dlnA code (I_REF / I_REF0), since rppd's tc1 gives the
+  factor exp(-e dV0 a / (eta k)).
+- f = K(T) I_OUT vdda0 / vdda: K(T) linear in T between the ring bench's five points (the end segments beyond them),
+  vdda0 the corner's supply (the period is 5 C_L vdda / I_OUT).
+- wcount: f integrated over each window, the fraction of a cycle carried to the next; osc's rising edges fall where
+  the phase passes a whole cycle (with pulses = 1).
+Parameter sources: the core's sweep (benches/e0_core.sp, nosh.core_e0.measure) at three codes, each fitted over the
+five temperatures (E0, prefactor); E0 and ln(prefactor / I_REF0) are least-squares lines in the code. `--codes trim`
+trims 0.05, 0.10 and 0.15 eV at the corner first; `--codes design` takes spice/nosh_codes.spice. K(T) from the ring
+bench fed the 0.15 eV code's I_OUT at each fit temperature. The params file holds vdda0, iref0, e0_0, de0, lna_0,
+dlna, nk and the `k temp_c hz_per_a` points; the model stops on a missing or garbled file.
+Left out of the model: I_OUT's own supply dependence (-22..-25 %/V, N8; the model moves f by vdda0 / vdda only); K's
+dependence on current (up to 1.7 % between the 0.05 and 0.15 eV codes' currents, ring bench above), so the model at
+the 0.05 eV code is off by about that; the bend of ln I_OUT about its Arrhenius line (largest fit residual 0.1 % at
+tt, 1.3 % at fast); E0 in exact proportion to I_REF (measured ratios 0.901 and 1.099 at 180 and 220 nA, RV review).
+Bench model (signoff sim model, 2026-12-23; transistors: the whole chain, nosh.osc.frequency, at the trimmed 0.15 eV
+code, 9 expected periods a run; ntot: seven temperatures -20..70 C, two 60 s windows each, the model's counts into
+rtl/nosh_accum.sv, n = 3; run times with three benches side by side on this machine):
+| corner | codes (0.05 / 0.10 / 0.15 eV) | f error at -20 / 27 / 70 C | ntot | ashift | run |
+|---|---|---|---|---|---|
+| tt | 29 / 57 / 85 | -0.12 / +0.11 / -0.01 % | 0.44677 eV, -0.72 % | 1 | 7.5 min |
+| slow | 27 / 53 / 79 | -0.33 / +0.26 / -0.23 % | 0.45013 eV, +0.03 % | 1 | 9.7 min |
+| fast | 32 / 65 / 100 | +1.40 / -0.24 / +2.48 % | 0.44915 eV, -0.19 % | 0 | 9.9 min |
+At fast the model's f is high at both ends by the bend of ln I_OUT (residuals -1.0 % at -20 C and -1.3 % at 70 C,
+code 100). The bench writes nosh_afe.params and model_f.csv (the model at the five fit temperatures for the three
+trimmed codes and at 27 C for the 0.15 eV code, with the transistors' f where run) in its run folder. model/tb/tb_nosh_afe.sv checks the model against
+hand values from tests/cases/nosh_afe_synthetic.params in Icarus and Verilator (make model_smoke, make pytest).
+
+## Planted circuit fault for the model (tests/faults/divider_m7_lv.patch)
+The model takes K(T) from the ring at the chain's own current at each fit temperature, so a ring fault that rescales
+K, or makes it follow the current, is carried into the model and the model rows still hold. Tried on patched copies
+(signoff sim ring / a core sweep, 2026-12-23), none of which moves a model row: Md2/Md2c drawn 2.5/10 like Md1/Md1c
+(fast, code 100: I_OUT up 0.7 %, fit residuals moved by at most 0.13 %); Mpb with m = 10, and the ring's sinks with L = 1 um (tt: K
+x 2.0 and x 1.9, drift 6.1 % and 5.8 % over -20..70 C, K 23 % and 13 % lower at the 0.05 eV code's current: all
+carried into the model); the ring's switches as lv (fast: the ring stops, 0 periods, a crash and no catch).
+What moves a model figure is a bend of ln I_OUT against 1/T. The fault: M7 of the divider as sg13_lv_nmos (R4), in
+schematic and layout. M7's gate is d5, so M5's V_DS above s falls to 28 mV at 70 C and 117 mV at -20 C (0.40 and 0.51
+V with hv M7; fast, e0 sweep's d5 and s columns). Bench model on the patched copy (signoff sim model, 2026-12-23):
+at fast the trim still reaches 0.1505 eV (codes 17 / 42 / 72), the sweeps' residuals reach 14 %, and the model's f is
+-8.52 / +13.90 / -11.27 % off the transistors at -20 / 27 / 70 C (model_f_m20, model_f_27, model_f_70 missed; ntot
++1.19 %; 9.4 min); at tt -2.30 / +3.22 / -3.61 % (met). The [[fault]] entry names model_f_27, the widest miss.
+
+## Logic (release 0.3)
+rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accumulate, flag), all in osc's domain.
+- Widths: cnt 22 bits (N11, RV3); the power 66 bits; acc 64 bits; thr 16 bits against acc[63:48].
+- Counter: wclk's level is never sampled. A toggle flop on wclk's rising edge (reset by rst_n) goes through a two-flop
+  synchroniser into osc's domain; a change of the synchronised toggle is a window edge, taken at the third osc edge
+  after the wclk edge, and that osc edge counts as the first pulse of the new window. So cnt is the number of osc
+  rising edges in (t_a, t_b], exact for any window; two wclk edges within one osc period cancel. rst_n asserts
+  everywhere at once; its release reaches each domain through a two-flop synchroniser (one in nosh_counter, one in
+  nosh_accum). nosh_counter_cosim.sv passes its inputs on 1 ps late because d_cosim's Icarus shim writes 0 to every
+  input before any process waits, so a rst_n low from t = 0 would never give the negedge.
+- Serial power: on win the count c is held and p <= 2 p + c[i] m runs over c's 22 bits, most significant first:
+  m = c gives c^2 in 22 osc cycles, then m = c^2 gives c^3 in 22 more; then p moves right one bit a cycle, ashift
+  times, and one cycle saturates and adds (N14). busy is high 45 + ashift cycles (n = 3) or 23 + ashift (n = 2): the
+  shortest window is 109 osc periods (n = 3, ashift 63), 1/22 of the shortest real window (40 Hz x 60 s). A window
+  edge that comes while busy is dropped.
+- Shift rule: n = 2 forms cnt^2 x 2^21 before the shift, so that n = 2 and n = 3 use the same acc and thr range
+  (cnt^2 x 2^21 is cnt^3 at a count of 2^21); the increment is the power >> ashift, saturated to 64 bits; acc + the
+  increment saturates at 2^64-1, where the flag stands for any thr.
+- ashift for n = 3 at 0.05 eV: 16 (at the largest window, 2,245,920, acc saturates after 74 days; 15 gives 37 days).
+- Bench logic (signoff sim signoff/nosh_watch.toml logic --corner tt, 2026-12-23; model parameters from
+  nosh.model_params --codes design at tt): failures 0 (131,515 checks in Icarus, the same in Verilator), reset_x 0;
+  3.6 min (1.6 min the model's block runs, 1.5 min Icarus, 0.4 min Verilator). Review cases, 60 s windows for 30
+  days: n = 3, 0.05 eV, 70 C, ashift 16: cnt 1,702,645, acc[63:48] 11,559 after 30 days (no saturation);
+  n = 2, 0.15 eV, -20 C, ashift 0: cnt 11,288, acc[63:48] reaches 0x8000 after 23.97 days (41,010 at 30 days);
+  n = 2, 0.15 eV, 5 C, thr 0x8000: cnt 20,864, the flag trips after 7.02 days. One whole 60 s window through
+  nosh_logic at 70 C, 0.05 eV, 1.08 V: cnt 1,891,828, equal to the model's count.
+- Planted fault tests/faults/logic_acc_no_saturation.patch (acc adds without saturation): the bench on the patched
+  RTL, by hand with a hand-made stand-in of the params file (2026-12-23): 13,691 of 131,515 checks fail (the
+  saturation cases and every later window of each case that overflowed).
+- N12. The first bench run did not end in 20 min: part 1's 5 ns bench clock kept running through the 60 s and
+  30-day records (10^10 events and more). Fix: the clock runs only while part 1 does; the bench takes 1.5 min.
+- N13. The 60 s record's partial window failed (acc 0 where 8 was due, and cnt 15 below the model's wcount in
+  Icarus, 42..71 below in Verilator). Cause: the record follows the -20 C one (188 Hz), and the model's ring waits
+  out the half period it computed before the change of temperature and supply (2.7 ms) while its phase, and so
+  wcount, already runs at 31.5 kHz. Fix: the model's ring now ends its wait at a change of f or of pulses and works out
+  the next edge at the new f (model/nosh_afe.sv); model/tb/tb_nosh_afe.sv checks it (188 edges in 10 ms after a step
+  from 104.5 Hz to 18.84 kHz; the old model gave 112). A first form of the fix ended the wait with disable fork,
+  which hung the Verilator 5.046 build of tb_nosh_logic (Icarus ran it); both branches of the wait now end by
+  themselves. The bench still waits three osc edges after a change.
+- N14. Cell count: 3,464 sg13g2 cells after the flow's synthesis (47,449 um^2; 472 buffers from ABC's timing mode),
+  above the architecture's budget of 3,000; with ABC_AREA = 1, 3,202 cells after synthesis and 3,463 after the flow
+  (41,572 um^2, 558 nW). The barrel shifter (66 bits, 6 levels) and the two adders were most of the logic. Fix: the
+  power moves right one bit a cycle, ashift times, in the register that holds it (busy 45 + ashift cycles for n = 3,
+  shortest window 109 osc periods against 2,400 in use): 2,722 cells after the flow, 36,346 um^2, leakage 480 nW
+  (bench flow, tt, 2026-12-23).
+- Flow (flow/run.sh: the stock OpenROAD flow, $FLOW_HOME, PLATFORM ihp-sg13g2, sg13g2_stdcell; work folder WORK_HOME
+  under the run's folder; 2 threads). Settings: CORNERS = slow fast (the platform's slow 1.08 V 125 C and fast
+  1.32 V -40 C Liberty as SLOW_LIB_FILES, FAST_LIB_FILES), HOLD_SLACK_MARGIN 0.1 ns, CTS_CLUSTER_SIZE 8,
+  CTS_BUF_DISTANCE 100, SKIP_CTS_REPAIR_TIMING with POST_CTS_TCL (::clock_tree_built, the SDC again,
+  repair_timing_helper, detailed_placement), tracks 0.48 (x) / 0.42 (y) on Metal1..Metal5, FastRoute layer
+  adjustment 0.3, FILL_CELLS fill_1 and fill_2 (no decaps), ABC_AREA, CORE_UTILIZATION 35. SDC: osc 10 us (37.4 kHz
+  largest, N11), wclk its own clock in an asynchronous group, rst_n a false path (asynchronous assert, synchronised
+  release), nsel, ashift, thr given input delays of 2 us (static pins, kept timed so that a path from them stays
+  checked; at 10 us it costs nothing), outputs 2 us, derate 0.95 early / 1.05 late. flow/sta.tcl then loads the
+  routed design and the flow's extracted SPEF with one Liberty corner at a time.
+- Bench flow (signoff sim signoff/nosh_watch.toml flow --corner tt, 2026-12-23, serial shift of N14): setup slack
+  5,998.0 ns slow, 5,999.2 ns fast (the 2 us I/O budgets bound it); hold 0.277 ns slow, 0.116 ns fast; 0
+  detailed-route violations, 0 antenna violations; 2,722 cells, 36,346 um^2; leakage 480 nW at the typical Liberty
+  (1.20 V, 25 C); 9.6 min. With the barrel shifter: hold 0.286 / 0.122 ns, 3,463 cells, 558 nW, 9.3 min.
+- N15. The first flow run (speed-mapped synthesis, 45 % utilisation; flow/run.sh by hand, 2026-12-23) met every row
+  too (hold 0.286 / 0.122 ns, 0 route and antenna violations) but took 14.5 min, 10 of them in detailed routing
+  (violations 1,235, 664, 595, 0 over four iterations, Metal2 spacing and shorts), with 3,541 cells, 49,363 um^2 and
+  635 nW of leakage. Area mapping at 35 % (the settings above) routed in 6.5 min and cut leakage by 12 %.
 
 ## CI time
 - .ci/run on a clean clone (2026-12-22, this machine, 8 cores): 34.6 min with the drawn leaves extracted, against 11 min

@@ -1,103 +1,78 @@
-# rtl: window counter of nosh-watch
+# rtl: the logic of nosh-watch
 
-`nosh_counter.sv` counts the oscillator pulses `osc` in each window between rising edges of
-the window clock `wclk` (architecture.md sections 2 and 6). The power, accumulator and flag
-logic comes later.
+`nosh_logic` counts the oscillator's pulses `osc` in each window between rising edges of the window clock `wclk`,
+raises the count to the nth power, shifts it right by `ashift`, adds it to a saturating 64-bit accumulator and
+raises `flag` when `acc[63:48] >= thr` (architecture.md sections 2 and 6). Everything runs in osc's clock domain.
 
-| port | dir | meaning |
-|---|---|---|
-| osc | in | oscillator pulses; the clock of the whole block |
-| wclk | in | window clock, asynchronous; a rising edge ends a window (its pulse may be far shorter than an osc period) |
-| rst_n | in | asynchronous reset, released in the osc domain through a two-flop synchroniser |
-| cnt[21:0] | out | osc pulses in the last complete window, saturating at 2^22-1 |
-| win | out | high for one osc cycle when a window edge has been taken and cnt updated |
+| port | dir | width | meaning |
+|---|---|---|---|
+| osc | in | 1 | oscillator pulses, the block's clock |
+| wclk | in | 1 | window clock, asynchronous; each rising edge ends a window (a pulse of a few ns is enough) |
+| rst_n | in | 1 | asynchronous reset, released in osc's domain through two-flop synchronisers |
+| nsel | in, static | 1 | 0: n = 2 (the power is cnt^2 x 2^21), 1: n = 3 (cnt^3) |
+| ashift | in, static | 6 | right shift of each increment, 0..63 |
+| thr | in, static | 16 | flag threshold, compared with acc[63:48] |
+| cnt | out | 22 | osc pulses in the last complete window, saturating at 2^22-1 |
+| acc | out | 64 | sum of the increments, saturating at 2^64-1 |
+| flag | out | 1 | acc[63:48] >= thr (combinational on acc and thr) |
 
-How it works: a toggle flop clocked by wclk's rising edge (reset by rst_n) changes once per
-window edge; a two-flop synchroniser brings it into the osc domain, and each change of the
-synchronised toggle is a window edge. The edge is taken on the third osc rising edge after
-the wclk edge; that osc edge stores the running count in cnt and counts as the first pulse of
-the new window. So cnt is the number of osc rising edges in (t_a, t_b] for consecutive wclk
-edges t_a, t_b: a window of N osc periods gives N exactly, and no pulse is lost or counted
-twice. The running count saturates at 2^22-1 and stays there until the window edge.
-49 flip-flops, all with asynchronous reset (Yosys `synth`: 49 DFFs, 84 gates).
+Widths: cnt is 22 bits (largest window measured 2,245,920 at fast, 70 C, 1.08 V, I_REF 10 % low; 1.87x margin;
+doc/design-notes.md N11, review RV3). The power is 66 bits ((2^22-1)^3 < 2^66; cnt^2 x 2^21 < 2^65); the increment
+is the power shifted right by ashift and saturated to 64 bits; acc + increment saturates at 2^64-1, and a
+saturated acc holds the flag up for any thr.
 
-Limits of use:
-- wclk edges must be more than one osc period apart (two edges in one osc period cancel in
-  the toggle); keep two periods for margin against metastability.
-- The first window after reset is partial. If the first wclk edge comes within two osc
-  periods after rst_n rises (the osc domain is still held by the reset synchroniser), it is
-  taken up to two osc periods late and the second window is short by as much.
+The power is formed serially (`nosh_accum`): on `win` the count is held and multiplied by itself one multiplier bit
+a clock cycle, most significant first (p <= 2 p + c[i] m), 22 cycles for cnt^2 and 22 more for cnt^3; then the power
+moves right one bit a cycle, ashift times (no barrel shifter), and one cycle saturates and accumulates. busy is high
+for 45 + ashift osc cycles (n = 3) or 23 + ashift (n = 2) after the edge that takes win. **Shortest window: 109 osc
+periods** (n = 3, ashift 63; 46 + ashift in general, 24 + ashift for n = 2); a window edge that comes while busy is
+high is dropped. The counter gives win three osc edges after the wclk edge. In use a 60 s window holds at least
+40 Hz x 60 s = 2,400 periods (row osc_f_cold), 22 times the longest busy.
 
-## Files
+ashift for n = 3 at 0.05 eV: 16. At the largest window (2,245,920) the increment is 1.73e14 and acc saturates after
+74 days; at tt, 70 C the bench's record reaches acc[63:48] = 11,559 in 30 days (tb_nosh_logic, below). For n = 2,
+0.15 eV, ashift 0 serves: at -20 C, tt, acc[63:48] reaches 0x8000 in 24 days; at a constant 5 C it trips
+thr = 0x8000 in 7.0 days.
+
+Size: Yosys `synth` (generic cells, `make synth`): 1,673 cells; 262 flip-flops, every one with an asynchronous reset.
+After the stock flow on sg13g2_stdcell (bench flow, `make flow`, 2026-12-23): 2,722 cells, 36,346 um^2, leakage
+480 nW at the typical Liberty; no negative slack at slow and fast with a 5 % derate (doc/design-notes.md, "Logic").
+
+## Benches
 
 | file | what |
 |---|---|
-| nosh_counter.sv | the counter (synthesisable) |
-| nosh_counter_cosim.sv | top level for ngspice's d_cosim: the counter with its inputs 1 ps late (simulation only, see below) |
-| tb/tb_nosh_counter.sv | self-checking bench; last line `N passed, M failed`, exit code 1 on a failure |
-| tb/tb_nosh_counter_reset.sv | reset test; last line `reset_x = N` (output bits seen x or z after reset), exit code 1 if N > 0 |
-| Makefile | `sim`, `cosim`, `smoke`, `clean`; build folder `BUILD` (default `../build/rtl`) |
-| ../benches/cosim_smoke.sp | ngspice deck: the counter co-simulated through d_cosim |
+| tb/tb_nosh_logic.sv | self-checking bench around the model (model/nosh_afe.sv), Icarus and Verilator; prints `N passed, M failed` |
+| tb/tb_nosh_logic_reset.sv | reset test of the whole nosh_logic, Icarus: `reset_x = N` (output bits ever x or z) |
+| tb/tb_nosh_counter.sv, tb/tb_nosh_counter_reset.sv | the counter's own bench and reset test |
 
-## How to run (from rtl/)
+tb_nosh_logic checks acc and flag after every window against a reference formed in the bench in 128-bit arithmetic:
+1. nosh_accum alone with chosen counts: n = 2 and 3 x ashift 0, 29, 63 x thr 0, 0x8000, 0xFFFF, counts from 0 to
+   2^22-1 and 2,245,920; known answers (2,245,920^3 exact; (2^22-1)^2 x 2^20 exact; (2^22-1)^2 x 2^21 saturates;
+   (2^22-1)^3 >> 63 = 7); saturation that sticks and holds the flag for thr 0, 0x1234, 0xFFFF; windows back to back at
+   the shortest length; 300 random windows; busy's length every window.
+2. The whole nosh_logic on the model's osc pulses, 3 ns wclk pulses: 70 C, 0.05 eV (windows of 100 to 330
+   periods with ashift 0 and 180 to 240 with ashift 63, n = 3), -20 C, 0.15 eV (n = 2), and one whole 60 s
+   window at 70 C, 0.05 eV, 1.08 V;
+   cnt against the model's wcount (within 1).
+3. nosh_accum on the model's window counts, 60 s windows for 30 days (review R2 and the second review's first
+   case): n = 3, 0.05 eV, 70 C, ashift 16 must not saturate; n = 2, 0.15 eV, -20 C, ashift 0 must reach
+   acc[63:48] >= 0x8000; n = 2, 0.15 eV, constant 5 C, thr 0x8000 must raise the flag within 8 weeks (the day printed).
 
-    make sim      # both benches, about 20 s: "117 passed, 0 failed", "reset_x = 0"
-    make smoke    # builds ../build/rtl/nosh_counter_cosim.vvp, runs the deck: "cnt = 20", "periods = 20"
+## How to run
 
-`make cosim` only builds the .vvp that d_cosim loads: `$(BUILD)/nosh_counter_cosim.vvp`.
+    make sim                               # counter benches, the logic's reset test, Verilator lint
+    make logic PARAMS=build/x.params       # tb_nosh_logic in Icarus (about 1.5 min); logic_vl: Verilator
+    make synth                             # Yosys cell count
 
-The main bench counts every osc edge itself and snapshots the count at each wclk edge, so the
-expected value of each window is exact (osc edges sit on odd picoseconds, wclk edges on even
-ones: they never coincide). Cases: incommensurate periods with 2 ns wclk pulses against a
-1 us osc period, 60 random windows of 3..300 periods, windows of exactly 1, 2, 3, 4, 37, 38
-and 1000 edges, a wclk pulse 40 osc periods long, windows of 2^22-1 and 2^22 edges (both give
-2^22-1) and the recovery after them, reset in mid-window. Mutations tried and caught:
-off-by-one at the window edge (either way), no saturation, wrong edge detection, toggle
-stuck, win stuck high, cnt or the toggle not reset. Not caught (not visible in zero-delay
-RTL): registers reset by rst_n directly instead of the synchronised reset.
+`PARAMS` is written by `python3 -m nosh.model_params FILE --codes design` at a corner; the bench `logic`
+(`signoff sim signoff/nosh_watch.toml logic --corner tt`) writes it at typical, then runs both simulators and the
+reset test and prints `failures` and `reset_x`.
 
-## ngspice d_cosim (ngspice 45, Icarus 13)
+## ngspice d_cosim (the counter in the chain bench)
 
-Model and instance (as in benches/cosim_smoke.sp):
-
-    acnt [osc_d wclk_d rst_n_d] [c20 c19 ... c1 c0 win_d] nosh_counter_vl
-    .model nosh_counter_vl d_cosim simulation="ivlng"
-    + sim_args=["$ROOT/build/rtl/nosh_counter_cosim.vvp"] delay=1n
-
-- `simulation="ivlng"` loads /usr/local/lib/ngspice/ivlng.so, which loads libvvp.so and
-  ivlng.vpi from the same folder. `sim_args[0]` is the compiled file exactly as named (no
-  extension added); a relative name is taken from ngspice's working folder.
-- The .vvp must have one top-level module (`iverilog -s nosh_counter_cosim`) and a
-  timescale. Its ports map in declaration order: first all inputs, then all outputs, each
-  vector MSB first. So the first list holds osc, wclk, rst_n; the second cnt[20] .. cnt[0],
-  then win.
-- Digital nodes come in through an `adc_bridge` and go out through a `dac_bridge` per bit
-  (`out_low=0 out_high=1.2 out_undef=0.6`); the deck rebuilds the number from the bridge
-  outputs at the last time point in `.control`.
-- Delays set explicitly: adc_bridge `rise_delay=fall_delay=100p`, d_cosim `delay=1n`,
-  dac_bridge `t_rise=t_fall=1n` (all default to 1 ns).
-
-Path to the .vvp: the deck names `$ROOT/build/rtl/nosh_counter_cosim.vvp`, with `$ROOT` the
-repository root; the sign-off tool expands `$ROOT` in decks. ngspice itself does not, so by
-hand the deck is run from a copy with `$ROOT` filled in: `make smoke` does
-`sed 's|$ROOT|/abs/repo|g' ../benches/cosim_smoke.sp > $(BUILD)/cosim_smoke.sp` and runs it
-from `$(BUILD)`, so the path works from any folder. The .vvp must exist first (`make cosim`).
-
-Things that bite:
-- Why the wrapper: the Icarus shim writes 0 to every input before any process waits on it
-  and afterwards passes only changes. A rst_n low from t = 0 then never gives the negedge
-  that asynchronous resets wait for; the wclk toggle stays x (wclk has no edge in reset) and
-  so do win and, later, cnt. `nosh_counter_cosim` passes the inputs on 1 ps late, so they
-  start as x and their first value arrives as an edge.
-- Use one threshold in the adc_bridge (`in_low = in_high`). Between in_low and in_high the
-  bridge outputs unknown, Icarus sees x, and 0 -> x -> 1 is two posedges: with in_low=0.4,
-  in_high=0.8 every wclk pulse toggles twice and cnt stays 0.
-- A missing .vvp, or a port count that differs from the module, is not an error: ngspice
-  prints "Unable to open input file" or "mismatched XSPICE/co-simulator input counts: 3/0",
-  runs on with all outputs 0 and exits 0. A bench must check that the outputs move (the smoke
-  deck prints cnt beside periods; a dead cosim reads cnt = 0).
-- Ports wider than 32 bits do not work in ivlng (it passes one 32-bit word per port): a
-  40-bit test output came back with its low byte in bits 39..32 and zeros below. acc[63:0]
-  needs splitting into ports of at most 32 bits in a cosim wrapper.
-- Icarus 13: `if ($isunknown({a, b}))` was true for known a, b driven by a submodule's
-  outputs (the benches test `^{...} === 1'bx` instead); SV real-to-integer casts round.
+`nosh_counter_cosim.sv` is the counter for ngspice's d_cosim (`make cosim`, `make smoke`); benches/cosim_smoke.sp
+shows the instance. Ports map in declaration order, inputs first, vectors MSB first; digital nodes pass through
+adc_bridge (one threshold: in_low = in_high, or a pulse gives two posedges) and dac_bridge per bit; set every
+bridge and d_cosim delay (they default to 1 ns). A missing .vvp or a port-count mismatch is not an error in
+ngspice 45: the outputs stay 0, so a bench must see them move. Ports wider than 32 bits do not pass through ivlng.
