@@ -103,9 +103,17 @@ signoff/nosh_core.toml.
      - moderate
      - Sensitivities measured and the devices named (N8); no cheap reduction found, so none made; the rate's
        supply sensitivity is the ring's (period 5 C vdda / I_OUT) and is stated.
-     - make supply_sens (bench supply_sens at typical).
+     - make supply_sens (bench supply_sens at typical); doc/datasheet.md section 8 gives the rate's supply
+       sensitivity for n = 1, 2, 3 and its I_REF sensitivity.
    * - RV6
      - The specification names sg13_lv_nmos for the thermosensor; the design uses sg13_hv_nmos.
      - minor
      - Stated in the README with the char_thermo figures behind it (decision D1).
-     - make char_thermo; README section "Thermosensor device".
+     - make char_thermo; README section "Thermosensor device"; doc/datasheet.md section 11.
+   * - Style (release 0.3)
+     - Source files opened with long comments of differing form; what an engineer needs to know was hard to find.
+     - minor
+     - One ruled banner a source file (name and a description of under ten words); long opening comments moved to
+       doc/design-notes.md ("Benches and measurement code", "Logic").
+     - No check runs on it; the heads of the files under benches/, nosh/, rtl/, model/, flow/, spice/, layout/,
+       tests/ and doc/.

@@ -6,11 +6,11 @@ turns I_OUT into pulses; logic counts them per window, raises the count to the n
 (rtl/nosh_logic.sv). Headline: activation energy within 10 % at under 1.5 uA.
 
 ```
- iref ->[nosh_mirror]-I_T->[nosh_ladder in M1's diode]-g1,g2->[nosh_thermo]-I_D1,I_D2->[turn-arounds]->[nosh_divider]-I_OUT->[nosh_cco]-osc->[rtl: nosh_counter]-> cnt
-            ecode[6:0] (E0 code) ----^                                                  I_R --^           5 starved stages, Schmitt
+ iref ->[nosh_mirror]-I_T->[nosh_ladder in M1's diode]-g1,g2->[nosh_thermo]-I_D1,I_D2->[turn-arounds]->[nosh_divider]-I_OUT->[nosh_cco]-osc->[rtl: nosh_logic]-> cnt, acc, flag
+            ecode[6:0] (E0 code) ----^                                                  I_R --^           5 starved stages, Schmitt      wclk nsel ashift thr
 ```
 
-## Results (release 0.2: the core drawn and extracted)
+## Results (release 0.3: the model, the logic through the flow, the datasheet)
 
 nosh_thermo, nosh_mirror and nosh_divider are drawn (layout/) and every bench simulates their extraction; the ladder
 and the ring are schematic. Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).

@@ -274,6 +274,14 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   this release.
 - E0 follows I_REF in proportion (section 8): the tag's I_REF sets the accuracy of E0.
 - The ladder and the ring are schematic (section 9).
+- The analog supply row (at most 1.5 uA) counts vdda only. The logic's leakage on vddd (section 10, Liberty
+  figure at typical, 25 C) adds to it, so the whole IP draws more than the analog figure at 27 C; it is reported
+  beside the analog figure, as the specification asks, with no bound.
+- The model (model/nosh_afe.sv) scales f by vdda0/vdda only: I_OUT's own supply dependence (about -23 %/V at
+  typical, section 8), the ring's up to 1.7 % dependence on its current and the bend of ln I_OUT about its
+  Arrhenius line (up to 1.3 % at fast) are left out (doc/design-notes.md, "Model").
+- A window edge that comes while the power is being formed (45 + ashift osc cycles for n = 3) is dropped; windows
+  are thousands of periods long in use (rtl/README.md).
 - Rows not met or not built, from signoff/pending:
 
 <!-- begin: pending -->
