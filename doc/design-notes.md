@@ -285,6 +285,9 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
   times, and one cycle saturates and adds (N14). busy is high 45 + ashift cycles (n = 3) or 23 + ashift (n = 2): the
   shortest window is 109 osc periods (n = 3, ashift 63), 1/22 of the shortest real window (40 Hz x 60 s). A window
   edge that comes while busy is dropped.
+- Two reset synchronisers of the same form (nosh_counter and nosh_accum, both in osc's domain) release on the same osc
+  edge; one shared synchroniser would save two flip-flops and the repeated lines. Kept as it is for this release:
+  the change would need the logic bench, the flow and CI run again.
 - Shift rule: n = 2 forms cnt^2 x 2^21 before the shift, so that n = 2 and n = 3 use the same acc and thr range
   (cnt^2 x 2^21 is cnt^3 at a count of 2^21); the increment is the power >> ashift, saturated to 64 bits; acc + the
   increment saturates at 2^64-1, where the flag stands for any thr.
