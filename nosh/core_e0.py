@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # nosh/core_e0.py: the core's five-temperature E0 fit and code trim
 # ----------------------------------------------------------------------------
-"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6); trim reuses earlier runs."""
+"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6, N17); trim reuses earlier runs."""
 
 from __future__ import annotations
 
@@ -15,6 +15,9 @@ from .trim import Trim, search
 FIT_TEMPS_C = (-20.0, 2.5, 25.0, 47.5, 70.0)
 # Where the sweeps start: a step that Newton cannot finish from one start it finishes from another (design notes N6).
 START_TEMPS_C = (25.0, 47.5, 2.5)
+# Voids after which a sweep starts again from the next start: no DC solution (N6), or a singular matrix met on
+# the way to the first point (N17); the run stays void, and its values are never read.
+RESTART_ON = (NO_DC, "singular matrix")
 # The whole code range (design notes N0: the negative I_OUT once read at code 127 was the transient-op fall-back).
 TRIM_LO, TRIM_HI = 0, 127
 COLUMNS = ("iout", "d1", "g1", "s", "id1s", "id2s", "viout", "d5")
@@ -39,7 +42,7 @@ def measure(sim: Sim, code: int, params: dict | None = None, name: str = "") -> 
                     outputs=("e0_down.txt", "e0_up.txt"))
             break
         except SimError as e:
-            if NO_DC not in str(e) or start == START_TEMPS_C[-1]:
+            if not any(r in str(e) for r in RESTART_ON) or start == START_TEMPS_C[-1]:
                 raise
     points = {}  # temperature -> values of COLUMNS; the two sweeps share their first point
     for part in ("e0_down.txt", "e0_up.txt"):

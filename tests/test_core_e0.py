@@ -54,6 +54,12 @@ def test_a_sweep_that_does_not_converge_starts_again_elsewhere(tmp_path):
     assert (tmp_path / "code087_from47.5").is_dir()
 
 
+def test_a_singular_matrix_starts_again_elsewhere(tmp_path):
+    sim = FakeSim(tmp_path, fail=(25.0,), error="Warning: singular matrix:  check node xcore.xlad.m0[33]")
+    assert measure(sim, 56).fit.e0_ev == pytest.approx(E0, rel=1e-6)
+    assert sim.starts == [25.0, 47.5]
+
+
 def test_no_start_converging_fails(tmp_path):
     with pytest.raises(SimError):
         measure(FakeSim(tmp_path, fail=(25.0, 47.5, 2.5)), 127)

@@ -265,10 +265,20 @@ at fast the trim still reaches 0.1505 eV (codes 17 / 42 / 72), the sweeps' resid
 +1.19 %; 9.4 min); at tt -2.30 / +3.22 / -3.61 % (met). The [[fault]] entry names model_f_27, the widest miss.
 - N16. In .ci/run on a clean clone (2026-12-23) the fault was not caught: at fast the row failed, but at tt the
   faulted trim visited code 56, whose core sweep stopped on a singular matrix at the ladder's tap switch m0[33]
-  (nosh/sim.py fails a run on that warning), and a run that gives no value is no catch. The run by hand on a patched
-  copy had given figures at tt (above); why the CI run met the singular matrix and that run did not was not traced
-  (not run again for lack of time). Not fixed: the fault stays listed in signoff/pending until a fault is found that moves the model
-  without stopping a simulation at any corner (one attempt recorded here).
+  (nosh/sim.py fails a run on that warning), and a run that gives no value is no catch. The run by hand had given
+  figures at tt because its copy's build/opguess was stale (an older typical solution, so another first guess and
+  another trim path); signoff's copy of a fault takes the clean build's op guess.
+- N17. The singular matrix of N16, on the CI run's own deck and netlists (code 56, tt, by hand, 2026-12-23): started
+  at 25 C, ngspice meets it in both sweeps during dynamic gmin stepping at the first point, in both runs made;
+  started at 47.5 C or 2.5 C it is not met, and the five I_OUT values agree with the 25 C start's to 0.02 %
+  (2.5754 / 3.7028 / 5.0710 / 6.7837 / 9.2647 nA at -20 / 2.5 / 25 / 47.5 / 70 C, from 47.5 C). Cause not traced
+  further: most first points are reached by gmin stepping (171 run logs of that CI run's clean rows), and from this
+  guess one of its steps meets a singular matrix. Fix: nosh/core_e0.py starts a
+  sweep again from 47.5 C, then 2.5 C, after a singular matrix as after no DC solution (the void run's values are
+  not read; tests/test_core_e0.py). Bench model on a patched copy with the clean build's op guess (signoff sim
+  model --corner tt, 2026-12-23): code 56 started again from 47.5 C and ran clean; the trim ended at code 81, and the
+  model's f is -2.32 / +3.22 / -3.62 % off the transistors (met; ntot -0.11 %). At fast the row still fails (N16's
+  figures; no singular matrix was met there), so the fault is caught by model_f_27 at fast.
 
 ## Logic (release 0.3)
 rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accumulate, flag), all in osc's domain.
