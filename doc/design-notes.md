@@ -361,3 +361,6 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
   nosh_watch's rows took 25.2 min (signoff's spec check), its three planted faults and nosh_core's run the rest:
   41.6 min in all, exit 0, over the 30 min aim (limit 120). The first run that day failed (47.1 min): the leakage
   goal and the model fault (N16) were not yet in signoff/pending.
+- After N17 (.ci/run on a clean clone of 1917d1e, 2026-12-23): 54.4 min, exit 0; nosh_watch's rows 29.8 min, its
+  three planted faults 17.9 min (all caught; the model fault now runs the model bench through at all three corners,
+  two at a time), nosh_core's run 5.5 min. Over the 30 min aim (limit 120); not shortened in this release.
