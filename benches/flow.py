@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # benches/flow.py: nosh_logic through the stock flow; slack, DRC, antenna, leakage
 # ----------------------------------------------------------------------------
-"""Rows flow_* and the leakage goal. Runs flow/run.sh with its work folder under $SIGNOFF_DIR, then reads each
-figure from a report that the run left: flow/sta.tcl's logs (one Liberty corner loaded at a time, 5 % derate from
-the SDC), the detailed router's log and the antenna report of the routed design."""
+"""Rows flow_*, and the logic's leakage at the typical and the slow Liberty (leakage_nw; leakage_slow_nw, 1.08 V,
+125 C, the bound for hot storage). Runs flow/run.sh with its work folder under $SIGNOFF_DIR, then reads each figure
+from a report that the run left: flow/sta.tcl's logs (one Liberty corner loaded at a time, 5 % derate from the SDC),
+the detailed router's log and the antenna report of the routed design."""
 
 from __future__ import annotations
 
@@ -26,11 +27,11 @@ _ANT = re.compile(r"Found (\d+) net violations")
 
 
 def sta(log: str, corner: str) -> dict[str, float]:
-    """setup_ns, hold_ns (and leakage_w at typ) from flow/sta.tcl's log of one corner."""
+    """setup_ns, hold_ns (and leakage_w at typ and slow) from flow/sta.tcl's log of one corner."""
     got = dict(_STA.findall(log))
     if got.get("corner") != corner:
         raise ValueError(f"STA log: corner {got.get('corner')!r}, expected {corner!r}")
-    need = ["setup_ns", "hold_ns"] + (["leakage_w"] if corner == "typ" else [])
+    need = ["setup_ns", "hold_ns"] + (["leakage_w"] if corner in ("typ", "slow") else [])
     out = {}
     for k in need:
         if k not in got:
@@ -98,6 +99,7 @@ def main() -> int:
     print(f"route_drc = {route_drc(route_log)}")
     print(f"antenna = {antenna(route_log)}")
     print(f"leakage_nw = {typ['leakage_w'] * 1e9:.3f}")
+    print(f"leakage_slow_nw = {slow['leakage_w'] * 1e9:.3f}")
     print(f"cells = {n_cells}")
     print(f"area_um2 = {area:.0f}")
     print(f"run_minutes = {minutes:.1f}")

@@ -17,7 +17,8 @@ report_checks -path_delay min -group_path_count 1 -format full_clock_expanded
 puts "nosh_sta corner = $corner"
 puts "nosh_sta setup_ns = [format %.4f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
 puts "nosh_sta hold_ns = [format %.4f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
-if {$corner eq "typ"} {
+# Leakage at typ (the whole-IP sum at 25 C) and at slow (1.08 V, 125 C: the bound for hot storage, RV9).
+if {$corner eq "typ" || $corner eq "slow"} {
   report_power
   # design_power: internal, switching, leakage, total, then the same for each group
   puts "nosh_sta leakage_w = [lindex [sta::design_power [sta::cmd_scene]] 2]"

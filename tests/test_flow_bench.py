@@ -14,11 +14,12 @@ SLOW = """worst slack max 5996.34
 nosh_sta corner = slow
 nosh_sta setup_ns = 5996.3422
 nosh_sta hold_ns = -0.0417
+nosh_sta leakage_w = 2.5e-6
 """
 
 
 def test_sta_reads_signs_and_corner():
-    assert flow.sta(SLOW, "slow") == {"setup_ns": 5996.3422, "hold_ns": -0.0417}
+    assert flow.sta(SLOW, "slow") == {"setup_ns": 5996.3422, "hold_ns": -0.0417, "leakage_w": 2.5e-6}
     typ = "nosh_sta corner = typ\nnosh_sta setup_ns = 1.5\nnosh_sta hold_ns = 0.2\nnosh_sta leakage_w = 6.35e-7\n"
     assert flow.sta(typ, "typ")["leakage_w"] == pytest.approx(6.35e-7)
 
@@ -28,10 +29,12 @@ def test_sta_wrong_corner_missing_or_garbled_fails():
         flow.sta(SLOW, "fast")
     with pytest.raises(ValueError):
         flow.sta("nosh_sta corner = slow\nnosh_sta setup_ns = 1.0\n", "slow")
+    with pytest.raises(ValueError):          # slow must carry the leakage too (RV9)
+        flow.sta(SLOW.replace("nosh_sta leakage_w = 2.5e-6\n", ""), "slow")
     with pytest.raises(ValueError):
         flow.sta(SLOW.replace("-0.0417", "-0.04x7"), "slow")
     with pytest.raises(ValueError):          # typ must carry the leakage
-        flow.sta(SLOW.replace("slow", "typ"), "typ")
+        flow.sta(SLOW.replace("nosh_sta leakage_w = 2.5e-6\n", "").replace("slow", "typ"), "typ")
     with pytest.raises(ValueError):          # OpenSTA's infinity: no constrained path
         flow.sta(SLOW.replace("5996.3422", "1e+39"), "slow")
 
