@@ -52,32 +52,37 @@ signoff: netlist rtl opguess layout
 
 test: netlist rtl pytest signoff
 
-demo: netlist
+# A bench of signoff/nosh_watch.toml that simulates a leaf needs the netlists, the drawn leaves (their layout keys)
+# and the typical op guess of the sweeps (review RV12).
+BENCH_DEPS := netlist layout opguess
+
+demo: $(BENCH_DEPS)
 	signoff sim signoff/nosh_watch.toml e0 --corner tt
 
+# a plain deck of kit devices alone: the netlists only
 char_thermo: netlist
 	signoff sim signoff/nosh_watch.toml char_thermo --corner slow
 	signoff sim signoff/nosh_watch.toml char_thermo --corner fast
 
 # supply sensitivity of I_OUT, f and the rate at typical (review RV5)
-supply_sens: netlist layout opguess
+supply_sens: $(BENCH_DEPS)
 	signoff sim signoff/nosh_watch.toml supply_sens --corner tt --out build/signoff/supply_sens
 
 # each block's shortest bench once at the crossings of the ranges (benches/crossings/crossings.toml; review RV2),
 # and the window count's range at fast, 70 C, 1.08 V (RV3); figures, failures too, in doc/design-notes.md
 CROSSINGS := slow_hv,fast_lv,ffmos_wcs,ssmos_bcs
-crossings: netlist layout opguess
+crossings: $(BENCH_DEPS)
 	-signoff sim benches/crossings/crossings.toml e0 stab osc --corner $(CROSSINGS) -j 3 \
 	  --out build/signoff/crossings 2>&1 | tee build/crossings.log
 	-signoff sim benches/crossings/crossings.toml count_range --corner fast_lv \
 	  --out build/signoff/count_range 2>&1 | tee build/count_range.log
 
 # the ring alone: f / I_OUT at the five fit temperatures, one corner at a time (design bench ring, R3)
-ring: netlist layout opguess
+ring: $(BENCH_DEPS)
 	for c in tt slow fast; do signoff sim signoff/nosh_watch.toml ring --corner $$c --out build/signoff/ring_$$c || exit 1; done
 
 # the model's rows (bench model) one corner at a time, outside signoff run
-model: netlist layout opguess
+model: $(BENCH_DEPS)
 	for c in tt slow fast; do signoff sim signoff/nosh_watch.toml model --corner $$c --out build/signoff/model_$$c || exit 1; done
 
 # the model's smoke bench against known answers, in Icarus and in Verilator (also run by make pytest)
@@ -90,10 +95,11 @@ model_smoke:
 	build/model/vl/vtb +nosh_afe_params=tests/cases/nosh_afe_synthetic.params
 
 # the logic bench (model parameters at typical, tb_nosh_logic in Icarus and Verilator, reset test)
-logic: netlist layout opguess
+logic: $(BENCH_DEPS)
 	signoff sim signoff/nosh_watch.toml logic --corner tt --out build/signoff/logic
 
-# nosh_logic through the stock OpenROAD flow (flow/run.sh, work folder under the run's folder), slack and violations
+# nosh_logic through the stock OpenROAD flow (flow/run.sh, work folder under the run's folder), slack and violations;
+# the RTL and the stock flow alone, so no analog build
 flow:
 	signoff sim signoff/nosh_watch.toml flow --corner tt --out build/signoff/flow
 
