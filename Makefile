@@ -45,10 +45,16 @@ opguess: netlist
 pytest:
 	python3 -m pytest -q tests
 
+# The two configurations run side by side (nosh_core's on two cores, its log printed after nosh_watch's); the target
+# fails when either run fails (review RV11, design notes "CI time").
 signoff: netlist rtl opguess layout
 	@echo "== signoff/pending (not met or not built; printed, not skipped)"; cat signoff/pending
-	signoff run signoff/nosh_watch.toml
-	signoff run signoff/nosh_core.toml
+	@mkdir -p build
+	signoff run signoff/nosh_core.toml -j 2 > build/signoff_nosh_core.log 2>&1 & core=$$!; \
+	  signoff run signoff/nosh_watch.toml; watch=$$?; \
+	  wait $$core; corerc=$$?; \
+	  echo "== signoff run signoff/nosh_core.toml -j 2 (exit $$corerc)"; cat build/signoff_nosh_core.log; \
+	  test $$watch -eq 0 && test $$corerc -eq 0
 
 test: netlist rtl pytest signoff
 

@@ -4,7 +4,7 @@
 """Rows e0_*; the log gives V_DS(M1) against 4 U_T (R6), v(s) (R1) and V_DS of M1c, M2."""
 
 from nosh.arrhenius import K_EV, err_pct
-from nosh.core_e0 import FIT_TEMPS_C, trim
+from nosh.core_e0 import FIT_TEMPS_C, trims
 from nosh import bench
 from nosh.sim import Sim
 
@@ -13,9 +13,9 @@ TARGETS = {"005": 0.05, "010": 0.10, "015": 0.15}
 
 def main() -> int:
     sim = Sim.from_env()
-    runs = {}
+    found, runs = trims(sim, TARGETS.values())
     for tag, target in TARGETS.items():
-        t, runs = trim(sim, target, runs)
+        t = found[target]
         run = runs[t.code]
         print(f"# target {target} eV: code {t.code}, E0 {t.e0_ev:.5f} eV, {t.evaluations} runs"
               + (f", clipped {t.clipped}" if t.clipped else ""))

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # nosh/core_e0.py: the core's five-temperature E0 fit and code trim
 # ----------------------------------------------------------------------------
-"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6, N17); trim reuses earlier runs."""
+"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6, N17); trim reuses earlier runs; trims runs the
+searches of several targets side by side (one ngspice run a thread), each code simulated once."""
 
 from __future__ import annotations
 
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .arrhenius import Fit, fit_e0
@@ -67,3 +70,48 @@ def trim(sim: Sim, target_ev: float, runs: dict | None = None) -> tuple[Trim, di
         return runs[code].fit.e0_ev
 
     return search(e0_of_code, target_ev, TRIM_LO, TRIM_HI), runs
+
+
+class SharedRuns:
+    """code -> CoreRun for searches that run side by side: each code is simulated once, in the thread that asks
+    for it first; a thread that asks for a code being simulated waits for that run (and gets its error)."""
+
+    def __init__(self, sim: Sim):
+        self.sim = sim
+        self._lock = threading.Lock()
+        self._runs: dict[int, Future] = {}
+
+    def get(self, code: int) -> CoreRun:
+        with self._lock:
+            fut = self._runs.get(code)
+            mine = fut is None
+            if mine:
+                fut = self._runs[code] = Future()
+        if mine:
+            try:
+                fut.set_result(measure(self.sim, code))
+            except BaseException as e:  # handed to every thread that waits for this code
+                fut.set_exception(e)
+        return fut.result()
+
+    def done(self) -> dict:
+        """code -> CoreRun of every run that gave a result."""
+        with self._lock:
+            futs = dict(self._runs)
+        return {c: f.result() for c, f in sorted(futs.items()) if f.done() and f.exception() is None}
+
+
+def trims(sim: Sim, targets, workers: int = 3) -> tuple[dict, dict]:
+    """{target: Trim} and every run made (code -> CoreRun): both ends of the code range first (every search starts
+    there), then one search a target, side by side. Each search is the one trim() makes; only the order in time of
+    the simulations differs, and the result depends only on the E0 values (nosh/trim.py)."""
+    targets = list(targets)
+    runs = SharedRuns(sim)
+
+    def one(target: float) -> Trim:
+        return search(lambda code: runs.get(code).fit.e0_ev, target, TRIM_LO, TRIM_HI)
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        list(ex.map(runs.get, (TRIM_LO, TRIM_HI)))
+        found = list(ex.map(one, targets))
+    return dict(zip(targets, found)), runs.done()

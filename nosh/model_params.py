@@ -183,8 +183,9 @@ def collect(sim: Sim, mode: str) -> Blocks:
     runs: dict = {}
     if mode == "trim":
         codes = {}
+        found, runs = core_e0.trims(sim, TARGETS_EV)
         for t in TARGETS_EV:
-            tr, runs = core_e0.trim(sim, t, runs)
+            tr = found[t]
             if tr.clipped:
                 raise ParamsError(f"the trim to {t} eV ran off the code range ({tr.clipped}, code {tr.code})")
             codes[t] = tr.code

@@ -70,3 +70,58 @@ def test_other_failures_are_not_retried(tmp_path):
     with pytest.raises(SimError):
         measure(sim, 85)
     assert sim.starts == [25.0]
+
+
+class LineSim(FakeSim):
+    """E0 = 0.002 eV a code step (code 75 gives 0.15 eV); records each code it simulates, and how many at once."""
+
+    def __init__(self, workdir, bad_code=None):
+        super().__init__(workdir)
+        import threading
+        self.codes, self.bad_code, self.now, self.most, self._lock = [], bad_code, 0, 0, threading.Lock()
+
+    def run(self, name, bench, params, outputs=()):
+        import time
+        code = params["code"]
+        with self._lock:
+            self.codes.append(code)
+            self.now += 1
+            self.most = max(self.most, self.now)
+        try:
+            time.sleep(0.02)
+            if code == self.bad_code:
+                raise SimError(f"{name}: ngspice failed: Error: no such vector")
+            d = self.workdir / name
+            d.mkdir(parents=True)
+            e0 = 0.002 * code + 1e-4
+            for part, temps in (("e0_down.txt", (25, 2.5, -20)), ("e0_up.txt", (25, 47.5, 70))):
+                rows = [" ".join(f"{tc} {math.exp(-e0 / (K_EV * (tc + 273.15))) if k == 0 else 0.5}"
+                                 for k in range(len(COLUMNS))) for tc in temps]
+                (d / part).write_text("\n".join(rows) + "\n")
+            return ""
+        finally:
+            with self._lock:
+                self.now -= 1
+
+
+def test_trims_side_by_side_match_one_search_at_a_time(tmp_path):
+    from nosh.core_e0 import trim, trims
+    one_dir, many_dir = tmp_path / "one", tmp_path / "many"
+    one_dir.mkdir(), many_dir.mkdir()
+    alone, runs = {}, {}
+    for t in (0.05, 0.10, 0.15):
+        alone[t], runs = trim(LineSim(one_dir / f"{t}"), t, {})
+    sim = LineSim(many_dir)
+    found, shared = trims(sim, (0.05, 0.10, 0.15))
+    assert {t: f.code for t, f in found.items()} == {t: a.code for t, a in alone.items()} == {0.05: 25, 0.10: 50,
+                                                                                               0.15: 75}
+    assert len(sim.codes) == len(set(sim.codes))            # each code simulated once
+    assert sim.most > 1                                     # and some side by side
+    assert set(shared) == set(sim.codes)
+    assert shared[75].fit.e0_ev == pytest.approx(0.1501, rel=1e-6)
+
+
+def test_trims_fail_where_a_run_fails(tmp_path):
+    from nosh.core_e0 import trims
+    with pytest.raises(SimError):
+        trims(LineSim(tmp_path, bad_code=127), (0.05, 0.15))
