@@ -364,3 +364,21 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
 - After N17 (.ci/run on a clean clone of 1917d1e, 2026-12-23): 54.4 min, exit 0; nosh_watch's rows 29.8 min, its
   three planted faults 17.9 min (all caught; the model fault now runs the model bench through at all three corners,
   two at a time), nosh_core's run 5.5 min. Over the 30 min aim (limit 120); not shortened in this release.
+- RV11, where the time goes (.ci/run on a clean clone of 1221657, HOME empty, run at nice 5 beside three design
+  sessions' simulations on this 8-core machine, 2026-12-23): exit 0 in 26.7 min. Set-up (pip, netlists, RTL benches,
+  pytest, op guess, layout) 0.8 min; nosh_watch's rows 12.7 min (signoff's spec check); its three planted faults
+  10.2 min; nosh_core's run 3.0 min, after them. Benches (start to end of each run folder; up to eight side by side):
+  chain 7.1 (tt), 7.8 (tt, 70 C), 7.6 (slow), 9.3 (fast) min; track 5.4, track_005 4.7, track_010 4.3; model 3.9 /
+  5.3 / 5.8 (tt / slow / fast); flow 4.9; e0 1.8 / 2.7 / 2.9, and 2.0 at fast, 1.08 V; logic 2.5; osc 1.6 (slow) and
+  1.7 (fast, 1.08 V); startup 1.2, startup_10us 1.3; idd 0.7 / 0.9 / 1.4; stab 0.1 to 0.2 each; e0_mismatch 0.3 for
+  its 50 samples. Faults: divider_no_cc 0.3, logic_acc_no_saturation 1.9, divider_m7_lv 10.2 (the model bench at tt
+  and slow side by side, 4.9 and 5.6 min, then at fast, 5.2). Inside a model run at slow: 16 core sweeps of the
+  three trim searches one after another, 10 to 18 s each (3.6 min), the ring at five temperatures (10 s), the chain
+  at three temperatures (31 to 46 s each, 2.0 min). The 54.4 min of the release's run was not met again on this
+  machine; that run shared it with other work.
+  Cuts (no row, fault or window changed): the three trim searches of the e0 and model benches run side by side
+  (nosh.core_e0.trims: both ends of the code range first, then one search a target, each code simulated once by
+  the thread that asks first; tests/test_core_e0.py); signoff/nosh_core.toml runs beside nosh_watch.toml (make
+  signoff), on two cores. Bench e0 at fast after the change (signoff sim e0 --corner fast -j 1, 2026-12-23): the same
+  codes 32 / 65 / 100 and errors -1.2664 / +0.1368 / -0.2643 % as the release's run, both of its configurations
+  (1.32 V and 1.08 V) in 2.1 min.
