@@ -9,11 +9,11 @@ module nosh_logic (
     input  logic        osc,     // oscillator pulses, the block's clock
     input  logic        wclk,    // window clock, asynchronous: each rising edge ends a window
     input  logic        rst_n,   // asynchronous reset, released in osc's domain
-    input  logic        nsel,    // static, 0: n = 2, 1: n = 3
-    input  logic [5:0]  ashift,  // static, right shift of each increment
+    input  logic [1:0]  nsel,    // static, n - 1 (n = 1..4)
+    input  logic [6:0]  ashift,  // static, signed -64..63: right shift of each increment (negative: left)
     input  logic [15:0] thr,     // static, flag threshold on acc[63:48]
     output logic [21:0] cnt,     // osc pulses in the last complete window, saturating
-    output logic [63:0] acc,     // saturating sum of cnt^n >> ashift (n = 2: cnt^2 x 2^21)
+    output logic [63:0] acc,     // saturating sum of floor(cnt^n x 2^(21 (3 - n) - ashift))
     output logic        flag     // acc[63:48] >= thr
 );
 

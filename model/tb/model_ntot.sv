@@ -10,20 +10,20 @@
 
 module model_ntot;
     localparam real T_WIN_NS = 60.0e9;   // the window, 60 s
-    localparam int  BUSY_MAX = 200;      // clk cycles a power may take (nosh_accum: 45 for n = 3)
+    localparam int  BUSY_MAX = 400;      // clk cycles a power may take (nosh_accum: 66 n + k + 1, 349 at most)
 
     real         temp_c = 27.0, vdda = 1.2;
     logic [6:0]  ecode = '0;
     logic        wclk = 1'b0, clk = 1'b0, rst_n = 1'b0, win = 1'b0;
     logic [21:0] cnt = '0;
-    logic [5:0]  ashift = '0;
+    logic [6:0]  ashift = '0;
     real         iout, f_hz;
     logic        osc, flag, busy;
     logic [31:0] wcount;
     logic [63:0] acc;
 
     nosh_afe afe (.temp_c, .vdda, .iref(200e-9), .ecode, .pulses(1'b0), .wclk, .iout, .f_hz, .osc, .wcount);
-    nosh_accum acm (.clk, .rst_n, .win, .cnt, .nsel(1'b1), .ashift, .thr(16'hFFFF), .acc, .flag, .busy);
+    nosh_accum acm (.clk, .rst_n, .win, .cnt, .nsel(2'b10), .ashift, .thr(16'hFFFF), .acc, .flag, .busy);
 
     task automatic tick();
         #5 clk = 1'b1;
@@ -41,7 +41,7 @@ module model_ntot;
         if (!$value$plusargs("windows=%d", windows) || windows < 1) $fatal(1, "model_ntot: no +windows=N");
         ecode = 7'(code);
         vdda = v;
-        ashift = 6'(sh);
+        ashift = 7'(sh);
         // reset, released after two clk edges (the accumulator's synchroniser)
         repeat (2) tick();
         rst_n = 1'b1;

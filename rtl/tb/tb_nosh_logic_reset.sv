@@ -19,8 +19,8 @@ module tb_nosh_logic_reset;
     logic             osc;                    // x until the oscillator starts
     logic             wclk;                   // x until the window clock starts
     logic             rst_n;                  // x until the bench drives it
-    logic             nsel   = 1'b1;          // static pins, driven from time 0
-    logic [5:0]       ashift = 6'd0;
+    logic [1:0]       nsel   = 2'd3;          // static pins, driven from time 0: n = 4,
+    logic [6:0]       ashift = -7'sd5;        // a left shift (busy 4 x 66 + 1 = 265 osc cycles)
     logic [15:0]      thr    = 16'h0001;
     logic [CNT_W-1:0] cnt;
     logic [ACC_W-1:0] acc;
@@ -66,13 +66,13 @@ module tb_nosh_logic_reset;
             begin
                 #5000.3;
                 rst_n = 1'b1;                 // release, not aligned with osc
-                repeat (NWIN) begin           // windows of about 95 osc periods
-                    #60000.0;
+                repeat (NWIN) begin           // windows of about 380 osc periods
+                    #240000.0;
                     wclk = 1'b1;
                     #2.0;
                     wclk = 1'b0;
                 end
-                #60000.0;
+                #240000.0;
                 $display("samples = %0d, cnt = %0d, acc = %0d, flag = %b", n_samples, cnt, acc, flag);
                 if (acc == '0) $display("acc did not move: the windows were not accumulated");
                 if (seen_x != '0 || acc == '0) $fatal(1, "reset test failed");
