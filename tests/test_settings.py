@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tests/test_settings.py: ashift and thr against hand-computed answers
+# tests/test_settings.py: nsel, ashift and thr against hand-computed answers
 # ----------------------------------------------------------------------------
 """At a flat 1000 Hz, cnt = 60,000 and a 7-day shelf life is 10,080 windows."""
 
@@ -8,46 +8,61 @@ import math
 import pytest
 
 from nosh.arrhenius import K_EV
-from nosh.settings import ACC_MAX, choose, f_at, increment, power, window_count
+from nosh.settings import ACC_MAX, choose, exact, f_at, increment, window_count
+
+F_20850 = 20850 / 60 + 1e-6     # 20,850 pulses a window (review B4: n = 4, 0.15 eV, 5 C)
 
 
-def test_power_and_window():
+def test_increment_and_window():
     assert window_count(1000.0) == 60000
-    assert window_count(1e6) == 2**22 - 1           # cnt saturates
-    assert power(60000, 3) == 216 * 10**12
-    assert power(60000, 2) == 3_600_000_000 * 2**21  # cnt^2 x 2^21
-    assert increment(2**22 - 1, 3, 0) == ACC_MAX     # 2^66 saturates to 64 bits
-    with pytest.raises(ValueError):
-        power(10, 4)
-    with pytest.raises(ValueError):
-        increment(10, 3, 64)
+    assert window_count(1e6) == 2**22 - 1               # cnt saturates
+    assert exact(60000, 1, 0) == 60000 * 2**42
+    assert exact(60000, 2, 0) == 3_600_000_000 * 2**21   # cnt^2 x 2^21
+    assert exact(60000, 3, 0) == 216 * 10**12
+    assert exact(60000, 4, 0) == 6_179_809_570_312      # 1.296e19 / 2^21, rounded down
+    assert exact(60000, 3, -3) == 8 * 216 * 10**12       # a negative ashift shifts left
+    assert exact(60000, 3, 3) == 27 * 10**12
+    assert increment(2**22 - 1, 3, -1) == ACC_MAX       # 2^67 saturates to 64 bits
+    assert increment(2**22 - 1, 4, 63) == 15            # (2^22-1)^4 >> 84
+    assert increment(1, 1, -64) == ACC_MAX              # 2^106
+    assert increment(0, 1, -64) == 0
+    for bad in ((10, 5, 0), (10, 0, 0), (10, 3, 64), (10, 3, -65), (2**22, 3, 0)):
+        with pytest.raises(ValueError):
+            exact(*bad)
 
 
 def test_choose_n3_known_answer():
-    # 10,080 x 2.16e14 = 2.177e18 < 2^64: ashift 0; thr = floor(2.177e18 / 2^48) = 7735
-    s = choose(1000.0, 1000.0, 3, 7)
-    assert (s.ashift, s.thr) == (0, 7735)
+    # 10,080 x 2.16e14 x 2^3 / 2^48 = 61,882.07 <= 65,535; 2^4 would give 123,764: ashift -3, thr 61,882
+    s = choose(1000.0, 1000.0, 1000.0, 3, 7)
+    assert (s.nsel, s.ashift, s.thr, s.fails) == (2, -3, 61882, "")
     assert s.flag_days_ref == pytest.approx(7, rel=1e-3) and s.flag_days_ref <= 7
 
 
-def test_choose_n2_known_answer():
-    # 10,080 x 3.6e9 x 2^21 = 7.6e19 > 2^64: ashift 3; thr = floor(10,080 x 3.6e9 / 2^30) = floor(33795.8) = 33795
-    s = choose(1000.0, 1000.0, 2, 7)
-    assert (s.ashift, s.thr) == (3, 33795)
+def test_choose_n4_cold_b4():
+    # B4: 20,850^4 / 2^21 = 9.01e10 a window; 10,080 of them are thr 3 at ashift 0; ashift -14 gives 52,873
+    s = choose(F_20850, F_20850, F_20850, 4, 7)
+    assert (s.nsel, s.ashift, s.thr, s.fails) == (3, -14, 52873, "")
 
 
 def test_choose_hot_end_sets_the_shift():
-    # f 4x higher at the hot end: n = 3 gives 64x the increments there, so ashift rises by 6 (2^6 = 64) less what
-    # the flat case left free (2^64 / 2.177e18 = 8.5, 3 bits): 3
-    s = choose(1000.0, 4000.0, 3, 7)
-    assert s.ashift == 3 and s.thr == 7735 >> 3
-    assert s.flag_days_hot == pytest.approx(s.flag_days_ref / 64, rel=1e-2)  # whole windows
-    assert 10080 * increment(s.cnt_hot, 3, s.ashift) <= ACC_MAX
+    # cnt 2^22-1 at the hot end: (2^22-1)^3 x 2^-a < 2^64 needs a >= 2; thr = 10,080 x 2.16e14 / 2^50 = 1,933
+    s = choose(1000.0, 1e6, 1000.0, 3, 7)
+    assert (s.ashift, s.thr, s.fails) == (2, 1933, "")
+    assert increment(s.cnt_hot, 3, s.ashift) < ACC_MAX
+    assert s.flag_days_hot < s.flag_days_ref / 1000
 
 
-def test_choose_impossible_fails():
+def test_choose_marks_what_fails():
+    s = choose(10 / 60 + 1e-9, 1e6, 10 / 60 + 1e-9, 3, 7)      # 1,000 a window against 2^66 at the hot end
+    assert (s.ashift, s.thr, s.fails) == (2, 0, "thr < 1,000")
+    s = choose(1e6, 1e6, 1 / 60 + 1e-9, 4, 7)                  # one pulse a window at the cold end
+    assert s.ashift == 17 and s.thr == 40319 and s.fails == "-20 C increment 0"
     with pytest.raises(ValueError):
-        choose(0.001, 1.0, 3, 7)       # 0 pulses a window at the reference: thr 0
+        choose(1000.0, 1000.0, 1000.0, 5, 7)
+    with pytest.raises(ValueError):
+        choose(1000.0, 1000.0, 1000.0, 3, 0)
+    with pytest.raises(ValueError):
+        choose(1000.0, 1000.0, -1.0, 3, 7)
 
 
 def test_f_at_arrhenius():

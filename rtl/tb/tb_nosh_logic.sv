@@ -356,9 +356,9 @@ module tb_nosh_logic;
                      seed);
         part2_record("short n4 70C 0.05eV ashift 63", 70.0, 1.2, code_005, 2'd3, 7'd63, 16'h0000, 5, 19e-3, 23e-3,
                      seed);
-        // cold, 0.15 eV: about 150 Hz; n = 2 (busy 133), then n = 1 with a left shift (busy 67)
-        part2_record("short n2 -20C 0.15eV", -20.0, 1.2, code_015, 2'd1, 7'd0, 16'h0001, 8, 1.2, 2.4, seed);
-        part2_record("short n1 -20C 0.15eV ashift -64", -20.0, 1.2, code_015, 2'd0, -7'sd64, 16'hFFFF, 3, 0.8, 1.2,
+        // cold, 0.15 eV: about 190 Hz; n = 2 (busy 133), then n = 1 with a left shift (busy 67)
+        part2_record("short n2 -20C 0.15eV", -20.0, 1.2, code_015, 2'd1, 7'd0, 16'h0001, 8, 2.0, 3.5, seed);
+        part2_record("short n1 -20C 0.15eV ashift -64", -20.0, 1.2, code_015, 2'd0, -7'sd64, 16'hFFFF, 3, 1.2, 1.8,
                      seed);
         // one whole 60 s window at the top of the count range: 70 C, 0.05 eV, 1.08 V
         part2_record("60 s n3 70C 0.05eV 1.08V", 70.0, 1.08, code_005, 2'd2, 7'd0, 16'hFFFF, 1, WIN_S, WIN_S, seed);

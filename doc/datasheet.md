@@ -11,9 +11,9 @@ nosh-watch rides with perishable goods on a battery-powered tag and integrates t
 and no processor. Subthreshold hv NMOS turn temperature into a current I_OUT = I_REF exp(-E0/kT) through an
 alternating translinear divider; E0 = e dV / eta is set by a 7-bit code (0.05 to 0.15 eV). A current-starved ring
 oscillator turns I_OUT into pulses at f proportional to I_OUT. The logic counts the pulses in each 60 s window (cnt),
-raises the count to the nth power (n = 2 or 3, so the accumulated rate has an activation energy nE0 of 0.10 to
-0.45 eV), shifts it right by ashift, adds it to a saturating 64-bit accumulator acc, and raises flag when acc[63:48]
-reaches thr. Supply 1.08 to 1.32 V, -20 to 70 C, about 1.3 uA analog supply current at 27 C.
+raises the count to the nth power (n = 1 to 4, so the accumulated rate has an activation energy nE0 of 0.05 to
+0.60 eV), aligns it by a signed shift ashift, adds it to a saturating 64-bit accumulator acc, and raises flag when
+acc[63:48] reaches thr. Supply 1.08 to 1.32 V, -20 to 70 C, about 1.3 uA analog supply current at 27 C.
 
 ## 2. Block diagram
 
@@ -32,7 +32,7 @@ Each step of the chain and its equation (architecture section 1):
 | thermosensor | I_D2 / I_D1 = exp(-e dV / (eta k T)) |
 | divider | I_OUT = I_R I_D2 / I_D1 = I_REF exp(-E0/kT), E0 = e dV / eta |
 | oscillator | f = I_OUT / (5 C_L vdda), C_L about 0.235 pF a stage |
-| logic | cnt = f x 60 s; acc += (cnt^2 x 2^21) >> ashift (n = 2) or cnt^3 >> ashift (n = 3), saturating |
+| logic | cnt = f x 60 s; acc += min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))), n = 1..4, saturating |
 
 ## 3. Pins
 
@@ -44,8 +44,8 @@ di_ecode[6:0] and the oscillator output do_osc.
 | vdda, vddd, vss | supply | 1.08..1.32 V | analog supply, logic supply, common ground and substrate |
 | iref | in | vdda - 0.3..0.6 V | 200 nA pulled out of the pin; a PMOS diode inside, so I_REF is part of vdda's current |
 | ecode[6:0] | in, static | vddd | E0 code (section 5) |
-| nsel | in, static | vddd | 0: n = 2, 1: n = 3 |
-| ashift[5:0] | in, static | vddd | right shift of each increment (section 6) |
+| nsel[1:0] | in, static | vddd | n - 1: 00 n = 1, 01 n = 2, 10 n = 3, 11 n = 4 |
+| ashift[6:0] | in, static | vddd | signed, -64..63: right shift of each increment, a negative value shifts left (section 6) |
 | wclk | in | vddd | window clock: a rising edge every 60 s |
 | rst_n | in | vddd | asynchronous reset, released synchronously in the oscillator's domain |
 | thr[15:0] | in, static | vddd | flag threshold, compared with acc[63:48] (section 6) |
@@ -99,22 +99,28 @@ also proportional to I_REF (section 8): a part trimmed at one I_REF keeps its E0
 (.ci/run: make test on a clean clone of 1917d1e, 54.4 min).*
 <!-- end: plot_e0 -->
 
-## 6. Setting ashift and thr
+## 6. Setting nsel, ashift and thr
 
 The flag is to rise when the goods have used up their shelf life. For a shelf life of L days at a reference
 temperature (5 C here), with W = 1440 L windows:
 
-1. Window count: cnt = floor(f x 60 s), f at the reference temperature from the part's f (the model's or a
-   measurement), interpolated linearly in ln f against 1/kT.
-2. Power: cnt^2 x 2^21 for n = 2, cnt^3 for n = 3 (both within 66 bits before the shift).
-3. ashift: the smallest shift for which W increments (power >> ashift) at 70 C stay within 64 bits, so that a tag
-   held at 70 C for the whole shelf life does not saturate acc. The smallest shift keeps thr, and so the flag's
-   resolution (1/thr), as fine as it can be.
-4. thr = floor(W x increment(5 C) / 2^48): acc[63:48] reaches thr at, or just before, L days at 5 C.
+1. nsel = n - 1, for a total activation energy nE0.
+2. Window count: cnt = floor(f x 60 s), f at the reference temperature from the part's f (the model's or a
+   measurement), interpolated linearly in ln f against 1/kT; likewise at -20 C and 70 C.
+3. Increment: floor(cnt^n x 2^(21 (3 - n) - ashift)), exact, saturated at 2^64 - 1. The per-n factor
+   2^(21 (3 - n)) (n = 1: cnt x 2^42; n = 2: cnt^2 x 2^21; n = 3: cnt^3; n = 4: cnt^4 / 2^21) keeps every n on one
+   acc and thr range; a negative ashift shifts left, so that small counts keep their resolution.
+4. ashift: the smallest value (-64..63) for which thr (step 5) is at most 65,535 and the increment at 70 C, where it
+   is largest, does not saturate. Then no increment saturates before the flag at any constant temperature from -20
+   to 70 C, and thr, the flag's resolution (1/thr), is as fine as it can be. Once the flag stands, acc may saturate;
+   a saturated acc holds the flag up.
+5. thr = floor(W x increment(5 C) / 2^48): acc[63:48] reaches thr at, or just before, L days at 5 C.
 
-At any other constant temperature the flag comes after about L exp(-nE0/k (1/T_ref - 1/T)) days, as the last
-column shows for 70 C. The settings below are at the typical corner's f with the typical design codes; a part's own f
-(which differs by corner, section 7) gives its own ashift and thr by the same steps (nosh/settings.py).
+The rule asks thr >= 1,000 (a flag step of 0.1 %) and an increment above 0 at -20 C; a setting that misses one is kept
+in the table, with the condition it misses in the last column. At any other constant temperature the flag comes
+after about L exp(-nE0/k (1/T_ref - 1/T)) days, as the column for 70 C shows. The settings below are at the typical
+corner's f with the typical design codes; a part's own f (which differs by corner, section 7) gives its own ashift
+and thr by the same steps (nosh/settings.py).
 
 <!-- begin: settings -->
 *Generated by doc/datasheet_tables.py (make datasheet) from the model's f (model bench, tt, model_f.csv), the CI run
@@ -300,8 +306,9 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
 - The model (model/nosh_afe.sv) scales f by vdda0/vdda only: I_OUT's own supply dependence (about -23 %/V at
   typical, section 8), the ring's up to 1.7 % dependence on its current and the bend of ln I_OUT about its
   Arrhenius line (up to 1.3 % at fast) are left out (doc/design-notes.md, "Model").
-- A window edge that comes while the power is being formed (45 + ashift osc cycles for n = 3) is dropped; windows
-  are thousands of periods long in use (rtl/README.md).
+- The power is formed in 66 n + k + 1 osc cycles after a window edge (k = the right shift, 0..84: at most 350,
+  n = 4, ashift 63); cnt must hold meanwhile, so a window must be longer than that (rtl/README.md). Windows are at
+  least 2,400 periods long in use (40 Hz x 60 s).
 - Rows not met or not built, from signoff/pending:
 
 <!-- begin: pending -->
