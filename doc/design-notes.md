@@ -347,6 +347,55 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
   (violations 1,235, 664, 595, 0 over four iterations, Metal2 spacing and shorts), with 3,541 cells, 49,363 um^2 and
   635 nW of leakage. Area mapping at 35 % (the settings above) routed in 6.5 min and cut leakage by 12 %.
 
+## Logic (n = 1 to 4)
+Architecture 8.1 and 8.3, review B3 and B4: nsel[1:0] = n - 1, signed ashift[6:0], increment
+min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the datapath (rtl/README.md).
+- Datapath: one 88-bit register p and one 22-bit adder replace c (22), m (44), p (66), the 66-bit multiply adder and
+  the serial shift. A step is t = p[87:66] + (b ? cnt : 0), p <= {t, p[65:1]}: a 66-step pass multiplies p's low 66
+  bits by cnt in place, LSB first. Pass 1's multiplier is 2^L (bit at step L), later passes take b = p[0], and the last
+  pass runs k steps more with b = 0, a right shift that drops only finished low bits (L = e clamped to 0..64, k =
+  max(-e, 0)). Saturation: p >= 2^66 at a pass's start (then cnt x p >= 2^66) or p >= 2^64 at the end. cnt^3 must be
+  held whole for n = 4 with a right shift (the low bits carry into the kept ones), so 66 + 22 bits is the least
+  for exact arithmetic; nothing of cnt^4's 88 bits beyond that register is kept. cnt is read from the counter every
+  step (no copy). The bits below p's top move with no logic in front of them; outside MUL the top is cleared, so p
+  fills with zeros and stops toggling while idle. busy 66 n + k + 1 osc cycles, 349 at most (n = 4, ashift 63),
+  6.9 times below the shortest real window (2,400 periods). The 64-bit accumulate adder stays (one cycle, ADD).
+- Before the RTL, a Python model of the step (all n, ashift -64..63, 19 counts each, random register contents):
+  the first form, whose pass 1 started at step L (66 - L steps), gave 2,111 wrong increments, every one with L > 0.
+  Cause: a short pass leaves floor(G / 2^(66 - L)) of the previous window's bits G in p. Fix: pass 1 always runs 66
+  steps, its multiplier bit at step L; the model then matched the reference in every case, busy 66 n + k + 1.
+- Lint (make -C rtl sim): Verilator flagged unused bits of a negated e; k is now ~e + 1 in 7 bits. make sim:
+  counter 117 passed, reset tests reset_x 0 (tb_nosh_logic_reset now n = 4, ashift -5, windows of about 380
+  periods, acc 1,879,050 at its end). make synth (Yosys, 2026-12-23): 1,215 cells, 218 flip-flops (262 before).
+- Bench flow (signoff sim signoff/nosh_watch.toml flow --corner tt -j 2, 2026-12-23, RTL of commit d9f1e8a):
+  1,976 cells, 26,956 um^2 (2,722 and 36,346 before); leakage 347.5 nW at the typical Liberty (480 before, row
+  flow_leakage at most 420), 1,560 nW at the slow one (1.08 V, 125 C); setup slack 5,998.3 ns slow, 5,999.3 ns fast;
+  hold 0.265 ns slow, 0.110 ns fast; 0 route violations, 0 antenna violations; 2.8 min (3 min flow_time). The 218
+  flip-flops are about 120 nW of the 347.5 (0.51 to 0.57 nW each in the typical Liberty).
+- Bench logic (signoff sim signoff/nosh_watch.toml logic --corner tt -j 2, 2026-12-23, the bench of d9f1e8a):
+  failures 0 (265,472 checks in Icarus, the same in Verilator), reset_x 0; about 5 min (2.3 min the model's block
+  runs, 2.2 min Icarus, 15 s Verilator). Part 1: 6,131 checks; part 2: 138 more. Review cases, unchanged settings:
+  n = 3, 0.05 eV, 70 C, ashift 16: cnt 1,702,645, acc[63:48] 11,559 after 30 days (no saturation); n = 2, 0.15 eV,
+  -20 C, ashift 0: cnt 11,291, 0x8000 reached after 23.96 days (41,035 at 30 days); n = 2, 0.15 eV, 5 C,
+  thr 0x8000: cnt 20,848, flag after 7.03 days. 60 s window through nosh_logic at 70 C, 0.05 eV, 1.08 V: cnt
+  1,891,827.
+- N18. The bench by hand with tests/cases/nosh_afe_synthetic.params did not end: after part 1 (6,131 passed) it sat
+  in part 2's record "n = 3, ashift 63" for 100 min. Cause: its windows (10 to 13 ms) were shorter than busy plus the
+  settling wait (282 periods, 11.1 ms at the file's 25.3 kHz), so the wait before the next edge was negative, which
+  Icarus takes as a huge delay. Fix: every part-2 record's windows are longer than busy (n = 3 and 4 with ashift 63:
+  15 to 18 ms and 19 to 23 ms), and a record stops with $fatal when its shortest window is not 10 periods longer
+  than busy plus the wait. With that guard the synthetic file's -20 C f (113.7 Hz, 188 at tt) stopped the n = 2 cold
+  record (windows from 1.2 s against 1.35 s); its windows are now 2.0 to 3.5 s and n = 1's 1.2 to 1.8 s.
+- Planted fault tests/faults/logic_acc_no_saturation.patch regenerated against the new nosh_accum.sv (the same line,
+  acc <= acc_sum[63:0] without the carry's saturation; patch -p1 --dry-run applies). By hand on a copy with the
+  synthetic params file (2026-12-23): part 1 fails 440 of 6,131 checks (the left-shift and saturation cases).
+- Settings (nosh/settings.py, the datasheet's table): for each n, E0 and shelf life the smallest ashift for which
+  thr <= 65,535 and the 70 C increment does not saturate; thr >= 1,000 and a -20 C increment above 0 are checked,
+  and a cell that misses one is marked. From the model bench's f at tt (model_f.csv) of a CI run on a clean
+  clone (2026-12-23), by hand with doc/datasheet_tables.py's block_settings, all 36 cells (n = 1..4 x 0.05,
+  0.10, 0.15 eV x 7, 30, 365 days) meet the rule: thr 33,376 to 65,278; B4's case (n = 4, 0.15 eV, 5 C, cnt 20,847,
+  7 days) takes ashift -14, thr 52,842 (3 with ashift 0). The datasheet's table block is left for the next CI run.
+
 ## CI time
 - .ci/run on a clean clone (2026-12-22, this machine, 8 cores): 34.6 min with the drawn leaves extracted, against 11 min
   before. The chain bench at fast (20 min, its continued transient) was the longest run, and started six minutes
