@@ -4,7 +4,7 @@
 #   make test       what CI runs: netlists, layout, RTL, the nosh/ tests, then signoff run on both configurations
 #   make demo       the core at typical: the E0 trim and fit (e0 bench at tt)
 #   make crossings  the blocks' shortest benches at the crossings of the ranges (not in CI)
-.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens crossings layout_png plots datasheet ring model model_smoke logic flow clean
+.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens iref_tc off_leakage crossings layout_png plots datasheet ring model model_smoke logic flow clean
 all: netlist rtl opguess
 
 netlist:
@@ -62,6 +62,14 @@ char_thermo: netlist
 # supply sensitivity of I_OUT, f and the rate at typical (review RV5)
 supply_sens: netlist layout opguess
 	signoff sim signoff/nosh_watch.toml supply_sens --corner tt --out build/signoff/supply_sens
+
+# E0 against I_REF's temperature coefficient at typical, -300, 0, +300 ppm/K at the 0.05 and 0.15 eV codes (RV10)
+iref_tc: netlist layout opguess
+	signoff sim signoff/nosh_watch.toml iref_tc --corner tt -j 2 --out build/signoff/iref_tc
+
+# the summed off-state leakage into the I_OUT, I_D2 and ring nodes at 70 C, tt and fast (row off_leakage, RV13)
+off_leakage: netlist layout opguess
+	for c in tt fast; do signoff sim signoff/nosh_watch.toml off_leakage --corner $$c -j 2 --out build/signoff/off_leakage_$$c || exit 1; done
 
 # each block's shortest bench once at the crossings of the ranges (benches/crossings/crossings.toml; review RV2),
 # and the window count's range at fast, 70 C, 1.08 V (RV3); figures, failures too, in doc/design-notes.md

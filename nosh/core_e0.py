@@ -30,15 +30,16 @@ class CoreRun:
     rows: dict  # name -> tuple of values at FIT_TEMPS_C
 
 
-def measure(sim: Sim, code: int, params: dict | None = None, name: str = "") -> CoreRun:
-    """The sweep at `code`; `params` sets more of the deck's parameters (vdd, vddd, iref), in a run named `name`."""
+def measure(sim: Sim, code: int, params: dict | None = None, name: str = "", deck: str = "e0_core.sp") -> CoreRun:
+    """The sweep at `code`; `params` sets more of the deck's parameters (vdd, vddd, iref), in a run named `name`;
+    `deck` is e0_core.sp or a deck that writes the same two tables (iref_tc_core.sp)."""
     if not 0 <= code <= 127:
         raise ValueError(f"code {code} is outside 0..127")
     base = name or f"code{code:03d}"
     for start in START_TEMPS_C:
         d = sim.workdir / (base if start == START_TEMPS_C[0] else f"{base}_from{start:g}")
         try:
-            sim.run(d.name, "e0_core.sp", {**(params or {}), "code": code, "tstart": start},
+            sim.run(d.name, deck, {**(params or {}), "code": code, "tstart": start},
                     outputs=("e0_down.txt", "e0_up.txt"))
             break
         except SimError as e:
