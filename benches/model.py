@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # benches/model.py: the model against the transistors, and its ntot
 # ----------------------------------------------------------------------------
-"""Rows model_f_m20, model_f_27, model_f_70, model_ntot (doc/design-notes.md, "Model"); writes nosh_afe.params and
-model_f.csv in $SIGNOFF_DIR for the datasheet."""
+"""Rows model_f_m20, model_f_27, model_f_70, model_ntot (n = 3) and model_ntot_n1, _n2, _n4 (doc/design-notes.md,
+"Model"); writes nosh_afe.params and model_f.csv in $SIGNOFF_DIR for the datasheet."""
 
 from nosh import bench, model_params, model_run
 from nosh.arrhenius import err_pct
@@ -14,6 +14,8 @@ F_TEMPS_C = (-20.0, 27.0, 70.0)
 NTOT_TEMPS_C = (-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0)
 NTOT_WINDOWS = 2      # 60 s windows at each temperature
 NTOT_TARGET_EV = 0.45
+NTOT_E0_EV = 0.15     # the other modes' targets are n E0
+NTOT_MODES = (1, 2, 4)
 CHAIN_PERIODS = 9     # expected periods a chain run (about 6 measured after the start-up edges)
 IREF_A = model_params.IREF0_A
 
@@ -60,18 +62,27 @@ def main() -> int:
         lines.append(f"{c},{target[c]:.2f},{tc:g},{i:.6e},{f:.6e},{ftr}")
     (d / "model_f.csv").write_text("\n".join(lines) + "\n")
 
-    # ntot: n = 3, 60 s windows of the model's counts into the accumulator
+    # ntot: 60 s windows of the model's counts into the accumulator, n = 3 (the locked row), then n = 1, 2, 4
     cnt_top = 1.05 * 60.0 * max(p.f_hz(code, tc) for tc in NTOT_TEMPS_C)
-    ashift = model_run.choose_ashift(cnt_top)
-    win = model_run.ntot(pfile, code, p.vdda0, NTOT_TEMPS_C, ashift, NTOT_WINDOWS, d / "model_ntot")
-    inc = model_run.increments(win)
-    for tc, cnt, acc in win:
-        print(f"# ntot {tc:6.1f} C: window count {cnt}, acc {acc}")
-    e_tot = model_run.ntot_ev(inc)
-    print(f"# ntot: code {code}, ashift {ashift}, {NTOT_WINDOWS} windows of 60 s at each of "
-          + ", ".join(f"{t:g}" for t in NTOT_TEMPS_C) + " C")
-    print(f"ntot_ev = {e_tot:.6f}")
-    print(f"ntot_err_pct = {err_pct(e_tot, NTOT_TARGET_EV):.4f}")
+    for n in (3,) + NTOT_MODES:
+        ashift = model_run.choose_ashift(cnt_top, n)
+        win = model_run.ntot(pfile, code, p.vdda0, NTOT_TEMPS_C, ashift, NTOT_WINDOWS,
+                             d / ("model_ntot" if n == 3 else f"model_ntot_n{n}"), n=n)
+        inc = model_run.increments(win)
+        model_run.check_increments(win, n, ashift)
+        for tc, cnt, acc in win:
+            print(f"# ntot n = {n} {tc:6.1f} C: window count {cnt}, acc {acc}")
+        e_tot = model_run.ntot_ev(inc)
+        print(f"# ntot n = {n}: code {code}, ashift {ashift}, {NTOT_WINDOWS} windows of 60 s at each of "
+              + ", ".join(f"{t:g}" for t in NTOT_TEMPS_C) + " C; increments "
+              + f"{int(min(inc.values())).bit_length()} to "
+              + f"{int(max(inc.values())).bit_length()} bits")
+        if n == 3:
+            print(f"ntot_ev = {e_tot:.6f}")
+            print(f"ntot_err_pct = {err_pct(e_tot, NTOT_TARGET_EV):.4f}")
+        else:
+            print(f"ntot_n{n}_ev = {e_tot:.6f}")
+            print(f"ntot_n{n}_err_pct = {err_pct(e_tot, n * NTOT_E0_EV):.4f}")
     return 0
 
 

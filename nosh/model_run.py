@@ -20,6 +20,9 @@ ACC_MAX = (1 << 64) - 1
 CNT_MAX = (1 << 22) - 1
 INC_TOP_BITS = 48      # the largest increment is shifted to at most 48 bits: 2^16 windows before acc can saturate
 INC_MIN_BITS = 20      # the smallest increment keeps at least 20 bits
+N_RANGE = (1, 2, 3, 4)  # nsel[1:0] = n - 1
+N_ALIGN = 21           # the power is aligned by 2^(21 (3 - n)) before ashift
+ASHIFT_MIN, ASHIFT_MAX = -64, 63   # ashift[6:0], signed
 
 
 def _run(cmd, cwd: Path, what: str) -> str:
@@ -86,11 +89,32 @@ def parse_windows(text: str, expected: int) -> list:
     return out
 
 
+def pre_shift(n: int) -> int:
+    """The logic's alignment of the power before ashift: the increment is cnt^n x 2^(21 (3 - n)) x 2^-ashift."""
+    if n not in N_RANGE:
+        raise ValueError(f"n = {n!r} is outside 1..4")
+    return N_ALIGN * (3 - n)
+
+
 def choose_ashift(cnt_max: float, n: int = 3) -> int:
-    """The shift that brings the largest increment cnt_max^n to at most INC_TOP_BITS bits."""
+    """The signed shift (ASHIFT_MIN..ASHIFT_MAX) that brings the largest increment, cnt_max^n x 2^(21 (3 - n)), to
+    at most INC_TOP_BITS bits: a right shift for large powers, a left one for small (so the smallest keeps its
+    resolution, which increments() checks)."""
     if not 0 < cnt_max <= CNT_MAX:
         raise ValueError(f"a window count of {cnt_max:.0f} is outside 1..{CNT_MAX}")
-    return max(0, (int(math.ceil(cnt_max)) ** n).bit_length() - INC_TOP_BITS)
+    sh = (int(math.ceil(cnt_max)) ** n).bit_length() + pre_shift(n) - INC_TOP_BITS
+    if not ASHIFT_MIN <= sh <= ASHIFT_MAX:
+        raise ValueError(f"n = {n}, count {cnt_max:.0f}: the shift {sh} is outside {ASHIFT_MIN}..{ASHIFT_MAX}")
+    return sh
+
+
+def increment(cnt: int, n: int, ashift: int) -> int:
+    """The logic's increment: min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n)) x 2^-ashift))."""
+    if not ASHIFT_MIN <= ashift <= ASHIFT_MAX:
+        raise ValueError(f"ashift {ashift} is outside {ASHIFT_MIN}..{ASHIFT_MAX}")
+    e = pre_shift(n) - ashift
+    v = cnt ** n << e if e >= 0 else (cnt ** n) >> -e
+    return min(ACC_MAX, v)
 
 
 def increments(windows) -> dict:
@@ -108,18 +132,32 @@ def increments(windows) -> dict:
     return {tc: sum(v) / len(v) for tc, v in inc.items()}
 
 
+def check_increments(windows, n: int, ashift: int) -> None:
+    """Each window's acc step against increment(cnt, n, ashift), acc starting at 0 and saturating: the logic's
+    power, alignment and shift against their equation; a step that differs is an error."""
+    prev = 0
+    for tc, cnt, acc in windows:
+        want = min(ACC_MAX, prev + increment(cnt, n, ashift))
+        if acc != want:
+            raise ValueError(f"n = {n}, ashift {ashift}, {tc} C, count {cnt}: acc {acc}, its equation gives {want}")
+        prev = acc
+
+
 def ntot_ev(inc: dict) -> float:
     """Total activation energy: ln(increment) against 1/kT."""
     temps = sorted(inc)
     return fit_e0(temps, [inc[t] for t in temps]).e0_ev
 
 
-def ntot(params: Path, code: int, vdda: float, temps, ashift: int, windows: int, workdir: Path) -> list:
-    """The model's 60 s windows at each temperature into nosh_accum (n = 3); (temp_c, cnt, acc) per window."""
+def ntot(params: Path, code: int, vdda: float, temps, ashift: int, windows: int, workdir: Path, n: int = 3) -> list:
+    """The model's 60 s windows at each temperature into nosh_accum at power n; (temp_c, cnt, acc) per window."""
+    pre_shift(n)
+    if not ASHIFT_MIN <= ashift <= ASHIFT_MAX:
+        raise ValueError(f"ashift {ashift} is outside {ASHIFT_MIN}..{ASHIFT_MAX}")
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "temps.txt").write_text("".join(f"{t:g}\n" for t in temps))
     vvp = compile_tb("model_ntot", [AFE, ACCUM, ROOT / "model/tb/model_ntot.sv"], workdir / "model_ntot.vvp")
     out = _run(["vvp", "-n", str(vvp), f"+nosh_afe_params={params}", "+temps=temps.txt", f"+code={code}",
-                f"+vdda={vdda:g}", f"+ashift={ashift}", f"+windows={windows}"], workdir, "model_ntot")
+                f"+vdda={vdda:g}", f"+ashift={ashift}", f"+windows={windows}", f"+n={n}"], workdir, "model_ntot")
     (workdir / "ntot.log").write_text(out)
     return parse_windows(out, len(temps) * windows)

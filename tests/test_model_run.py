@@ -9,7 +9,8 @@ import math
 import pytest
 
 from nosh.arrhenius import K_EV
-from nosh.model_run import (ACC_MAX, choose_ashift, increments, ntot_ev, parse_points, parse_windows)
+from nosh.model_run import (ACC_MAX, check_increments, choose_ashift, increment, increments, ntot_ev, parse_points,
+                             parse_windows)
 from nosh.sim import SimError
 
 TEMPS = (-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0)
@@ -54,7 +55,7 @@ def test_saturated_or_short_increments_fail():
 
 
 def test_choose_ashift():
-    assert choose_ashift(1000) == 0                  # 1e9, 30 bits
+    assert choose_ashift(1000) == -18                # 1e9, 30 bits: a left shift of 18 (ashift is signed)
     assert choose_ashift(2 ** 16) == 1               # 2^48: 49 bits
     assert choose_ashift(2 ** 20) == 13              # 2^60: 61 bits
     assert choose_ashift(2 ** 22 - 1) == 18
@@ -80,3 +81,49 @@ def test_parse_windows():
     for bad in (text.replace("6271", "62.71"), "window -20 6271\n" + text.split("\n", 1)[1], ""):
         with pytest.raises(SimError):
             parse_windows(bad, 2)
+
+
+def test_choose_ashift_per_n():
+    # the power before ashift is cnt^n x 2^(21 (3 - n))
+    assert choose_ashift(2 ** 16, n=1) == 17 + 42 - 48   # 2^58: 59 bits
+    assert choose_ashift(2 ** 16, n=2) == 33 + 21 - 48   # 2^53
+    assert choose_ashift(2 ** 16, n=4) == 65 - 21 - 48   # 2^43: a left shift of 4
+    assert choose_ashift(100, n=1) == 7 + 42 - 48
+    with pytest.raises(ValueError):
+        choose_ashift(2 ** 16, n=5)
+    with pytest.raises(ValueError):
+        choose_ashift(2 ** 16, n=0)
+    with pytest.raises(ValueError):                      # the shift would be -67, outside ashift[6:0]
+        choose_ashift(1, n=4)
+
+
+def test_increment_equation():
+    assert increment(1000, 3, 0) == 10 ** 9
+    assert increment(1000, 3, 3) == 10 ** 9 // 8
+    assert increment(1000, 3, -2) == 4 * 10 ** 9
+    assert increment(1000, 1, 40) == 4000                # 1000 x 2^42 x 2^-40
+    assert increment(1000, 2, 21) == 10 ** 6
+    assert increment(1000, 4, -21) == 10 ** 12
+    assert increment(1001, 4, 0) == (1001 ** 4) >> 21    # floor
+    assert increment(2 ** 22 - 1, 4, -64) == ACC_MAX     # saturates
+    with pytest.raises(ValueError):
+        increment(1000, 3, 64)
+
+
+@pytest.mark.parametrize("n", [1, 2, 3, 4])
+def test_ntot_per_n(n):
+    """Windows of counts with E0 0.15 eV through the increment equation: ntot is n E0 at each n."""
+    sh = choose_ashift(2.0e6 * math.exp(-0.15 / (K_EV * 343.15)) * 1.05, n)
+    out, acc = [], 0
+    for t in TEMPS:
+        cnt = round(2.0e6 * math.exp(-0.15 / (K_EV * (t + 273.15))))
+        for _ in range(2):
+            acc = min(ACC_MAX, acc + increment(cnt, n, sh))
+            out.append((t, cnt, acc))
+    check_increments(out, n, sh)
+    assert ntot_ev(increments(out)) == pytest.approx(0.15 * n, rel=1e-4)
+    # the windows read as another n, or with another shift, fail the check
+    with pytest.raises(ValueError, match="equation"):
+        check_increments(out, 4 if n != 4 else 3, sh)
+    with pytest.raises(ValueError, match="equation"):
+        check_increments(out, n, sh + 1)

@@ -197,6 +197,25 @@ the model's lines (model bench, model_f.csv; the plot's footer names any target 
 2026-12-23 (.ci/run: make test on a clean clone of 1917d1e, 54.4 min).*
 <!-- end: plot_f -->
 
+**Off-state leakage (review RV13).** The specification asks that off-state leakage in the ring and mirrors stay
+small against 1.3 nA at 70 C. Bench off_leakage (row off_leakage, at most 26 pA, 2 % of 1.3 nA) sums the magnitudes
+of the off-state currents into the nodes that carry I_OUT and I_D2 and into the ring's nodes, at 70 C, typical
+0.15 eV code (85), extracted core and schematic ring: the junctions of every diffusion on iout/iin (the ten M6 units,
+Mpi), on id2 (Md2c, M4) and on id2s (Md2, M2) at their operating voltages; the gate current of the devices gated by
+those nodes (the lv PMOS Md2 and Md2c on id2s, thin oxide; the hv gates of M4, M6, Mpi, Mpb, Mps); and on each of the
+ring's five nodes the stage's switch off at V_DS = vdda with the source's junction at full reverse bias, each at its
+worst point of the ramp. Figures of `make off_leakage` (2026-12-23, tt and fast at 70 C):
+
+| corner, 70 C | iout | id2 | id2s | ring (five nodes) | summed | against I_OUT at code 85 |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V | 0.088 pA | 0.590 pA | 0.573 pA | 0.594 pA | 1.84 pA | 0.12 % of 1.53 nA |
+| fast, 1.32 V | 0.103 pA | 0.752 pA | 0.832 pA | 1.642 pA | 3.33 pA | 0.17 % of 2.01 nA |
+
+At tt, 27 C the sum is 0.26 pA. The largest parts are the ring's off switches (0.31 pA each at fast), the lv PMOS
+junctions of Md2c on id2 (0.37 pA each half at fast) and the lv gates on id2s (0.29 pA for each half of Md2 at fast);
+the hv gates give no measurable current. The dummies of the drawn leaves have every terminal on one rail and carry
+nothing.
+
 ## 8. Supply and I_REF sensitivity
 
 The rate goes as f^n, and f follows vdda through the ring's period (5 C vdda / I_OUT), so the rate's supply
@@ -224,6 +243,24 @@ I_REF sets dV = I_T R_u code and so E0 in proportion. Figures of the count_range
 | 220 nA | 0.05440 eV | 33,030 Hz | -6.5 / -12.6 / -18.3 % |
 
 The largest window count there (I_REF 10 % low) is about 2.246 million, within cnt's 22 bits (4,194,303).
+
+**I_REF's temperature coefficient (review RV10).** dV = I_T R_u code and I_OUT = I_R exp(-e dV / (eta k T)) both
+come from I_REF, so a coefficient of I_REF moves E0: with I_REF = 200 nA (1 + alpha (T - 27 C)), architecture 8.4
+estimates E0 from I_OUT to move by alpha T0 (k T0 / E0 - 1). Figures of `make iref_tc` (bench iref_tc, tt, the
+extracted core, codes trimmed with a steady 200 nA as bench e0 does, then the five-temperature fit of ln I_OUT with
+I_REF's coefficient alpha; 2026-12-23):
+
+| target, code | E0 at alpha -300 / 0 / +300 ppm/K | change per 100 ppm/K | estimate (8.4) |
+|---|---|---|---|
+| 0.05 eV, code 29 | 0.05174 / 0.04965 / 0.04756 eV | -1.40 % | -1.44 % |
+| 0.15 eV, code 85 | 0.15995 / 0.14932 / 0.13869 eV | -2.37 % | -2.48 % |
+
+The estimate (with E0 the fitted value at alpha = 0) holds to within 5 % of itself; the source with alpha = 0 gives
+the trim's E0 exactly. An I_REF of +-300 ppm/K thus moves E0 by about -+4.2 % at 0.05 eV and -+7.1 % at 0.15 eV,
+most of the 10 % limit. **A part must therefore be trimmed with its own I_REF** (the tag's own reference, at its
+own coefficient): the code then takes the coefficient out along with everything else, but only as far as that
+coefficient is steady; a coefficient that drifts after trim, or differs from the one trimmed with, moves E0 by the
+figures above.
 
 ## 9. The drawn core
 
@@ -292,7 +329,8 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   current of the kit's lv devices in its PSP model, not a node or block of this design.
 - The rate's supply sensitivity (section 8) is the ring's: a ring whose period does not follow vdda is not part of
   this release.
-- E0 follows I_REF in proportion (section 8): the tag's I_REF sets the accuracy of E0.
+- E0 follows I_REF in proportion, and its temperature coefficient by about -1.4 to -2.4 % per 100 ppm/K (section 8):
+  the tag's I_REF sets the accuracy of E0, and a part is trimmed with its own I_REF.
 - The ladder and the ring are schematic (section 9).
 - The analog supply row (at most 1.5 uA) counts vdda only. The logic's leakage on vddd (section 10, Liberty
   figure at typical, 25 C) adds to it, so the whole IP draws more than the analog figure at 27 C; it is reported
