@@ -213,7 +213,7 @@ worst point of the ramp. Figures of `make off_leakage` (2026-12-23, tt and fast 
 
 At tt, 27 C the sum is 0.26 pA. The largest parts are the ring's off switches (0.31 pA each at fast), the lv PMOS
 junctions of Md2c on id2 (0.37 pA each half at fast) and the lv gates on id2s (0.29 pA for each half of Md2 at fast);
-the hv gates give no measurable current. The dummies of the drawn leaves have every terminal on one rail and carry
+the hv gates read at most 0.002 fA each. The dummies of the drawn leaves have every terminal on one rail and carry
 nothing.
 
 ## 8. Supply and I_REF sensitivity

@@ -364,3 +364,41 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
 - After N17 (.ci/run on a clean clone of 1917d1e, 2026-12-23): 54.4 min, exit 0; nosh_watch's rows 29.8 min, its
   three planted faults 17.9 min (all caught; the model fault now runs the model bench through at all three corners,
   two at a time), nosh_core's run 5.5 min. Over the 30 min aim (limit 120); not shortened in this release.
+
+## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
+**I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
+2026-12-23, 12 min): the 0.05 and 0.15 eV codes trimmed with a steady 200 nA (codes 29 and 85, as bench e0), then
+the five-temperature fit with I_REF = 200 nA (1 + alpha (T - 27 C)) from benches/drive_iref_tc.spice (a B source
+on `temper` with 1 Gohm beside it, as drive.spice's source; the .dc temp sweeps move it with the temperature):
+| code | E0 at -300 / 0 / +300 ppm/K | change per 100 ppm/K | 8.4's alpha T0 (k T0 / E0 - 1) |
+|---|---|---|---|
+| 29 (0.05 eV) | 0.051738 / 0.049648 / 0.047562 eV | -1.402 % | -1.438 % |
+| 85 (0.15 eV) | 0.159946 / 0.149317 / 0.138691 eV | -2.373 % | -2.482 % |
+The measured change is 2.5 and 4.4 % smaller than the first-order estimate; the alpha = 0 run gives the trim's E0
+to the last digit (the B source and drive.spice's I source agree). The datasheet (section 8) states that a part is
+trimmed with its own I_REF, whose coefficient is then trimmed out only as far as it is steady.
+
+**Off-state leakage (RV13).** Bench off_leakage and row off_leakage (at most 26 pA, tt and fast, both at 70 C; the
+head of benches/off_leakage.py lists every part). The devices are found in the simulated netlist by the nets they
+touch, since signoff's runs simulate the drawn leaves as extracted with renumbered devices; each part is a replica
+(the device's own netlist line: w, l, extracted junction areas) driven by four sources of its own at voltages read
+from the core and ring's operating point (a .dc temp step from 25 C, the sweeps' start, N6). A junction part holds
+the gate and the other diffusion at the bulk and reads the bulk's current, since the channel's current does not
+flow there. Figures (2026-12-23, `make off_leakage`; summed magnitudes, iout / id2 / id2s / ring):
+| run | iout | id2 | id2s | ring | summed |
+|---|---|---|---|---|---|
+| tt, 70 C, extracted core | 0.088 | 0.590 | 0.573 | 0.594 | 1.845 pA |
+| fast, 70 C, extracted core | 0.103 | 0.752 | 0.832 | 1.642 | 3.329 pA |
+| tt, 27 C, extracted core | 0.018 | 0.009 | 0.209 | 0.025 | 0.261 pA |
+| tt, 70 C, schematic leaves (--schematic) | | | | | 1.962 pA |
+I_OUT at code 85, 70 C: 1.53 nA (tt) and 2.01 nA (fast), so the sum is 0.12 and 0.17 % of it, within the 2 % budget by
+a factor of eight at fast. The hv gates read at most 0.002 fA each; the lv PMOS gates on id2s
+(Md2, Md2c) give 0.64 pA at fast, 70 C, and are most of id2s.
+Failures met:
+- The first replica run failed with "the replica run gave no vr0b#branch": in a binary raw file of an op, ngspice
+  names a source's current i(vr0b), not vr0b#branch as in a vector listing. The reader takes i(name) and still fails
+  when one is missing (tests/test_leakage.py).
+- A junction part cannot zero the other diffusion's area: the kit's MOS subcircuits recompute both as and ad from w
+  when as is 0 (sg13g2_moshv_mod.lib, `.if (as <= 1e-50)`). The part therefore holds that diffusion at the bulk
+  instead (the channel off at V_GS = 0; what it still carries flows from diffusion to diffusion, not into the
+  bulk) and reads the bulk.
