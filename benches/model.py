@@ -4,6 +4,8 @@
 """Rows model_f_m20, model_f_27, model_f_70, model_ntot (n = 3) and model_ntot_n1, _n2, _n4 (doc/design-notes.md,
 "Model"); writes nosh_afe.params and model_f.csv in $SIGNOFF_DIR for the datasheet."""
 
+import sys
+
 from nosh import bench, model_params, model_run
 from nosh.arrhenius import err_pct
 from nosh.core_e0 import FIT_TEMPS_C
@@ -64,26 +66,43 @@ def main() -> int:
 
     # ntot: 60 s windows of the model's counts into the accumulator, n = 3 (the locked row), then n = 1, 2, 4
     cnt_top = 1.05 * 60.0 * max(p.f_hz(code, tc) for tc in NTOT_TEMPS_C)
+    # n = 3 keeps its shift rule (no left shift), so the locked row's figure is as before the modes; a mode that
+    # cannot be run (an accumulator without nsel[1:0] and the signed shift) gives no figure and says why on stderr,
+    # and its row fails as not measured, while the other rows keep their figures.
+    failed = []
     for n in (3,) + NTOT_MODES:
-        ashift = model_run.choose_ashift(cnt_top, n)
-        win = model_run.ntot(pfile, code, p.vdda0, NTOT_TEMPS_C, ashift, NTOT_WINDOWS,
-                             d / ("model_ntot" if n == 3 else f"model_ntot_n{n}"), n=n)
-        inc = model_run.increments(win)
-        model_run.check_increments(win, n, ashift)
-        for tc, cnt, acc in win:
-            print(f"# ntot n = {n} {tc:6.1f} C: window count {cnt}, acc {acc}")
-        e_tot = model_run.ntot_ev(inc)
-        print(f"# ntot n = {n}: code {code}, ashift {ashift}, {NTOT_WINDOWS} windows of 60 s at each of "
-              + ", ".join(f"{t:g}" for t in NTOT_TEMPS_C) + " C; increments "
-              + f"{int(min(inc.values())).bit_length()} to "
-              + f"{int(max(inc.values())).bit_length()} bits")
-        if n == 3:
-            print(f"ntot_ev = {e_tot:.6f}")
-            print(f"ntot_err_pct = {err_pct(e_tot, NTOT_TARGET_EV):.4f}")
-        else:
-            print(f"ntot_n{n}_ev = {e_tot:.6f}")
-            print(f"ntot_n{n}_err_pct = {err_pct(e_tot, n * NTOT_E0_EV):.4f}")
+        try:
+            ntot_case(n, pfile, p, code, cnt_top, d)
+        except (SimError, ValueError) as e:
+            if n == 3:
+                raise
+            failed.append(n)
+            print(f"model: ntot at n = {n}: {e}", file=sys.stderr)
+    if failed:
+        print(f"# ntot: no figure at n = {', '.join(map(str, failed))} (see stderr)")
     return 0
+
+
+def ntot_case(n: int, pfile, p, code: int, cnt_top: float, d) -> None:
+    """ntot at power n: the model's windows into the accumulator, each step against its equation."""
+    ashift = model_run.choose_ashift(cnt_top, n, left=(n != 3))
+    win = model_run.ntot(pfile, code, p.vdda0, NTOT_TEMPS_C, ashift, NTOT_WINDOWS,
+                         d / ("model_ntot" if n == 3 else f"model_ntot_n{n}"), n=n)
+    inc = model_run.increments(win)
+    model_run.check_increments(win, n, ashift)
+    for tc, cnt, acc in win:
+        print(f"# ntot n = {n} {tc:6.1f} C: window count {cnt}, acc {acc}")
+    e_tot = model_run.ntot_ev(inc)
+    print(f"# ntot n = {n}: code {code}, ashift {ashift}, {NTOT_WINDOWS} windows of 60 s at each of "
+          + ", ".join(f"{t:g}" for t in NTOT_TEMPS_C) + " C; increments "
+          + f"{int(min(inc.values())).bit_length()} to "
+          + f"{int(max(inc.values())).bit_length()} bits")
+    if n == 3:
+        print(f"ntot_ev = {e_tot:.6f}")
+        print(f"ntot_err_pct = {err_pct(e_tot, NTOT_TARGET_EV):.4f}")
+    else:
+        print(f"ntot_n{n}_ev = {e_tot:.6f}")
+        print(f"ntot_n{n}_err_pct = {err_pct(e_tot, n * NTOT_E0_EV):.4f}")
 
 
 if __name__ == "__main__":

@@ -96,13 +96,16 @@ def pre_shift(n: int) -> int:
     return N_ALIGN * (3 - n)
 
 
-def choose_ashift(cnt_max: float, n: int = 3) -> int:
+def choose_ashift(cnt_max: float, n: int = 3, left: bool = True) -> int:
     """The signed shift (ASHIFT_MIN..ASHIFT_MAX) that brings the largest increment, cnt_max^n x 2^(21 (3 - n)), to
     at most INC_TOP_BITS bits: a right shift for large powers, a left one for small (so the smallest keeps its
-    resolution, which increments() checks)."""
+    resolution, which increments() checks). left=False gives no left shift (the rule of the locked n = 3 row,
+    whose shift stays 0..63)."""
     if not 0 < cnt_max <= CNT_MAX:
         raise ValueError(f"a window count of {cnt_max:.0f} is outside 1..{CNT_MAX}")
     sh = (int(math.ceil(cnt_max)) ** n).bit_length() + pre_shift(n) - INC_TOP_BITS
+    if not left:
+        sh = max(0, sh)
     if not ASHIFT_MIN <= sh <= ASHIFT_MAX:
         raise ValueError(f"n = {n}, count {cnt_max:.0f}: the shift {sh} is outside {ASHIFT_MIN}..{ASHIFT_MAX}")
     return sh
