@@ -56,6 +56,8 @@ def test_saturated_or_short_increments_fail():
 
 def test_choose_ashift():
     assert choose_ashift(1000) == -18                # 1e9, 30 bits: a left shift of 18 (ashift is signed)
+    assert choose_ashift(1000, left=False) == 0      # the locked n = 3 row's rule: no left shift
+    assert choose_ashift(2 ** 20, left=False) == 13
     assert choose_ashift(2 ** 16) == 1               # 2^48: 49 bits
     assert choose_ashift(2 ** 20) == 13              # 2^60: 61 bits
     assert choose_ashift(2 ** 22 - 1) == 18
