@@ -451,3 +451,29 @@ Failures met:
   when as is 0 (sg13g2_moshv_mod.lib, `.if (as <= 1e-50)`). The part therefore holds that diffusion at the bulk
   instead (the channel off at V_GS = 0; what it still carries flows from diffusion to diffusion, not into the
   bulk) and reads the bulk.
+
+**The model's ntot at n = 1, 2 and 4 (architecture 8.1).** Rows model_ntot_n1, _n2, _n4 beside the locked n = 3
+row: benches/model.py runs model/tb/model_ntot.sv (+n=1..4, nsel = n - 1, signed +ashift) on one params file at each
+power, checks every window's acc step against increment = min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n)) x
+2^-ashift)) (nosh/model_run.check_increments), and chooses ashift per n so that the largest increment over the
+bench's windows has at most 48 bits (nosh/model_run.choose_ashift, left shifts allowed). `signoff sim
+signoff/nosh_watch.toml model --corner tt -j 2` (2026-12-23, after the logic's nsel[1:0] and ashift[6:0] were
+merged; slow and fast not run here):
+| n | ashift | increments | ntot | against n E0 |
+|---|---|---|---|---|
+| 1 | 11 | 45 to 48 bits | 0.148929 eV | -0.7138 % |
+| 2 | 6 | 42 to 48 bits | 0.297859 eV | -0.7138 % |
+| 3 (locked row) | 1 | 40 to 48 bits | 0.446788 eV | -0.7138 % |
+| 4 | -4 | 37 to 48 bits | 0.595717 eV | -0.7138 % |
+Every n gives the same error: ntot is n times the E0 of the model's counts, and no step truncates or saturates, so the
+figure is the counts' E0 (0.14893 eV at code 85) against 0.15 eV. The n = 3 figure is the CI run's (-0.7138 %).
+The Icarus part adds under a second to the bench. tests/test_model_ntot.py runs the bench at n = 1..4 on the
+synthetic params (ntot n times the model's E0 within 0.2 %, each step on its equation, the windows of one power
+failing the check of another, a missing +n stopping the bench).
+Failures met:
+- With the signed rule, n = 3 would take a left shift wherever its largest power has fewer than 48 bits (the
+  synthetic params: -1), which the accumulator before nsel[1:0] refused (ashift 0..63). n = 3 keeps the rule of its
+  locked row (no left shift, `left=False`), so its shift and figure are as before; n = 1, 2, 4 use the signed rule.
+- Until the logic's new ports were merged, model/tb/model_ntot.sv ignored +n and ran n = 3: check_increments caught
+  the windows as not those of the asked power. The bench gives no figure for a mode that cannot run (its row fails
+  as not measured, stderr names the cause) and keeps the other rows' figures.
