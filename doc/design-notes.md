@@ -423,7 +423,7 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   its 50 samples. Faults: divider_no_cc 0.3, logic_acc_no_saturation 1.9, divider_m7_lv 10.2 (the model bench at tt
   and slow side by side, 4.9 and 5.6 min, then at fast, 5.2). Inside a model run at slow: 16 core sweeps of the
   three trim searches one after another, 10 to 18 s each (3.6 min), the ring at five temperatures (10 s), the chain
-  at three temperatures (31 to 46 s each, 2.0 min). The 54.4 min of the release's run was not met again on this
+  at three temperatures (31 to 46 s each, 2.0 min). The 54.4 min of the release's run was not seen again on this
   machine; that run shared it with other work.
   Cuts (no row, fault or window changed): the three trim searches of the e0 and model benches run side by side
   (nosh.core_e0.trims: both ends of the code range first, then one search a target, each code simulated once by
@@ -431,3 +431,67 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   signoff), on two cores. Bench e0 at fast after the change (signoff sim e0 --corner fast -j 1, 2026-12-23): the same
   codes 32 / 65 / 100 and errors -1.2664 / +0.1368 / -0.2643 % as the release's run, both of its configurations
   (1.32 V and 1.08 V) in 2.1 min.
+
+## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
+**I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
+2026-12-23, 12 min): the 0.05 and 0.15 eV codes trimmed with a steady 200 nA (codes 29 and 85, as bench e0), then
+the five-temperature fit with I_REF = 200 nA (1 + alpha (T - 27 C)) from benches/drive_iref_tc.spice (a B source
+on `temper` with 1 Gohm beside it, as drive.spice's source; the .dc temp sweeps move it with the temperature):
+| code | E0 at -300 / 0 / +300 ppm/K | change per 100 ppm/K | 8.4's alpha T0 (k T0 / E0 - 1) |
+|---|---|---|---|
+| 29 (0.05 eV) | 0.051738 / 0.049648 / 0.047562 eV | -1.402 % | -1.438 % |
+| 85 (0.15 eV) | 0.159946 / 0.149317 / 0.138691 eV | -2.373 % | -2.482 % |
+The measured change is 2.5 and 4.4 % smaller than the first-order estimate; the alpha = 0 run gives the trim's E0
+to the last digit (the B source and drive.spice's I source agree). The datasheet (section 8) states that a part is
+trimmed with its own I_REF, whose coefficient is then trimmed out only as far as it is steady.
+
+**Off-state leakage (RV13).** Bench off_leakage and row off_leakage (at most 26 pA, tt and fast, both at 70 C; the
+head of benches/off_leakage.py lists every part). The devices are found in the simulated netlist by the nets they
+touch, since signoff's runs simulate the drawn leaves as extracted with renumbered devices; each part is a replica
+(the device's own netlist line: w, l, extracted junction areas) driven by four sources of its own at voltages read
+from the core and ring's operating point (a .dc temp step from 25 C, the sweeps' start, N6). A junction part holds
+the gate and the other diffusion at the bulk and reads the bulk's current, since the channel's current does not
+flow there. Figures (2026-12-23, `make off_leakage`; summed magnitudes, iout / id2 / id2s / ring):
+| run | iout | id2 | id2s | ring | summed |
+|---|---|---|---|---|---|
+| tt, 70 C, extracted core | 0.088 | 0.590 | 0.573 | 0.594 | 1.845 pA |
+| fast, 70 C, extracted core | 0.103 | 0.752 | 0.832 | 1.642 | 3.329 pA |
+| tt, 27 C, extracted core | 0.018 | 0.009 | 0.209 | 0.025 | 0.261 pA |
+| tt, 70 C, schematic leaves (--schematic) | | | | | 1.962 pA |
+I_OUT at code 85, 70 C: 1.53 nA (tt) and 2.01 nA (fast), so the sum is 0.12 and 0.17 % of it, within the 2 % budget by
+a factor of eight at fast. The hv gates read at most 0.002 fA each; the lv PMOS gates on id2s
+(Md2, Md2c) give 0.64 pA at fast, 70 C, and are most of id2s.
+Failures met:
+- The first replica run failed with "the replica run gave no vr0b#branch": in a binary raw file of an op, ngspice
+  names a source's current i(vr0b), not vr0b#branch as in a vector listing. The reader takes i(name) and still fails
+  when one is missing (tests/test_leakage.py).
+- A junction part cannot zero the other diffusion's area: the kit's MOS subcircuits recompute both as and ad from w
+  when as is 0 (sg13g2_moshv_mod.lib, `.if (as <= 1e-50)`). The part therefore holds that diffusion at the bulk
+  instead (the channel off at V_GS = 0; what it still carries flows from diffusion to diffusion, not into the
+  bulk) and reads the bulk.
+
+**The model's ntot at n = 1, 2 and 4 (architecture 8.1).** Rows model_ntot_n1, _n2, _n4 beside the locked n = 3
+row: benches/model.py runs model/tb/model_ntot.sv (+n=1..4, nsel = n - 1, signed +ashift) on one params file at each
+power, checks every window's acc step against increment = min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n)) x
+2^-ashift)) (nosh/model_run.check_increments), and chooses ashift per n so that the largest increment over the
+bench's windows has at most 48 bits (nosh/model_run.choose_ashift, left shifts allowed). `signoff sim
+signoff/nosh_watch.toml model --corner tt -j 2` (2026-12-23, after the logic's nsel[1:0] and ashift[6:0] were
+merged; slow and fast not run here):
+| n | ashift | increments | ntot | against n E0 |
+|---|---|---|---|---|
+| 1 | 11 | 45 to 48 bits | 0.148929 eV | -0.7138 % |
+| 2 | 6 | 42 to 48 bits | 0.297859 eV | -0.7138 % |
+| 3 (locked row) | 1 | 40 to 48 bits | 0.446788 eV | -0.7138 % |
+| 4 | -4 | 37 to 48 bits | 0.595717 eV | -0.7138 % |
+Every n gives the same error: ntot is n times the E0 of the model's counts, and no step truncates or saturates, so the
+figure is the counts' E0 (0.14893 eV at code 85) against 0.15 eV. The n = 3 figure is the CI run's (-0.7138 %).
+The Icarus part adds under a second to the bench. tests/test_model_ntot.py runs the bench at n = 1..4 on the
+synthetic params (ntot n times the model's E0 within 0.2 %, each step on its equation, the windows of one power
+failing the check of another, a missing +n stopping the bench).
+Failures met:
+- With the signed rule, n = 3 would take a left shift wherever its largest power has fewer than 48 bits (the
+  synthetic params: -1), which the accumulator before nsel[1:0] refused (ashift 0..63). n = 3 keeps the rule of its
+  locked row (no left shift, `left=False`), so its shift and figure are as before; n = 1, 2, 4 use the signed rule.
+- Until the logic's new ports were merged, model/tb/model_ntot.sv ignored +n and ran n = 3: check_increments caught
+  the windows as not those of the asked power. The bench gives no figure for a mode that cannot run (its row fails
+  as not measured, stderr names the cause) and keeps the other rows' figures.
