@@ -370,13 +370,15 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
 - Bench flow (signoff sim signoff/nosh_watch.toml flow --corner tt -j 2, 2026-12-23, RTL of commit d9f1e8a):
   1,976 cells, 26,956 um^2 (2,722 and 36,346 before); leakage 347.5 nW at the typical Liberty (480 before, row
   flow_leakage at most 420), 1,560 nW at the slow one (1.08 V, 125 C); setup slack 5,998.3 ns slow, 5,999.3 ns fast;
-  hold 0.265 ns slow, 0.110 ns fast; 0 route violations, 0 antenna violations; 2.8 min (3 min flow_time). The 218
+  hold 0.265 ns slow, 0.110 ns fast; 0 route violations, 0 antenna violations; 2.8 min (3 min flow_time). Run
+  again with row flow_leakage in signoff/nosh_watch.toml (same RTL, 2.7 min): the same figures, flow_leakage met
+  (347.527 nW, at most 420), every flow_* row met. The 218
   flip-flops are about 120 nW of the 347.5 (0.51 to 0.57 nW each in the typical Liberty).
-- Bench logic (signoff sim signoff/nosh_watch.toml logic --corner tt -j 2, 2026-12-23, the bench of d9f1e8a):
-  failures 0 (265,472 checks in Icarus, the same in Verilator), reset_x 0; about 5 min (2.3 min the model's block
-  runs, 2.2 min Icarus, 15 s Verilator). Part 1: 6,131 checks; part 2: 138 more. Review cases, unchanged settings:
+- Bench logic (signoff sim signoff/nosh_watch.toml logic --corner tt -j 2, 2026-12-23, the bench of 966962c):
+  failures 0 (265,472 checks in Icarus, the same in Verilator), reset_x 0; 3.3 min (0.7 min the model's block
+  runs, 2.2 min Icarus, 15 s Verilator). The run before N18's last change (bench of d9f1e8a) gave the same counts. Part 1: 6,131 checks; part 2: 138 more. Review cases, unchanged settings:
   n = 3, 0.05 eV, 70 C, ashift 16: cnt 1,702,645, acc[63:48] 11,559 after 30 days (no saturation); n = 2, 0.15 eV,
-  -20 C, ashift 0: cnt 11,291, 0x8000 reached after 23.96 days (41,035 at 30 days); n = 2, 0.15 eV, 5 C,
+  -20 C, ashift 0: cnt 11,292, 0x8000 reached after 23.96 days (41,035 at 30 days); n = 2, 0.15 eV, 5 C,
   thr 0x8000: cnt 20,848, flag after 7.03 days. 60 s window through nosh_logic at 70 C, 0.05 eV, 1.08 V: cnt
   1,891,827.
 - N18. The bench by hand with tests/cases/nosh_afe_synthetic.params did not end: after part 1 (6,131 passed) it sat
@@ -388,7 +390,9 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   record (windows from 1.2 s against 1.35 s); its windows are now 2.0 to 3.5 s and n = 1's 1.2 to 1.8 s.
 - Planted fault tests/faults/logic_acc_no_saturation.patch regenerated against the new nosh_accum.sv (the same line,
   acc <= acc_sum[63:0] without the carry's saturation; patch -p1 --dry-run applies). By hand on a copy with the
-  synthetic params file (2026-12-23): part 1 fails 440 of 6,131 checks (the left-shift and saturation cases).
+  synthetic params file (2026-12-23, Icarus, 2.1 min): 444 of 265,472 checks fail, 440 of them in part 1 (the
+  left-shift and saturation cases). The unpatched bench with the same file fails 1 check: the review case n = 2,
+  -20 C reaches only 14,966 in 30 days at the file's f (cnt 6,819 against 11,292 at tt); with the tt params, 0.
 - Settings (nosh/settings.py, the datasheet's table): for each n, E0 and shelf life the smallest ashift for which
   thr <= 65,535 and the 70 C increment does not saturate; thr >= 1,000 and a -20 C increment above 0 are checked,
   and a cell that misses one is marked. From the model bench's f at tt (model_f.csv) of a CI run on a clean
