@@ -5,6 +5,7 @@
 "Model"); writes nosh_afe.params and model_f.csv in $SIGNOFF_DIR for the datasheet."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from nosh import bench, model_params, model_run
 from nosh.arrhenius import err_pct
@@ -32,12 +33,17 @@ def main() -> int:
     print(model_params.report(b))
     code = b.codes[0.15]
 
-    # the transistors: the whole chain at the trimmed 0.15 eV code
-    f_tr = {}
-    for tc in F_TEMPS_C:
+    # the transistors: the whole chain at the trimmed 0.15 eV code, the three temperatures side by side (one
+    # ngspice run a thread, each in its own folder)
+    def chain_at(tc: float):
         rows = b.core[code].rows["iout"]
         i_dc = rows[FIT_TEMPS_C.index(tc)] if tc in FIT_TEMPS_C else p.iout_a(code, tc)
-        r = frequency(sim, code, tc, i_dc, name=f"chain_t{tc:+06.1f}", run_periods=CHAIN_PERIODS)
+        return frequency(sim, code, tc, i_dc, name=f"chain_t{tc:+06.1f}", run_periods=CHAIN_PERIODS)
+
+    with ThreadPoolExecutor(max_workers=len(F_TEMPS_C)) as ex:
+        chains = list(ex.map(chain_at, F_TEMPS_C))
+    f_tr = {}
+    for tc, r in zip(F_TEMPS_C, chains):
         print(f"# chain code {code} {tc:6.1f} C: f {r.f_hz:.5g} Hz, I_OUT {r.iout_a:.4e} A "
               f"({r.periods} periods, {r.pieces} piece(s))")
         f_tr[tc] = r.f_hz

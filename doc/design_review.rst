@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3) and the review of the first
-whole chain (RV1..RV6): the failing case, its severity, the fix or the reason for none, and the test or run that
+Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
+whole chain (RV1..RV6), the review of the released IP (RV7..RV13) and the review of the plan beyond the
+specification (B1..B6): the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml and
 signoff/nosh_core.toml.
 
@@ -117,3 +118,94 @@ signoff/nosh_core.toml.
        doc/design-notes.md ("Benches and measurement code", "Logic").
      - No check runs on it; the heads of the files under benches/, nosh/, rtl/, model/, flow/, spice/, layout/,
        tests/ and doc/.
+   * - RV7
+     - The leakage goal flow.leakage_nw could not be judged: in kind models a goal sees only the rows' figures, so
+       nosh_watch stayed SIGNOFF OPEN on a 'tool:' row.
+     - minor
+     - The goal is gone from the locked limits; the copy in signoff/ follows it and the pending row
+       nosh_watch:goals is dropped. Bench flow still prints leakage_nw, and project row flow_leakage (at most
+       420 nW) now bounds it.
+     - signoff run signoff/nosh_watch.toml (lock check, and no goals item); row flow_leakage.
+   * - RV8
+     - tt, 27 C, 1.2 V, 0.05 eV: analog 1.29 uA (1.38 uA fast) plus 480 nW / 1.2 V of logic leakage, 1.69 uA
+       against the headline "under 1.5 uA".
+     - serious
+     - Architecture 8.3. Analog: I_D1 cut to I_T / 4 with M1c and M3 at a quarter of M1's W/L, same area (the ratio
+       I_D2 / I_D1 and so I_OUT, f and every window kept); the thermosensor row and the divider's centre column
+       redrawn. Logic: one 88-bit power register and one 22-bit adder, no count copy (design notes "Logic (n = 1
+       to 4)").
+     - Project rows idd_budget (idd.ia_ua at most 1.1 uA at every corner) and flow_leakage (at most 420 nW, typical
+       Liberty, n = 1..4 in); the datasheet gives the sum at tt.
+   * - RV9
+     - The logic's leakage was given at 25 C only; a tag stored at 70 C draws several times that.
+     - moderate
+     - flow/sta.tcl reports the leakage at the slow Liberty (1.08 V, 125 C) too; bench flow prints leakage_slow_nw
+       and fails when it is missing (tests/test_flow_bench.py).
+     - Bench flow (leakage_slow_nw); doc/datasheet.md section 10 gives it as the bound for hot storage.
+   * - RV10
+     - I_REF = 200 nA (1 + alpha (T - 27 C)) moves E0 (about -2.5 % per 100 ppm/K at 0.15 eV), and nothing said so.
+     - moderate
+     - Bench iref_tc (make iref_tc: extracted core, tt, the trimmed 0.05 and 0.15 eV codes, alpha -300, 0, +300
+       ppm/K): -1.40 % and -2.37 % per 100 ppm/K against B6's -1.44 and -2.48 %. The datasheet states that a part
+       must be trimmed with its own I_REF, whose coefficient is trimmed out only as far as it is steady.
+     - make iref_tc (not in CI; figures in doc/design-notes.md and doc/datasheet.md section 8, 2026-12-23).
+   * - RV11
+     - CI took 54.4 min in the release's run, against the 30 min aim.
+     - moderate
+     - Measured on a clean clone (26.7 min on this machine; set-up, each bench and each fault in the design notes,
+       "CI time"); the trim searches of the e0 and model benches, and the model bench's three chain runs, run side
+       by side (one ngspice run a thread, same codes and figures); nosh_core's configuration runs beside
+       nosh_watch's. No row, fault or window length changed.
+     - The CI run named in the README (its time in doc/design-notes.md, "CI time"); tests/test_core_e0.py (the
+       searches side by side give the codes of one search at a time, each code simulated once).
+   * - RV12
+     - On a fresh clone make demo stopped: "layout of nosh_mirror: there is no file build/layout/nosh_mirror.gds".
+     - moderate
+     - Every make target that runs a bench of a leaf depends on netlist, layout and opguess (BENCH_DEPS); char_thermo
+       (a deck of kit devices) and flow (RTL only) need none of them, which was tried.
+     - make demo, char_thermo, layout_png and model_smoke on a fresh clone with an empty HOME (2026-12-23: exit 0,
+       demo in 2.6 min); the other targets' dependencies are those of demo.
+   * - RV13
+     - No figure showed the off-state leakage in the ring and mirrors against 1.3 nA at 70 C.
+     - moderate
+     - Bench off_leakage: replicas of the off devices, junctions and gates on the I_OUT, I_D2 and ring nodes at their
+       operating voltages (found in the simulated netlist by the nets they touch, so the extraction is read too).
+     - Project row off_leakage (at most 26 pA, tt and fast at 70 C); the figure in doc/datasheet.md section 7.
+   * - B1
+     - A regulated ring rail vr = I_X R_r leaves about 0.10 V of headroom at ss, -20 C, 1.08 V, wcs.
+     - serious
+     - None built: architecture 8.2 is deferred; the datasheet states that a regulated supply is needed for an
+       absolute rate (the rate's supply sensitivity, RV5).
+     - No test: nothing of 8.2 is built. doc/datasheet.md section 8 states the supply sensitivity.
+   * - B2
+     - The regulator was sized on a load about ten times too small (the ring draws about 9 I_OUT, 200:1 over the
+       range).
+     - serious
+     - None built (8.2 deferred), as B1.
+     - No test, as B1.
+   * - B3
+     - The whole-IP budget did not close: the product register is 35 nW of 480 nW, so fewer flip-flops alone cannot
+       cut it, and n = 4 adds to it.
+     - serious
+     - The datapath cut of RV8 (88-bit register, one 22-bit adder, no count copy): 1,976 cells, 347.5 nW with n = 4
+       in (2,722 cells, 480 nW before); analog levers that keep I_OUT (RV8).
+     - Rows flow_leakage and idd_budget; the sum at tt in doc/datasheet.md section 10.
+   * - B4
+     - A right shift alone leaves thr a few counts at small counts (n = 4, 0.15 eV, 5 C, 7 days: thr 3, a 7 % step).
+     - serious
+     - Signed ashift[6:0] (a negative value shifts left) over the per-n normalisation cnt^n x 2^(21 (3 - n));
+       nosh/settings.py picks for each n, E0 and shelf life the smallest ashift with thr <= 65,535 and no
+       saturated increment at 70 C, and marks a cell with thr < 1,000 or a zero increment at -20 C. B4's case:
+       ashift -14, thr 52,842. I_OUT was kept, so case A (halved f) does not arise.
+     - Row logic_bench (every n at the count, shift and saturation extremes; the review cases with their settings);
+       rows model_ntot_n1, _n2, _n4; the settings table of doc/datasheet.md section 6 (tests/test_settings.py).
+   * - B5
+     - hv tap switches do not conduct on the upper taps at ss, -20 C, 1.08 V (picoamperes through seven levels).
+     - serious
+     - None needed: the ladder keeps its lv switches; a supply-independent gate drive belongs to 8.2 (deferred).
+     - The e0 rows at the slow corner and the crossings (make crossings) on the lv tree.
+   * - B6
+     - The I_REF coefficient formula -alpha T0 ignored I_R's own slope.
+     - minor
+     - Architecture 8.4 uses alpha T0 (k T0 / E0 - 1); bench iref_tc measures it (RV10).
+     - make iref_tc (RV10).
