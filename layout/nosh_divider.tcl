@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------------------------------------
 # nosh_divider.tcl: alternating translinear divider, common-centroid array
 # ---------------------------------------------------------------------------------------------------------
-# The loop's 22 hv nMOS units (6/4: M3, M4, ten M5, ten M6) form two rows inside a ring of dummy units (4 x 13).
-# M3 and M4 share the centre column, one a row; M5 and M6 alternate along each row and swap between the rows,
+# The loop's 22 hv nMOS units (6/4: M4, ten M5, ten M6; M3 3/8, M1c's W/L and L) form two rows inside a ring of
+# dummy units (4 x 13). M3 and M4 share the centre column, one a row; the centre column is 4 um wider for M3's
+# 8 um gate (the array stays mirrored about it). M5 and M6 alternate along each row and swap between the rows,
 # so each group's centroid is the array's centre and a linear gradient cancels in the V_GS ratio.
 # Rows 0-1 have their gate contact on top, rows 2-3 below: row 1's gates reach the id1/id2 tracks (metal2) above
 # it, row 2's those below it, joined at the left end on metal3. Drains and sources meet the d5, s, vss and iout
@@ -39,7 +40,8 @@ proc nosh_divider {} {
     set ty   {top:id2 25.55 top:id1 26.15 bot:id2 8.0 bot:id1 8.6 \
               mid:iout 16.35 mid:vss 16.95 mid:s 17.55 mid:d5 18.15}   ;# 0.3 um metal2 tracks, 0.3 um apart
     set W    0.26                  ;# metal1 stubs as wide as the device's source/drain metal
-    set XR   73.1                  ;# ring's right outer edge (past M7)
+    set XC   4.0                   ;# the centre column's extra width (M3, L = 8 um)
+    set XR   [expr {73.1 + $XC}]     ;# ring's right outer edge (past M7)
     set YT   34.2                  ;# ring's top outer edge
     foreach k [dict keys $ty] { set xs($k) {} }
 
@@ -51,10 +53,14 @@ proc nosh_divider {} {
         set top [expr {$r < 2}]
         for {set c 0} {$c < 13} {incr c} {
             set u [lindex $pattern $r $c]
-            set x [expr {$x0 + $c * $P}]
+            # column 6 is XC wider: M3 (3/8) fills it, the 6/4 units stand in its middle
+            set x [expr {$x0 + $c * $P + ($c > 6 ? $XC : 0) + ($c == 6 && $u ne "3" ? $XC / 2.0 : 0)}]
             set name [expr {$u in {3 4} ? "M$u" : "M${u}_$cnt($u)"}]
             incr cnt($u)
-            nosh::dev $name sg13_hv_nmos $x $y w 6 l 4 nf 1 guard 0 topc $top botc [expr {!$top}] \
+            if {$u eq "3"} { set w 3; set l 8 } else { set w 6; set l 4 }
+            set dl [expr {$l - 4}]          ;# a longer gate moves the source side right by dl
+            set dw [expr {$w - 6}]          ;# a narrower unit moves the top gate strip down by dw
+            nosh::dev $name sg13_hv_nmos $x $y w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}] \
                 viasrc 0 viadrn 0 viagate 0
             if {$u eq "D"} {
                 # Dummy: drain, gate and source shorted at the gate's side, then tied outwards: rows 0 and 3
@@ -73,18 +79,18 @@ proc nosh_divider {} {
             lassign $role($u) g d s                     ;# the unit's gate, drain and source nets
             set ch [expr {$top ? "top" : "bot"}]
             # gate: a stub from the strip's middle to the row's own gate track
-            set xm [expr {$x + 2.34}]
+            set xm [expr {$x + 2.34 + $dl / 2.0}]
             set yt [dict get $ty $ch:$g]
-            nosh::path metal1 $W [list $xm [expr {$top ? $y + 6.4 : $y + 0.15}] $xm $yt]
+            nosh::path metal1 $W [list $xm [expr {$top ? $y + 6.4 + $dw : $y + 0.15}] $xm $yt]
             nosh::via 1 2 $xm $yt
             lappend xs($ch:$g) $xm
             # M3 and M4 are diodes: drain to gate strip at the drain's corner
             if {$d eq $g} {
-                set yd [expr {$top ? $y + 6.05 : $y + 0.07}]
+                set yd [expr {$top ? $y + 6.05 + $dw : $y + 0.07}]
                 nosh::rect metal1 [expr {$x + 0.02}] $yd [expr {$x + 0.5}] [expr {$yd + 0.43}]
             }
             # drain (unless a diode) and source down (row 1) or up (row 2, jogged 0.68 um inwards) to their tracks
-            foreach net [list $d $s] xc {0.15 4.53} xj {0.83 3.85} {
+            foreach net [list $d $s] xc [list 0.15 [expr {4.53 + $dl}]] xj [list 0.83 [expr {3.85 + $dl}]] {
                 if {$net eq $g} continue
                 set xc [expr {$x + $xc}]
                 set xj [expr {$x + $xj}]
@@ -104,7 +110,7 @@ proc nosh_divider {} {
     }
 
     # M7 at the array's right end, gate on top: drain to s, source to the ring, gate up to vg7.
-    set x7 [expr {$x0 + 13 * $P + 0.4}]
+    set x7 [expr {$x0 + 13 * $P + $XC + 0.4}]
     set y7 19.6
     nosh::dev M7 sg13_hv_nmos $x7 $y7 w 4 l 1 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
     set yt [dict get $ty mid:s]

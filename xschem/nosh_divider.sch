@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {nosh_divider: alternating translinear divider, I_OUT = I_R I_D2 / I_D1 (R1: S5 = k S3, S6 = k S4, k = 10).} 0 -1400 0 0 0.35 0.35 {}
-T {hv NMOS unit 6/4 throughout: M3 replicates M1c at I_D1, so its moderate-inversion error cancels M1c's.} 0 -1370 0 0 0.35 0.35 {}
+T {nosh_divider: alternating translinear divider, I_OUT = I_R (I_D2/S4) / (I_D1/S3) (R1: S5 = 40 S3, S6 = 10 S4).} 0 -1400 0 0 0.35 0.35 {}
+T {hv NMOS unit 6/4; M3 3/8 replicates M1c (3/8) at I_D1, so its moderate-inversion error cancels M1c's.} 0 -1370 0 0 0.35 0.35 {}
 T {Supply: vss only; id1, id2, d5 and iout are fed from vdda (1.08..1.32 V) by the mirror and the oscillator.} 0 -1330 0 0 0.35 0.35 {layer=4}
-T {Branch currents: M3 I_D1, about 200 nA; M4 I_D2, 0.1..40 nA; M5 I_R = 200 nA (20 nA a unit);} 0 -1300 0 0 0.35 0.35 {layer=4}
-T {M6 I_OUT = I_R I_D2 / I_D1, 0.1..40 nA; M7 I_R + I_OUT.} 0 -1270 0 0 0.35 0.35 {layer=4}
+T {Branch currents: M3 I_D1, about 50 nA; M4 I_D2, 0.1..40 nA; M5 I_R = 200 nA (20 nA a unit);} 0 -1300 0 0 0.35 0.35 {layer=4}
+T {M6 I_OUT = I_R I_D2 / (4 I_D1) = I_R exp(-dV/(eta U_T)), 0.1..40 nA; M7 I_R + I_OUT.} 0 -1270 0 0 0.35 0.35 {layer=4}
 T {Region: M3 in moderate inversion, M4, M5 and M6 in weak to moderate inversion, all in saturation;} 0 -1240 0 0 0.35 0.35 {layer=4}
 T {M7 in triode (V_DS about 0.1 V), its gate vg7 driven by the loop from d5.} 0 -1210 0 0 0.35 0.35 {layer=4}
-T {Matching: M3, M4 and the 20 units of M5 and M6, all the thermosensor's 6/4 hv unit (M3 tracks M1c).} 0 -1180 0 0 0.35 0.35 {layer=4}
+T {Matching: M4 and the 20 units of M5 and M6, the thermosensor's 6/4 hv unit; M3 is M1c's 3/8 (at M1c's density, so S5/S3 = 40 and v(s) stays).} 0 -1180 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1140 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1070 0 0 0.3 0.3 {layer=8}
-T {M3, M4: diodes at I_D1 and I_D2, the thermosensor's unit device} 420 -1050 0 0 0.3 0.3 {layer=8}
+T {M3, M4: diodes at I_D1 and I_D2, the geometry of M1c (3/8) and M2 (6/4); v(s) = n U_T ln((S5/S3)(I_D1/I_R)) as before} 420 -1050 0 0 0.3 0.3 {layer=8}
 T {M5, M6: k = 10 separate units each (independent draws, R7); source s sits at U_T ln(k I_D1/I_R)} 1050 -1050 0 0 0.3 0.3 {layer=8}
 T {M7 sinks I_R + I_OUT from s at V_DS = V_s (about 0.1 V); 4/1 keeps its gate below vdda - 0.25 V} 420 -72 0 0 0.3 0.3 {layer=8}
 T {loop compensation at d5 (stab bench): 0.15 pF} 1240 -72 0 0 0.3 0.3 {layer=8}
@@ -119,14 +119,14 @@ C {devices/iopin.sym} 100 -890 0 0 {name=p4 lab=d5}
 C {devices/ipin.sym} 100 -850 0 0 {name=p5 lab=vg7}
 C {devices/opin.sym} 100 -810 0 0 {name=p6 lab=iout}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -910 0 0 {name=M3
-w=6u
-l=4u
+w=3u
+l=8u
 ng=1
 m=1
-as=2.04p
-ad=2.04p
-ps=12.68u
-pd=12.68u
+as=1.02p
+ad=1.02p
+ps=6.68u
+pd=6.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

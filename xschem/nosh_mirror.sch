@@ -7,16 +7,16 @@ E {}
 T {nosh_mirror: I_REF master diode, its copies I_T and I_R, and the turn-arounds of I_D1 and I_D2.} 0 -1400 0 0 0.35 0.35 {}
 T {vdda 1.08..1.32 V. lv PMOS, L = 10 um everywhere (output resistance over each node's swing).} 0 -1370 0 0 0.35 0.35 {}
 T {Supply: vdda 1.08..1.32 V (vss is not used inside the mirror). Branch currents: Mref I_REF = 200 nA;} 0 -1330 0 0 0.35 0.35 {layer=4}
-T {Mit I_T, Mir I_R, Md1 and Md1c I_D1, about 200 nA each; Md2 and Md2c I_D2, 0.1..40 nA.} 0 -1300 0 0 0.35 0.35 {layer=4}
-T {Region: all in saturation; the 200 nA devices in moderate to strong inversion (V_GS - V_th about 0.12 V} 0 -1270 0 0 0.35 0.35 {layer=4}
-T {at 27 C), Md2 and Md2c in weak to moderate inversion.} 0 -1240 0 0 0.35 0.35 {layer=4}
+T {Mit I_T, Mir I_R, about 200 nA each; Md1 and Md1c I_D1 = I_T / 4, about 50 nA each; Md2 and Md2c I_D2, 0.1..40 nA.} 0 -1300 0 0 0.35 0.35 {layer=4}
+T {Region: all in saturation; Mref, Mit, Mir in moderate to strong inversion (V_GS - V_th about 0.12 V} 0 -1270 0 0 0.35 0.35 {layer=4}
+T {at 27 C), Md1 and Md1c in moderate inversion (IC about 2.5), Md2 and Md2c in weak to moderate inversion.} 0 -1240 0 0 0.35 0.35 {layer=4}
 T {Matching: Mref, Mit, Mir (common gate iref); Md1 with Md1c; Md2 with Md2c.} 0 -1210 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1170 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1100 0 0 0.3 0.3 {layer=8}
 T {W/L 2.5/10: strong inversion at 200 nA (IC about 10), 25 um^2 for 0.5 % copy sigma} 420 -1080 0 0 0.3 0.3 {layer=8}
 T {I_T copy to the ladder top (dV = I_T R_u code): same device as the master} 1140 -1080 0 0 0.3 0.3 {layer=8}
 T {I_R copy to the divider's M5: same device as the master} 1780 -1080 0 0 0.3 0.3 {layer=8}
-T {I_D1 turn-around: diode at M1c's drain, copy into M3 (200 nA, strong inversion)} 420 -702 0 0 0.3 0.3 {layer=8}
+T {I_D1 turn-around: diode at M1c's drain, copy into M3 (50 nA; its ratio scales I_OUT, not E0)} 420 -702 0 0 0.3 0.3 {layer=8}
 T {I_D2 turn-around (0.1..40 nA): W/L 1/20, 5 um^2 for 1 mV (R7)} 1110 -702 0 0 0.3 0.3 {layer=8}
 N 470 -940 510 -940 {lab=iref}
 N 550 -1000 550 -970 {lab=vdda}

@@ -7,12 +7,13 @@ E {}
 T {nosh_thermo: thermosensor pair. M1 is the diode at I_T through the ladder (g1 -> ladder -> d1),} 0 -1400 0 0 0.35 0.35 {}
 T {M1c copies it (I_D1), M2 sits dV below (I_D2 = I_D1 exp(-dV/(eta U_T))). hv NMOS (decision D1).} 0 -1370 0 0 0.35 0.35 {}
 T {Supply: vss only; the drains are fed from vdda (1.08..1.32 V) through the mirror and the ladder.} 0 -1330 0 0 0.35 0.35 {layer=4}
-T {Branch currents: M1 I_T and M1c I_D1, about 200 nA each; M2 I_D2, 0.1..40 nA; Mdl and Mdr carry none.} 0 -1300 0 0 0.35 0.35 {layer=4}
+T {Branch currents: M1 I_T, about 200 nA; M1c I_D1 = I_T / 4, about 50 nA; M2 I_D2, 0.1..40 nA; Mdl and Mdr carry none.} 0 -1300 0 0 0.35 0.35 {layer=4}
 T {Region: saturation; M1 and M1c in moderate inversion (IC about 1), M2 in weak inversion.} 0 -1270 0 0 0.35 0.35 {layer=4}
-T {Matching: M1, M1c and M2 in one row between the dummies Mdl and Mdr.} 0 -1240 0 0 0.35 0.35 {layer=4}
+T {Matching: M1, M1c and M2 in one row between the dummies Mdl and Mdr; M1c at M1's current density (W/L 1/4 of it).} 0 -1240 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1200 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1130 0 0 0.3 0.3 {layer=8}
-T {W/L 6/4: g1 >= full scale + 4 U_T + 50 mV at 70 C fast (IC about 1); 24 um^2 for 1.4 mV} 420 -1110 0 0 0.3 0.3 {layer=8}
+T {M1, M2 W/L 6/4: g1 >= full scale + 4 U_T + 50 mV at 70 C fast (IC about 1); 24 um^2 for 1.4 mV} 420 -1110 0 0 0.3 0.3 {layer=8}
+T {M1c W/L 3/8: a quarter of M1's W/L at the same 24 um^2 (1.4 mV), so I_D1 = I_T / 4 (supply, architecture 8.3); M3 is its copy} 420 -1080 0 0 0.3 0.3 {layer=8}
 T {dummies at both ends of the row (layout), off} 1300 -1110 0 0 0.3 0.3 {layer=8}
 N 450 -970 490 -970 {lab=g1}
 N 530 -1030 530 -1000 {lab=d1}
@@ -57,14 +58,14 @@ C {devices/lab_pin.sym} 530 -1030 0 1 {name=l8 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 530 -910 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 610 -970 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 -970 0 0 {name=M1c
-w=6u
-l=4u
+w=3u
+l=8u
 ng=1
 m=1
-as=2.04p
-ad=2.04p
-ps=12.68u
-pd=12.68u
+as=1.02p
+ad=1.02p
+ps=6.68u
+pd=6.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
