@@ -364,3 +364,48 @@ rtl/nosh_logic.sv = nosh_counter (window count) + nosh_accum (power, shift, accu
 - After N17 (.ci/run on a clean clone of 1917d1e, 2026-12-23): 54.4 min, exit 0; nosh_watch's rows 29.8 min, its
   three planted faults 17.9 min (all caught; the model fault now runs the model bench through at all three corners,
   two at a time), nosh_core's run 5.5 min. Over the 30 min aim (limit 120); not shortened in this release.
+
+## Supply current (architecture 8.3)
+Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator periods, iref master included, 27 C,
+1.2 V, typical 0.05 eV code) at most 1.1 uA at every corner, project row idd_budget. Before: 1.294 / 1.240 / 1.377 uA
+(tt / slow / fast, CI run of 2026-12-23).
+- Where it went (hand deck from the idd bench's run.sp with each vdda device's current saved, schematic leaves,
+  typical code 29, 27 C, 1.2 V, 2026-12-23; tt / fast, nA): Mref 200.7 / 200.7, Mit 201.3 / 201.7, Mir 201.3 / 201.7,
+  Md1 208.7 / 220, Md1c 209.3 / 221, Md2 45.1 / 55.5, Md2c 45.2 / 55.8; ring: Mpi 30.2 / 35.8 (I_OUT), Mpb 30.1 / 35.8
+  (the sinks' bias), the five sources Mps 104.7 / 126 (0.70 I_OUT each), the Schmitt's Sn3 and Sp1 14.8 / 22.2, the
+  buffer 0.3 / 0.5; sum 1,292 / 1,376. The ring's charge is 5 C_L vdda f = I_OUT; the rest of its about 6 I_OUT is
+  static: Mpb's branch (I_OUT) and each source while its node falls or is held low (a source is idle only at the
+  top rail). A PMOS gate on each source from node k+2 (high while node k falls, low while it rises) would cut the
+  latter by about 1.5 I_OUT without moving the trip (analysis only, not built: it needs the track, chain and model
+  rows run again).
+- Levers ranked. In weak inversion the divider gives I_OUT = I_R (I_D2'/S4) / (I_D1'/S3) (S6/S5), and
+  v(s) = n U_T ln(S5 (I_D1'/S3) / I_R): neither changes when a branch current and the device it feeds scale
+  together, and M3 must sit at M1c's current density (and M4 at M2's) for the moderate-inversion error of M1c to
+  cancel. M1c and M2 at half size (architecture 8.3) halve I_D2 too, which slows start-up (B6) and costs sigma;
+  turn-arounds at 1:2 into unchanged M3, M4 lower v(s) by n U_T ln 2 (R1). Chosen: M1c and its copy M3 at a
+  quarter of M1's W/L at the same area (M1c 3/8, two units of 1.5/8 in the row; M3 3/8), so I_D1 = I_T / 4 with
+  I_D2, v(s), M5..M7, the mirror and the ring as they were. On the schematic (signoff sim idd --schematic,
+  2026-12-23): 0.991 / 0.942 / 1.059 uA (tt / slow / fast), I_OUT 30.12 / 25.33 / 35.83 nA against 30.17 / 25.43 /
+  35.82 nA before.
+- Redrawn: nosh_thermo (units of B = M1c 1.5/8, the others 3/4; row D A B C C B A D kept, 536.6 um^2) and
+  nosh_divider (the centre column 4 um wider for M3 3/8, the array mirrored about it, 3,174.2 um^2). nosh_mirror
+  unchanged (only its note). signoff run signoff/nosh_core.toml -j 2 (2026-12-23): DRC, LVS, pex pass; E0 error
+  after trim on the extraction at 0.05 / 0.10 / 0.15 eV: tt -0.11 / -0.05 / -0.29 % (codes 31, 59, 87), slow
+  +0.42 / +0.95 / -0.43 % (29, 55, 80), fast +1.29 / -0.35 / +0.22 % (35, 67, 103); divider_pattern_slip caught;
+  SIGNOFF PASS. The three divider fault patches were regenerated against the new files (same slips, clean apply).
+- Final runs on the extraction (signoff sim signoff/nosh_watch.toml BENCH --corner C -j 2, 2026-12-23):
+  idd 0.998 / 0.947 / 1.068 uA (tt / slow / fast; I_OUT 32.30 / 27.09 / 38.53 nA, f 24,096 / 18,374 / 31,927 Hz at
+  code 29); stab 66.7 deg tt, 65.6 deg slow (65.9 / 64.7 before); startup (slow, code 80) +0.002 %; startup_10us 0 %;
+  osc slow 181.5 Hz (182.1 before); e0 at tt: see above (the same codes), fast 1.08 V -0.76 / -0.49 / -0.54 % at tt's
+  codes; sigma 2.56 % (e0_mismatch, tt, 50 samples).
+- S1 (open). sigma_stretch is missed: 2.56 % against 2.5 % (2.0 % before); the sigma row (4 %) holds. Cause not
+  yet traced. Candidates: M1c's narrow units (1.5 um wide, 12 um^2 each as before, but the kit's mismatch model
+  may not scale with area alone at W = 1.5 um), and M3 as one 3/8 device against M1c's two units. Next step: M1c as
+  two 3/16 and M3 as 6/16 (48 um^2 each, a longer row and centre column), or Md1/Md1c back in strong inversion at
+  50 nA (1.25/20), each checked with e0_mismatch first. Pending row nosh_watch:spec:sigma_stretch says so.
+- S2. The extraction's I_OUT at the typical code is 7 % above the schematic's (32.30 against 30.12 nA, tt); the
+  schematic with M1c as two 1.5/8 units (m = 2) gives 33.69 nA, so the narrow units' threshold, not wiring, is the
+  cause: M1c's two 1.5 um units are not M3's one 3 um device. The trim absorbs it (tt codes 31 / 59 / 87 against the
+  typical design codes 29 / 57 / 85 in spice/nosh_codes.spice, which were not changed); the extracted I_OUT before
+  this change was not measured, so how much of the 7 % is new is not known. Chain, track and model rows were not
+  run (left to the final CI run).
