@@ -396,8 +396,10 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
 - Final runs on the extraction (signoff sim signoff/nosh_watch.toml BENCH --corner C -j 2, 2026-12-23):
   idd 0.998 / 0.947 / 1.068 uA (tt / slow / fast; I_OUT 32.30 / 27.09 / 38.53 nA, f 24,096 / 18,374 / 31,927 Hz at
   code 29); stab 66.7 deg tt, 65.6 deg slow (65.9 / 64.7 before); startup (slow, code 80) +0.002 %; startup_10us 0 %;
-  osc slow 181.5 Hz (182.1 before); e0 at tt: see above (the same codes), fast 1.08 V -0.76 / -0.49 / -0.54 % at tt's
-  codes; sigma 2.56 % (e0_mismatch, tt, 50 samples).
+  osc slow 181.5 Hz (182.1 before); e0 at tt, slow, fast: the figures and codes above (the same as nosh_core's run);
+  fast, 1.08 V rows -1.18 / +0.64 / -0.46 % (codes 34, 66, 97); sigma 2.56 % (e0_mismatch, tt, 50 samples). Row
+  idd_budget was judged met at slow and fast by those runs; the tt run started before the row was written (0.998 uA
+  against 1.1).
 - S1 (open). sigma_stretch is missed: 2.56 % against 2.5 % (2.0 % before); the sigma row (4 %) holds. Cause not
   yet traced. Candidates: M1c's narrow units (1.5 um wide, 12 um^2 each as before, but the kit's mismatch model
   may not scale with area alone at W = 1.5 um), and M3 as one 3/8 device against M1c's two units. Next step: M1c as
