@@ -539,7 +539,12 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   yet traced. Candidates: M1c's narrow units (1.5 um wide, 12 um^2 each as before, but the kit's mismatch model
   may not scale with area alone at W = 1.5 um), and M3 as one 3/8 device against M1c's two units. Next step: M1c as
   two 3/16 and M3 as 6/16 (48 um^2 each, a longer row and centre column), or Md1/Md1c back in strong inversion at
-  50 nA (1.25/20), each checked with e0_mismatch first. Pending row nosh_watch:spec:sigma_stretch says so.
+  50 nA (1.25/20), each checked with e0_mismatch first. The same bench on the schematic leaves (M1c one 3/8
+  device; signoff sim e0_mismatch --corner tt --schematic, 2026-12-23) gives 2.21 %, the schematic's figure before
+  the cut too (N4), so the miss comes with the drawn M1c's two narrow units, which the extraction simulates as two
+  devices. One attempt is recorded (this design); the redraw above was not made in this release. signoff prints a
+  stretch row and gates nothing, so the miss stands in signoff/pending under the project's own key sigma_stretch
+  (a pending row under nosh_watch:spec: would cover no failing item).
 - S2. The extraction's I_OUT at the typical code is 7 % above the schematic's (32.30 against 30.12 nA, tt); the
   schematic with M1c as two 1.5/8 units (m = 2) gives 33.69 nA, so the narrow units' threshold, not wiring, is the
   cause: M1c's two 1.5 um units are not M3's one 3 um device. The trim absorbs it (tt codes 31 / 59 / 87 against the
