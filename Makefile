@@ -75,11 +75,11 @@ supply_sens: $(BENCH_DEPS)
 	signoff sim signoff/nosh_watch.toml supply_sens --corner tt --out build/signoff/supply_sens
 
 # E0 against I_REF's temperature coefficient at typical, -300, 0, +300 ppm/K at the 0.05 and 0.15 eV codes (RV10)
-iref_tc: netlist layout opguess
+iref_tc: $(BENCH_DEPS)
 	signoff sim signoff/nosh_watch.toml iref_tc --corner tt -j 2 --out build/signoff/iref_tc
 
 # the summed off-state leakage into the I_OUT, I_D2 and ring nodes at 70 C, tt and fast (row off_leakage, RV13)
-off_leakage: netlist layout opguess
+off_leakage: $(BENCH_DEPS)
 	for c in tt fast; do signoff sim signoff/nosh_watch.toml off_leakage --corner $$c -j 2 --out build/signoff/off_leakage_$$c || exit 1; done
 
 # each block's shortest bench once at the crossings of the ranges (benches/crossings/crossings.toml; review RV2),

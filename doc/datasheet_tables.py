@@ -27,7 +27,10 @@ RING = "extracted core, schematic ring"
 # What each bench simulates (the cells.spice of its run folder): the drawn leaves as extracted, the rest schematic.
 NETLIST = {"e0": CORE, "e0_mismatch": CORE, "stab": CORE, "osc": RING, "idd": RING, "startup": RING,
            "startup_10us": RING, "track": RING, "track_005": RING, "track_010": RING,
-           "chain": RING + ", RTL", "model": "model", "logic": "RTL", "flow": "routed logic (flow/)"}
+           "chain": RING + ", RTL", "model": "model", "logic": "RTL", "flow": "routed logic (flow/)",
+           "off_leakage": RING}
+IDD_TT = "tt_temp_27_vdd_1.2_vddd_1.2"   # row idd's run at tt: 27 C, 1.2 V (the whole-IP budget's corner)
+VDD_TT = 1.2
 BLOCK = re.compile(r"(<!-- begin: (\w+) -->\n)(.*?)(<!-- end: \2 -->)", re.S)
 
 
@@ -93,10 +96,20 @@ def block_results(run: Run) -> str:
                    f"{'extracted core' if r.config == 'nosh_core' else NETLIST.get(r.bench, r.bench)} | {run.status(r)} |")
     faults = "; ".join(f"{n} ({c}) {st}" for c, fs in run.faults.items() for n, st in fs) or "none in this run"
     out += ["", f"Planted faults (tests/faults/, [[fault]] entries; 'pass' is signoff's: the fault was caught): {faults}."]
-    g = run.pending.get("nosh_watch:goals")
-    out += ["", f"Goal flow.leakage_nw (logic leakage, reported beside idd): "
-                f"{'pending: ' + g if g else 'see section 10 of doc/datasheet.md'}."]
+    out += ["", whole_ip(run)]
     return "\n".join(out) + "\n"
+
+
+def whole_ip(run: Run) -> str:
+    """The whole IP's current at tt, 27 C, 1.2 V: row idd's analog current plus the logic's leakage at the typical
+    Liberty (1.20 V, 25 C) over 1.2 V; and the leakage at the slow Liberty, the bound for hot storage."""
+    ia = bench_figures(run.run, "idd", IDD_TT)["ia_ua"]
+    flow = bench_figures(run.run, "flow", "tt")
+    il = flow["leakage_nw"] * 1e-3 / VDD_TT
+    return (f"Whole IP at tt, 27 C, 1.2 V, typical 0.05 eV code: analog {ia:.3f} uA (row idd) + logic leakage "
+            f"{flow['leakage_nw']:.1f} nW / 1.2 V = {il:.3f} uA (bench flow, typical Liberty, 1.20 V, 25 C) = "
+            f"{ia + il:.3f} uA, against the budget of 1.45 uA and the headline's 1.5 uA. The logic's leakage at the "
+            f"slow Liberty (1.08 V, 125 C), the bound for hot storage: {flow['leakage_slow_nw']:.1f} nW.")
 
 
 def block_electrical(run: Run) -> str:
@@ -173,7 +186,7 @@ def block_logic(run: Run) -> str:
         for corner in folders:
             for k, v in sorted(bench_figures(run.run, bench, corner).items()):
                 rows.append(f"| {bench}.{k}{'' if len(folders) == 1 else f' ({corner})'} | {fmt(v)} |")
-    return "\n".join([head, "", "| figure | value |", "|---|---|"] + rows) + "\n"
+    return "\n".join([head, "", "| figure | value |", "|---|---|"] + rows + ["", whole_ip(run)]) + "\n"
 
 
 def block_pending(run: Run) -> str:

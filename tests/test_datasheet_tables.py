@@ -54,3 +54,22 @@ def test_run_without_values_fails(tmp_path, monkeypatch, capsys):
     assert dt.main() == 1
     assert "values.csv" in capsys.readouterr().err
     assert doc.read_text() == DOC
+
+
+def _fake_run(tmp_path, idd="ia_ua = 1.00000\n", flow="leakage_nw = 360.000\nleakage_slow_nw = 1500.000\n"):
+    for bench, corner, text in (("idd", dt.IDD_TT, idd), ("flow", "tt", flow)):
+        d = tmp_path / "spec" / bench / corner
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(text)
+    return type("R", (), {"run": tmp_path})()
+
+
+def test_whole_ip_sums_analog_and_leakage(tmp_path):
+    text = dt.whole_ip(_fake_run(tmp_path))
+    assert "analog 1.000 uA" in text and "= 0.300 uA" in text and "= 1.300 uA" in text
+    assert "1500.0 nW" in text
+
+
+def test_whole_ip_fails_without_a_figure(tmp_path):
+    with pytest.raises((ResultsError, KeyError)):
+        dt.whole_ip(_fake_run(tmp_path, flow="leakage_nw = 360.000\n"))

@@ -434,7 +434,16 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   the thread that asks first; tests/test_core_e0.py); signoff/nosh_core.toml runs beside nosh_watch.toml (make
   signoff), on two cores. Bench e0 at fast after the change (signoff sim e0 --corner fast -j 1, 2026-12-23): the same
   codes 32 / 65 / 100 and errors -1.2664 / +0.1368 / -0.2643 % as the release's run, both of its configurations
-  (1.32 V and 1.08 V) in 2.1 min.
+  (1.32 V and 1.08 V) in 2.1 min; bench model at slow (signoff sim model --corner slow -j 3, 2026-12-23, after the
+  chain runs too went side by side) 2.3 min, against 5.3 in the run above, with the release's figures (f error
+  -0.3254 / +0.2189 / -0.2327 %, ntot +0.0271 %).
+- This release's CI run (.ci/run on a clean clone of a25ba7e, HOME empty, nothing else running, 2026-12-23): exit 0
+  in 21.3 min, both configurations SIGNOFF PASS. Set-up 0.8 min; nosh_watch's rows 15.7 min, with nosh_core's run
+  (DRC, LVS, extraction, its three e0 rows and its fault, 5.0 min) beside them; its faults 4.8 min: divider_m7_lv
+  4.8 (the model bench at its three corners), logic_acc_no_saturation 3.6, divider_no_cc 0.3. The longest benches:
+  chain 10.2 to 12.5 min at its four runs (7.1 to 9.3 in the run above: with the searches side by side and nosh_core
+  beside, up to about twelve ngspice runs share the eight cores), track 6.2 to 6.4, logic 4.1, flow 3.9, model 2.5 /
+  3.5 / 3.9, e0 2.0 / 2.8 / 3.0. The chain bench at fast is now the critical path of the rows.
 
 ## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
 **I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
