@@ -553,7 +553,10 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   the cut too (N4), so the miss comes with the drawn M1c's two narrow units, which the extraction simulates as two
   devices. One attempt is recorded (this design); the redraw above was not made in this release. signoff prints a
   stretch row and gates nothing, so the miss stands in signoff/pending under the project's own key sigma_stretch
-  (a pending row under nosh_watch:spec: would cover no failing item).
+  (a pending row under nosh_watch:spec: would cover no failing item). A sigma taken from 50 samples has a standard
+  error of about 10 % of itself (1 / sqrt(2 x 49)), and the extraction renumbers the devices, so each netlist draws
+  its own samples: 2.21 against 2.56 % is about 1.5 standard errors, and the release's 2.0 % (extracted) against
+  2.21 % (schematic) was another such step. Whether the narrow units or the draw sets the miss is not settled.
 - S2. The extraction's I_OUT at the typical code is 7 % above the schematic's (32.30 against 30.12 nA, tt); the
   schematic with M1c as two 1.5/8 units (m = 2) gives 33.69 nA, so the narrow units' threshold, not wiring, is the
   cause: M1c's two 1.5 um units are not M3's one 3 um device. The trim absorbs it (tt codes 31 / 59 / 87 against the
