@@ -14,14 +14,15 @@ rtl:
 	$(MAKE) -C rtl cosim
 	$(MAKE) -C rtl sim
 
-# the drawn core: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one
+# the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one
+LEAVES  := nosh_thermo nosh_mirror nosh_divider
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYLOG  = build/layout/magic_$(subst $(eval) ,_,$(or $(CELLS),all)).log
 layout:
 	mkdir -p build/layout
-	CELLS="$(CELLS)" LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/nosh_core.tcl \
+	CELLS="$(or $(CELLS),$(LEAVES))" LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/nosh_leaves.tcl \
 	  > $(LAYLOG) 2>&1 </dev/null || { tail -20 $(LAYLOG); exit 1; }
-	@for c in $(or $(CELLS),nosh_thermo nosh_mirror nosh_divider); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
+	@for c in $(or $(CELLS),$(LEAVES)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
 
 # doc/nosh_core_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout

@@ -147,7 +147,7 @@ and its off-current exceeds I_D2 at 70 C: sg13_hv_nmos is used for M1, M1c, M2 a
   the accumulator from it). The architecture's ring span of 25 kHz is exceeded there too (f 35.3 kHz at 200 nA).
 
 ## Layout (release 0.2)
-- layout/nosh_core.tcl (make layout) runs Magic in batch on the kit's rc and draws each leaf by the proc of its name in
+- layout/nosh_core.tcl (make layout; now layout/nosh_leaves.tcl) runs Magic in batch on the kit's rc and draws each leaf by the proc of its name in
   layout/nosh_thermo.tcl, nosh_mirror.tcl, nosh_divider.tcl, with the kit's device generators and the few procs of
   layout/nosh_lib.tcl; one GDS a leaf in build/layout. signoff/nosh_core.toml (kind analog) checks KLayout DRC, LVS
   and extraction, and the core's E0 rows on the extracted leaves; signoff/nosh_watch.toml simulates the same
