@@ -19,7 +19,12 @@ foreach cell $cells {
         source $here/$cell.tcl
         load $cell -silent
         set ::nosh::nport 0
+        set ::nosh::cell $cell
+        set ::nosh::pins($cell) {}
         $cell
+        select top cell
+        set ::nosh::bbox($cell) [box values]  ;# um, kept for the joined cell
+        select clear
         save $cell
         gds write $out/$cell.gds
     } err]} {

@@ -21,9 +21,12 @@ proc nosh::rect {layer x1 y1 x2 y2} {
 }
 
 # A port: metal painted, labelled with the schematic's pin name, and made a port (numbered in call order from 1;
-# Magic's `port make` needs the number) in the cell's top.
+# Magic's `port make` needs the number) in the cell's top. Its layer and rectangle are kept in
+# ::nosh::pins(<cell>) (a dict by name; the driver sets ::nosh::cell), where the joined cell finds them.
 set ::nosh::nport 0
+set ::nosh::cell ""
 proc nosh::port {name layer x1 y1 x2 y2} {
+    dict set ::nosh::pins($::nosh::cell) $name [list $layer $x1 $y1 $x2 $y2]
     nosh::rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.3 0 0 0 c $layer
     select clear
