@@ -55,3 +55,25 @@ proc nosh::via {lo hi x y {pad 0.2} {cut 0.1}} {
         nosh::rect via$n [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     }
 }
+
+# ---- The joined cell: leaves drawn earlier in the same Magic run, placed whole and wired by explicit paths.
+
+# Places leaf `cell` (drawn in this run) as instance `inst` with its outline's lower-left corner at (x, y).
+proc nosh::place {cell inst x y} {
+    if {![info exists ::nosh::bbox($cell)]} { error "leaf $cell is not drawn in this run" }
+    lassign $::nosh::bbox($cell) x1 y1 x2 y2
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child ll parent ll
+    identify $inst
+    select clear
+    set ::nosh::at($inst) [list $cell [expr {$x - $x1}] [expr {$y - $y1}]]
+    return [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+}
+
+# The pin `name` of placed instance `inst` in the joined cell's coordinates: {layer x1 y1 x2 y2}.
+proc nosh::pin {inst name} {
+    lassign $::nosh::at($inst) cell dx dy
+    if {![dict exists $::nosh::pins($cell) $name]} { error "$cell has no pin $name" }
+    lassign [dict get $::nosh::pins($cell) $name] layer x1 y1 x2 y2
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}

@@ -2,9 +2,10 @@
 # nosh/analog.py: E0 of the joined analog part from its frequency alone
 # ----------------------------------------------------------------------------
 """The joined cell (spice/nosh_analog.spice, extracted whole) shows only its pins: I_OUT runs inside it, so the
-code is trimmed on f, as a tester trims a part: E0 from f at -20 and 70 C (TRIM_TEMPS_C), a line through two codes,
-the code nearest the target on that line, checked against its neighbour where the measured E0 lies more than
-CHECK_STEPS of a step from the target. The row's figure is then the five-temperature fit of ln f at that code."""
+code is trimmed on f, as a tester trims a part: E0 from f at -20 and 70 C (TRIM_TEMPS_C) at one code, the line
+through it and the origin (E0 = e dV / eta with dV = code I_T R_u is nearly proportional to the code), the code
+nearest the target on that line, checked against its neighbour where the measured E0 lies more than CHECK_STEPS
+of a step from the target. The row's figure is then the five-temperature fit of ln f at that code."""
 
 from __future__ import annotations
 
@@ -18,10 +19,10 @@ from .osc import MIN_PERIODS, expected_period, periods
 from .sim import Sim, SimError
 
 TRIM_TEMPS_C = (FIT_TEMPS_C[0], FIT_TEMPS_C[-1])
-LINE_CODES = (30, 90)          # near the 0.05 and 0.15 eV codes at every corner
+LINE_CODE = 57                 # near the 0.10 eV code at every corner
 CHECK_STEPS = 0.4              # the neighbour is simulated when |E0(code) - target| exceeds this many steps
 IREF_A = 200e-9
-RUN_PERIODS = 16               # of the period that the estimate below gives
+RUN_PERIODS = 10               # of the period that the estimate below gives
 CODE_MAX = 127
 
 
@@ -119,8 +120,7 @@ class Runs:
 def trim_and_fit(sim: Sim, targets, ev_per_code: float, workers: int = 3) -> dict:
     """{target: (code, five-temperature Fit of ln f, {temp: FRun})} at the corner."""
     runs = Runs(sim, ev_per_code, workers)
-    runs.need([(c, t) for c in LINE_CODES for t in TRIM_TEMPS_C])
-    a, b = ((c, runs.e0_two(c)) for c in LINE_CODES)
+    a, b = (0, 0.0), (LINE_CODE, runs.e0_two(LINE_CODE))
     first = {tg: line_code(tg, a, b) for tg in targets}
     runs.need([(c, t) for c, _ in first.values() for t in TRIM_TEMPS_C])
     chosen = {tg: nearest(tg, runs.e0_two, c, step) for tg, (c, step) in first.items()}
