@@ -14,8 +14,9 @@ rtl:
 	$(MAKE) -C rtl cosim
 	$(MAKE) -C rtl sim
 
-# the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one
-LEAVES  := nosh_thermo nosh_mirror nosh_divider
+# the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one. Magic writes rppd
+# without EXTBlock: layout/add_extblock.py adds it (KLayout's Python module).
+LEAVES  := nosh_thermo nosh_mirror nosh_divider nosh_ladder
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYLOG  = build/layout/magic_$(subst $(eval) ,_,$(or $(CELLS),all)).log
 layout:
@@ -23,6 +24,7 @@ layout:
 	CELLS="$(or $(CELLS),$(LEAVES))" LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/nosh_leaves.tcl \
 	  > $(LAYLOG) 2>&1 </dev/null || { tail -20 $(LAYLOG); exit 1; }
 	@for c in $(or $(CELLS),$(LEAVES)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
+	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $(foreach c,$(or $(CELLS),$(LEAVES)),build/layout/$(c).gds)
 
 # doc/nosh_core_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout

@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# layout/add_extblock.py: EXTBlock (111/0) over the rppd resistors of drawn leaves
+# ----------------------------------------------------------------------------
+"""Magic writes an rppd without EXTBlock, which the kit's rules require over the resistor's poly, body and heads,
+with 0.18 um of enclosure (Rppd.d). Run by `make layout` on each drawn leaf's GDS (KLayout's Python module,
+$PYTHON_EXE): the EXTBlock drawn is the resistor poly (PolyRes 128/0 and the GatPoly heads that touch it) grown by
+0.18 um, which is also where Magic draws the resistor's pSD. A GDS with no PolyRes is left as it is."""
+
+import sys
+
+import klayout.db as db
+
+POLYRES = (128, 0)
+GATPOLY = (5, 0)
+EXTBLOCK = (111, 0)
+ENCLOSURE_UM = 0.18
+
+
+def add_extblock(path: str) -> int:
+    """Adds EXTBlock to the top cell of the GDS at path; returns the number of polygons added."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    res = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
+    if res.is_empty():
+        return 0
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
+    heads = poly.interacting(res.sized(1))    # heads abut the body; 1 dbu of growth makes them overlap
+    block = (res + heads).merged().sized(round(ENCLOSURE_UM / layout.dbu))
+    top.shapes(layout.layer(*EXTBLOCK)).insert(block)
+    layout.write(path)
+    return block.count()
+
+
+def main(paths: list[str]) -> int:
+    for path in paths:
+        n = add_extblock(path)
+        if n:
+            print(f"{path}: EXTBlock over {n} resistor(s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
