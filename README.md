@@ -127,6 +127,10 @@ coefficient is then trimmed out only as far as it is steady (doc/datasheet.md se
 Sizes and areas from the GDS of `make layout` (2026-12-23); KLayout DRC clean on the kit's deck, LVS matched and
 extracted (C only) in `signoff run signoff/nosh_core.toml` of the CI run above; the picture is `make layout_png`.
 
+The ladder is drawn too, as a leaf of its own: 265.6 x 50.8 um (13,511 um^2), checked by `signoff run
+signoff/nosh_ladder.toml` (row ladder_step, largest step error 0.175 LSB at fast against 0.5; doc/datasheet.md
+section 9); the core's configurations still simulate its schematic.
+
 ### Crossings (RV2)
 
 Run on the design before this release's supply-current cut (M1c and M3 at a quarter of M1's W/L) and not run again
@@ -175,6 +179,7 @@ The datasheet's plots and figure tables from a sign-off run: `make plots RUN=<fo
 - nosh/: the Arrhenius fit, trim search, ngspice runner, the readers of a sign-off run and the ashift/thr
   settings (product code); tests/ their tests
 - benches/: the ngspice decks and command benches, benches/crossings/ the crossings' configuration
-- signoff/: nosh_watch.toml (the whole IP), nosh_core.toml (the drawn core), the locked limits, the pending list
+- signoff/: nosh_watch.toml (the whole IP), nosh_core.toml (the drawn core), nosh_ladder.toml (the drawn ladder), the
+  locked limits, the pending list
 - doc/: the datasheet (datasheet.md) with its plots and their generators (plots.py, datasheet_tables.py,
   plot_layout.py), design notes, the design review table

@@ -306,7 +306,17 @@ GDS of `make layout` (2026-12-23):
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8) common centroid in a ring of dummies; M7 and Cc beside |
 
-The three leaves take 4,181 um^2. The ladder and the ring are not drawn yet (schematic).
+The three leaves take 4,181 um^2. The ring is not drawn yet (schematic).
+
+The ladder is drawn as a leaf of its own (`signoff run signoff/nosh_ladder.toml`, 2026-12-23): 265.6 x 50.8 um
+(13,511 um^2); the 127 rppd units side by side with a dummy at each end, the tap tree in one row per level under
+them, the inverters at the rows' right ends; g1, d1, g2 at its left edge, di_ecode[6:0] and vddd at its right. Its
+row ladder_step, the largest step error over the 127 codes at I_T = 200 nA (at most 0.5 LSB): 0.015 / 0.0008 /
+0.175 LSB at tt / slow / fast; full scale 293.7 / 319.4 / 277.7 mV; largest integral error 0.18 / 0.01 / 1.84 LSB
+(at fast the tree's gate-tunnelling current adds up to 12 % to the current in the units nearest d1; design notes
+L1). The core's configurations still simulate the ladder's schematic.
+
+![the drawn ladder](nosh_ladder_layout.png)
 
 ![the drawn leaves](nosh_core_layout.png)
 

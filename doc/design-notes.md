@@ -563,3 +563,51 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   typical design codes 29 / 57 / 85 in spice/nosh_codes.spice, which were not changed); the extracted I_OUT before
   this change was not measured, so how much of the 7 % is new is not known. Chain, track and model rows were not
   run (left to the final CI run).
+
+## Ladder layout (architecture 8.5)
+- layout/nosh_ladder.tcl (`make layout CELLS=nosh_ladder`, about 10 s), 265.6 x 50.8 um (13,511 um^2 from the
+  GDS's box, which takes the ring's pSD 0.03 um further): the 127 rppd units (0.5/22.4, bar 0) side by side at a
+  2 um pitch in a serpentine, one dummy unit at each end with both terminals on the vss ring (netgen drops a
+  shorted dummy; the extraction keeps it, which changes nothing in a simulation). Tap k has its own column (x = 2k
+  from tap 0); even taps join two units at the top and drop down their gap on metal1, odd taps join at the bottom.
+  Below the string, one row per tree level: the switches turned upright (source up, drain down), level j under the
+  middle of the two level j-1 nodes it joins, each node a short metal1 bar under its row with one line down to the
+  next row; each level's enb[j] and di_ecode[j] on two metal2 lines over its row. No metal1 line crosses another.
+  The seven inverters stand at the rows' right ends between a vss rail on a p+ tie and a vddd rail on an n-well tie;
+  a p+ tie strip between levels 2 and 3 keeps the NMOS within 20 um of a tie (LU.b). Ports on metal2 at the edges:
+  g1, d1, g2 at the left (where the thermosensor goes), di_ecode[6:0] and vddd at the right; vss the metal1 ring.
+- EXTBlock: Magic writes rppd without it (GDS 111/0). layout/add_extblock.py (KLayout's Python module, run by
+  `make layout` on every drawn leaf, a no-op without PolyRes) adds the resistor poly (PolyRes and its GatPoly
+  heads) grown by 0.18 um (Rppd.d), which is where Magic puts the resistor's pSD.
+- Configuration signoff/nosh_ladder.toml (kind analog, the three corners of nosh_core.limits.toml), project row
+  ladder_step (at most 0.5 LSB, every corner) from benches/ladder_step.sp: 200 nA into g1, d1 held at 0.30 V (M1's
+  drain in the core: V_GS(M1) 0.55..0.65 V less one full scale), ecode from sources at vddd or 0, the 128 codes as
+  operating points in one control loop; benches/ladder_step_post.py fails a run whose log shows the transient-op
+  fall-back (nosh.sim.log_faults). Planted fault tests/faults/ladder_tap_swap.patch (each node's two switches the
+  wrong way round: code c selects tap 127 - c); lvs must fail.
+- signoff run signoff/nosh_ladder.toml -j 2 (2026-12-23, 1 min 25 s): DRC, LVS, pex pass, fault caught, SIGNOFF
+  PASS. Extracted wiring 1,026 fF in all. Figures (extracted; the schematic gives the same to 0.1 %):
+
+  | corner | step_err_lsb | fs_mv | inl_lsb | bench time |
+  |---|---|---|---|---|
+  | tt, 27 C | 0.0149 | 293.7 | 0.178 | 29 s |
+  | slow, -20 C | 0.00076 | 319.4 | 0.013 | 31 s |
+  | fast, 70 C | 0.175 | 277.7 | 1.84 | 27 s |
+
+- L1 (open). At fast the tree's on switches take gate-tunnelling current from their gates (vddd or the code pins)
+  into the string: the current leaving at d1 is 225.0 nA at code 0 and 227.0 nA at code 127 against the 200 nA
+  forced into g1 (ngspice op on the extracted ladder, fast, 2026-12-23), so the units nearer d1 carry up to 12 %
+  more than I_T. That bows dV (integral error 1.84 LSB, 4 mV) and gives the largest step error (0.175 LSB, against
+  0.015 at tt). In the core the same current flows on into M1. The e0 trim chooses its code at each corner, so the
+  e0 rows absorb it; the row holds with margin. Shorter switches (less gate area) at level 0, where 64 of the 127
+  on gates sit, would cut it; not tried.
+- Failures met:
+  - The bench's first cut read vddd as a vector of the first op's plot after `setplot const`, where it does not
+    exist ("vector vdd is not available"): every alter failed. Fix: .csparam vdd_bits={vddd}.
+  - The next cut took 3 min 22 s at tt: each op starts from nothing, and at most codes some tree nodes sit between
+    two off switches, held only by leakage, so the plain Newton attempt failed its 100 iterations at 120 of the 128
+    codes before dynamic gmin stepping solved them (1.5 s an op). Fix: option noopiter in the deck (straight to gmin
+    stepping, which ends at the normal gmin): 23 s, the same figures to every printed digit.
+  - signoff refused the row: the deck never uses {vdd}; the ladder has no analog supply, which the row's reason now
+    says. Its note "cells that no bench measured" went with cell = "nosh_ladder" on the row.
+  - The layout passed DRC and LVS on its first draw.
