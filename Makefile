@@ -15,7 +15,7 @@ rtl:
 	$(MAKE) -C rtl sim
 
 # the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one
-LEAVES  := nosh_thermo nosh_mirror nosh_divider
+LEAVES  := nosh_thermo nosh_mirror nosh_divider nosh_cco
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYLOG  = build/layout/magic_$(subst $(eval) ,_,$(or $(CELLS),all)).log
 layout:
