@@ -11,10 +11,6 @@ from nosh.model_params import design_codes
 from nosh.sim import Sim
 
 
-def tag(tc: float) -> str:
-    return f"m{-tc:g}".replace(".", "p") if tc < 0 else f"{tc:g}".replace(".", "p")
-
-
 def main() -> int:
     sim = Sim.from_env()
     codes = design_codes()
@@ -26,7 +22,7 @@ def main() -> int:
         for r in runs:
             print(f"# {target} eV code {code} {r.temp_c:6.1f} C: source {r.iset_a:.4e} A, I_OUT {r.iout_a:.4e} A, "
                   f"f {r.f_hz:.5g} Hz ({r.periods} periods, {r.pieces} piece(s))")
-            print(f"k_{name}_{tag(r.temp_c)}_hz_per_a = {r.k:.6e}")
+            print(f"k_{name}_{ring.temp_tag(r.temp_c)}_hz_per_a = {r.k:.6e}")
         ks[name] = [r.k for r in runs]
         print(f"k_drift_{name}_pct = {ring.drift_pct(ks[name]):.3f}")
     ratio = [a / b for a, b in zip(ks["005"], ks["015"])]

@@ -95,6 +95,14 @@ def fit_e0(temps_c: Iterable[float], values: Iterable[float]) -> Fit:
     )
 
 
+def value_at(prefactor: float, e0_ev: float, temp_c: float) -> float:
+    """prefactor exp(-E0 / kT) at temp_c: the specification's I_OUT = I_REF exp(-E0 / kT) with I_REF as prefactor."""
+    t_k = float(temp_c) + ZERO_C_K
+    if not t_k > 0.0:
+        raise ValueError(f"{temp_c!r} C is at or below absolute zero (-273.15 C)")
+    return float(prefactor) * math.exp(-float(e0_ev) / (K_EV * t_k))
+
+
 def err_pct(e0: float, target: float) -> float:
     """Error of e0 against target in percent: 100 * (e0 - target) / target."""
     e0 = float(e0)

@@ -39,6 +39,11 @@ def run(sim: Sim, temp_c: float, iout_a: float, name: str = "") -> RingRun:
     return RingRun(temp_c, iout_a, f, io, n, len(pieces))
 
 
+def temp_tag(temp_c: float) -> str:
+    """A temperature in a figure's name: -20 C is m20, 2.5 C is 2p5."""
+    return f"m{-temp_c:g}".replace(".", "p") if temp_c < 0 else f"{temp_c:g}".replace(".", "p")
+
+
 def drift_pct(ks) -> float:
     """(largest - smallest) / mean of K over the temperatures, in %."""
     ks = [float(k) for k in ks]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from nosh.arrhenius import K_EV, FitError, err_pct, fit_e0
+from nosh.arrhenius import K_EV, FitError, err_pct, fit_e0, value_at
 from nosh.fit import main
 from nosh.spiceout import read_figures
 
@@ -210,3 +210,14 @@ def test_cli_without_argument_exits_2(capsys):
     with pytest.raises(SystemExit) as exc:
         main([])
     assert exc.value.code == 2
+
+
+def test_value_at_known_answer():
+    # I_REF exp(-E0 / kT) at 0.15 eV: about 0.206 nA at -20 C and 1.25 nA at 70 C, and E0 fitted back exactly
+    temps = (-20.0, 2.5, 25.0, 47.5, 70.0)
+    vals = [value_at(200e-9, 0.15, t) for t in temps]
+    assert vals[0] == pytest.approx(200e-9 * math.exp(-0.15 / (K_EV * 253.15)))
+    assert 0.20e-9 < vals[0] < 0.21e-9 and 1.24e-9 < vals[-1] < 1.26e-9
+    assert fit_e0(temps, vals).e0_ev == pytest.approx(0.15, rel=1e-12)
+    with pytest.raises(ValueError):
+        value_at(200e-9, 0.15, -273.15)

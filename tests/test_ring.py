@@ -5,7 +5,7 @@
 
 import pytest
 
-from nosh.ring import RingRun, drift_pct
+from nosh.ring import RingRun, drift_pct, temp_tag
 
 
 def test_k_known_answer():
@@ -23,3 +23,7 @@ def test_drift_known_answer():
 def test_drift_garbled(bad):
     with pytest.raises(ValueError):
         drift_pct(bad)
+
+
+def test_temp_tag():
+    assert [temp_tag(t) for t in (-20.0, 2.5, 25.0, 47.5, 70.0)] == ["m20", "2p5", "25", "47p5", "70"]
