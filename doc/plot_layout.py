@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
-# doc/plot_layout.py: the core's three drawn leaves side by side
+# doc/plot_layout.py: the core's three drawn leaves side by side, and the drawn ring
 # ----------------------------------------------------------------------------
-"""make layout_png: reads build/layout/*.gds with KLayout's Python module ($PYTHON_EXE)."""
+"""make layout_png: reads build/layout/*.gds with KLayout's Python module ($PYTHON_EXE); writes
+doc/nosh_core_layout.png and doc/nosh_cco_layout.png."""
 
 import sys
 from pathlib import Path
@@ -10,7 +11,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("nosh_thermo", "nosh_mirror", "nosh_divider")
+# picture: its cells side by side, and its size in pixels
+PICTURES = {"nosh_core": (("nosh_thermo", "nosh_mirror", "nosh_divider"), (1400, 420)),
+            "nosh_cco": (("nosh_cco",), (1000, 760))}
 GAP_UM = 8.0
 # (GDS layer, datatype): colour, IHP SG13G2 layer names
 LAYERS = {(31, 0): 0x30a030,   # NWell
@@ -19,15 +22,16 @@ LAYERS = {(31, 0): 0x30a030,   # NWell
           (8, 0): 0x7070ff,    # Metal1
           (10, 0): 0xd040d0,   # Metal2
           (30, 0): 0x20b0b0,   # Metal3
+          (36, 0): 0x909090,   # MIM
           (126, 0): 0xa08000}  # TopMetal1
 
 
-def main() -> int:
+def picture(label: str, cells, size) -> int:
     top_layout = db.Layout()
     top_layout.dbu = 0.001
-    top = top_layout.create_cell("nosh_core_leaves")
+    top = top_layout.create_cell(f"{label}_leaves")
     x = 0.0
-    for name in CELLS:
+    for name in cells:
         gds = ROOT / "build" / "layout" / f"{name}.gds"
         if not gds.is_file():
             print(f"{gds} is missing (make layout)", file=sys.stderr)
@@ -42,7 +46,7 @@ def main() -> int:
         text.size = 2.0
         top.shapes(top_layout.layer(63, 0)).insert(text)
         x += box.width() + GAP_UM
-    out = ROOT / "build" / "layout" / "nosh_core_leaves.gds"
+    out = ROOT / "build" / "layout" / f"{label}_leaves.gds"
     top_layout.write(str(out))
     view = lay.LayoutView()
     view.load_layout(str(out), True)
@@ -54,7 +58,7 @@ def main() -> int:
         lp.visible = key in LAYERS or key == (63, 0)
         if key in LAYERS:
             lp.fill_color = lp.frame_color = LAYERS[key]
-            lp.dither_pattern = 12 if key == (31, 0) else 2
+            lp.dither_pattern = 12 if key in ((31, 0), (36, 0)) else 2
         view.set_layer_properties(it, lp)
         it.next()
     view.set_config("background-color", "#ffffff")
@@ -62,9 +66,16 @@ def main() -> int:
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
     view.zoom_fit()
-    png = ROOT / "doc" / "nosh_core_layout.png"
-    view.save_image(str(png), 1400, 420)
+    png = ROOT / "doc" / f"{label}_layout.png"
+    view.save_image(str(png), *size)
     print(f"{png}")
+    return 0
+
+
+def main() -> int:
+    for label, (cells, size) in PICTURES.items():
+        if picture(label, cells, size):
+            return 1
     return 0
 
 

@@ -563,3 +563,49 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   typical design codes 29 / 57 / 85 in spice/nosh_codes.spice, which were not changed); the extracted I_OUT before
   this change was not measured, so how much of the 7 % is new is not known. Chain, track and model rows were not
   run (left to the final CI run).
+
+## Drawn ring (nosh_cco, architecture 8.5)
+- layout/nosh_cco.tcl (`make layout`; nosh_cco in the Makefile's LEAVES), 71.0 x 50.15 um (3,561 um^2). Bands from
+  the bottom: vss rail (bottom edge); Cl1..Cl5 (cap_cmim 12 x 12 um) in one row at a 14 um pitch, stage 1 at the
+  left, each top plate taken up by TopMetal1, TopVia1 and a Metal3 riser to its node's track, each bottom plate down
+  to the rail; an inner vss rail (p+ tie), joined to the bottom one by straps on both side edges; the NMOS band; a
+  channel of sixteen Metal2 tracks; the PMOS band in one n-well under the vdda rail (n+ tie, top edge).
+- The matched units are hv 0.5/10 turned upright (L along y): sink row D 1 2 3 4 5 B 5 4 3 2 1 D (B = Mnb, each Mns<k>
+  as two units mirrored about Mnb, so each 1:2 copy shares the diode's centroid), source row D 1 2 3 I B 4 5 D
+  (I = Mpi in the middle). Gates meet one Metal2 line across each row (nb, iin; iin runs on to the left edge).
+  NMOS drains take the lower tracks (x1..x5, nb) and PMOS drains the upper ones (nb, n1..n5), so no two stubs meet.
+  Msw1..Msw5 stand alike beside the sinks; the Schmitt and buffer PMOS above them, their NMOS beyond; do_osc leaves
+  on its track at the right edge. The two drawn units of each Mns<k> (m = 2) match as one device: the schematic was
+  not changed.
+- Ports (layer, centre, size, um, origin at the lower left): vdda metal1 (35.5, 49.525) 71.0 x 1.25 (top rail);
+  vss metal1 (35.5, 0.3) 71.0 x 0.6 (bottom rail); iin metal2 (0.25, 42.84) 0.5 x 0.3 (left edge); do_osc metal2
+  (70.75, 35.6) 0.5 x 0.3 (right edge). n1..n5 and nb are labelled on their tracks (no ports).
+- Extracted wiring (Magic, C only) on the ring's nodes: n1 11.7, n2 14.0, n3 15.8, n4 17.5, n5 25.8 fF (n5 also runs
+  to the Schmitt; n4 and n5 to caps at the far end); nb 22.5 fF, iin 14.2 fF. So K = f / I_OUT on the extraction is
+  about 7.5 % below the schematic's (tt, -20 C: 6.86e11 against 7.42e11 Hz/A in the ring bench above): f at the
+  cold floor falls by as much once the IP simulates the drawn ring (osc_f_cold 181.5 Hz against 40 Hz on the
+  schematic ring). The Metal3 riser of Cl1 crosses the sink row (Metal3 over the units; its only overlap with nb is
+  where it crosses the 0.3 um gate line).
+- signoff/nosh_cco.toml (kind analog, the corners of nosh_core.limits.toml, [spice] method=gear): row ring_drift,
+  (max K - min K) / mean K over the five fit temperatures, max 5 % at every corner (architecture sections 3 and 4,
+  R3), by benches/ring_drift.py: benches/ring.sp through nosh.ring.run, fed I_REF exp(-E0 / kT) with I_REF 200 nA
+  and E0 0.15 eV (0.206 nA at -20 C to 1.253 nA at 70 C; nosh.arrhenius.value_at). signoff run
+  signoff/nosh_cco.toml -j 2 (2026-12-23): SIGNOFF PASS in 51 s (DRC, LVS, pex, the row, the fault):
+| corner | K at -20 / 2.5 / 25 / 47.5 / 70 C (1e11 Hz/A) | ring_drift |
+|---|---|---|
+| tt | 6.860 / 6.846 / 6.834 / 6.813 / 6.799 | 0.899 % |
+| slow | 6.986 / 6.979 / 6.965 / 6.952 / 6.941 | 0.645 % |
+| fast | 6.833 / 6.816 / 6.798 / 6.774 / 6.759 | 1.087 % |
+  Each corner's bench ran in about 20 s (five continued transients of 8 expected periods; 4 or 5 whole periods
+  measured after the 2 start-up edges, because the extraction's nodes carry more than the 0.235 pF of
+  nosh.osc.C_STAGE_F).
+- Planted layout fault tests/faults/cco_cap_wrong_node.patch ([[fault]] of nosh_cco.toml, build make layout, fails
+  lvs): the list of cap nodes mistyped (n2 for n3), so Cl3's riser lands on track n2; caught by lvs (cap_cmim: 4 in
+  the layout, 5 in the schematic, parallel ones as one).
+- Failures met while drawing:
+  - C1. LVS: nb's gate line and Mpi's drain were open (21 nets against 19). Cause: the diode bridges of Mnb and Mpi
+    were drawn over the drain contact only; the kit's gate contact strip of a 10 um gate stops 0.08 um short of the
+    diffusion (at +-4.98 um), so the bridge never met it. Fix: each bridge reaches 0.26 um over the gate strip.
+  - C2. DRC NW.e1 (3 places): an n+ well tie inside the thick-oxide marker needs 0.62 um of n-well around it; the
+    tie ran to 0.3 um of the cell's sides and 0.4 um below the top. Fix: the tie stops 0.7 um from the sides and the
+    well and the vdda rail go up to 0.65 um above it.
