@@ -24,7 +24,7 @@ layout:
 	  > $(LAYLOG) 2>&1 </dev/null || { tail -20 $(LAYLOG); exit 1; }
 	@for c in $(or $(CELLS),$(LEAVES)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
 
-# doc/nosh_core_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
+# doc/nosh_core_layout.png and doc/nosh_cco_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout
 	$(or $(PYTHON_EXE),python3) doc/plot_layout.py
 

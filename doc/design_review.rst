@@ -4,8 +4,8 @@ Design review table
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
 whole chain (RV1..RV6), the review of the released IP (RV7..RV13) and the review of the plan beyond the
 specification (B1..B6): the failing case, its severity, the fix or the reason for none, and the test or run that
-covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml and
-signoff/nosh_core.toml.
+covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
+signoff/nosh_core.toml and signoff/nosh_cco.toml.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,9 @@ signoff/nosh_core.toml.
      - serious
      - Each ring sink made of the bias diode's own unit (design notes N5): drift 0.5 % over -20..70 C.
      - Rows track_tt, track_005, track_010 at typical; design bench ring (make ring: f/I_OUT at the five fit
-       temperatures, drift 0.43..0.68 % at tt, slow, fast); rows model_f_* (the model takes K(T) from it).
+       temperatures, drift 0.43..0.68 % at tt, slow, fast); rows model_f_* (the model takes K(T) from it); row
+       ring_drift of signoff/nosh_cco.toml on the drawn ring alone, fed I_REF exp(-E0 / kT) at 0.15 eV (max 5 %:
+       0.90 / 0.65 / 1.09 % at tt, slow, fast, 2026-12-23).
    * - R4
      - lv NMOS cannot carry the sub-nA branches (V_GS near 0, off-current above I_D2).
      - serious

@@ -14,7 +14,8 @@ accumulated rate's activation energy nE0 spans 0.05 to 0.60 eV), aligns it by a 
 ## Results (modes n = 1 to 4, the whole IP under 1.5 uA)
 
 nosh_thermo, nosh_mirror and nosh_divider are drawn (layout/) and every bench simulates their extraction; the ladder
-and the ring are schematic. Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).
+and the ring are schematic in these benches. The ring is drawn too (nosh_cco, below) and signed off alone by
+signoff/nosh_cco.toml. Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).
 `signoff`, the project's sign-off tool, judges every row below: only its verdict SIGNOFF PASS signs a configuration
 off; rows not met or not built stand in signoff/pending, and while one does the verdict is SIGNOFF OPEN. The table is
 generated from a sign-off run by `make datasheet RUN=<run folder> LABEL=<run>` (doc/datasheet_tables.py); the
@@ -127,6 +128,19 @@ coefficient is then trimmed out only as far as it is steady (doc/datasheet.md se
 Sizes and areas from the GDS of `make layout` (2026-12-23); KLayout DRC clean on the kit's deck, LVS matched and
 extracted (C only) in `signoff run signoff/nosh_core.toml` of the CI run above; the picture is `make layout_png`.
 
+### The drawn ring
+
+![the drawn ring](doc/nosh_cco_layout.png)
+
+nosh_cco, 71.0 x 50.15 um (3,561 um^2): the five caps in one row, the sink units (Mnb and two units of each Mns<k>)
+in one row mirrored about Mnb, the source units (Mpi, Mpb, Mps1..Mps5) in one row above them, dummies at the rows'
+ends, the switches alike beside the sinks, the Schmitt and buffer at the output end; iin on the left edge, do_osc
+on the right, vdda and vss rails at the top and bottom. `signoff run signoff/nosh_cco.toml -j 2` (2026-12-23):
+SIGNOFF PASS (DRC, LVS, extraction, its planted fault caught); row ring_drift, the extracted ring's f / I_OUT drift
+over -20..70 C fed the specification's I_OUT for the 0.15 eV code, 0.90 / 0.65 / 1.09 % at tt / slow / fast
+(at most 5 %). Its K is about 7.5 % below the schematic ring's (wiring on the ring's nodes; doc/design-notes.md,
+"Drawn ring").
+
 ### Crossings (RV2)
 
 Run on the design before this release's supply-current cut (M1c and M3 at a quarter of M1's W/L) and not run again
@@ -175,6 +189,7 @@ The datasheet's plots and figure tables from a sign-off run: `make plots RUN=<fo
 - nosh/: the Arrhenius fit, trim search, ngspice runner, the readers of a sign-off run and the ashift/thr
   settings (product code); tests/ their tests
 - benches/: the ngspice decks and command benches, benches/crossings/ the crossings' configuration
-- signoff/: nosh_watch.toml (the whole IP), nosh_core.toml (the drawn core), the locked limits, the pending list
+- signoff/: nosh_watch.toml (the whole IP), nosh_core.toml (the drawn core), nosh_cco.toml (the drawn ring), the
+  locked limits, the pending list
 - doc/: the datasheet (datasheet.md) with its plots and their generators (plots.py, datasheet_tables.py,
   plot_layout.py), design notes, the design review table
