@@ -16,7 +16,7 @@ rtl:
 
 # the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one. Magic writes rppd
 # without EXTBlock: layout/add_extblock.py adds it (KLayout's Python module).
-LEAVES  := nosh_thermo nosh_mirror nosh_divider nosh_ladder
+LEAVES  := nosh_thermo nosh_mirror nosh_divider nosh_ladder nosh_cco
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYLOG  = build/layout/magic_$(subst $(eval) ,_,$(or $(CELLS),all)).log
 layout:
@@ -26,7 +26,7 @@ layout:
 	@for c in $(or $(CELLS),$(LEAVES)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
 	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $(foreach c,$(or $(CELLS),$(LEAVES)),build/layout/$(c).gds)
 
-# doc/nosh_core_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
+# doc/nosh_core_layout.png and doc/nosh_cco_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout
 	$(or $(PYTHON_EXE),python3) doc/plot_layout.py
 

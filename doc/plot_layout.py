@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
-# doc/plot_layout.py: the core's three drawn leaves side by side, and the ladder
+# doc/plot_layout.py: the core's three drawn leaves side by side, the ladder and the ring
 # ----------------------------------------------------------------------------
 """make layout_png: reads build/layout/*.gds with KLayout's Python module ($PYTHON_EXE); writes
-doc/nosh_core_layout.png and doc/nosh_ladder_layout.png."""
+doc/nosh_core_layout.png, doc/nosh_ladder_layout.png and doc/nosh_cco_layout.png."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,8 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 # picture: its cells side by side, and its size in pixels
 PICTURES = {"nosh_core_layout": (("nosh_thermo", "nosh_mirror", "nosh_divider"), (1400, 420)),
-            "nosh_ladder_layout": (("nosh_ladder",), (1400, 330))}
+            "nosh_ladder_layout": (("nosh_ladder",), (1400, 330)),
+            "nosh_cco_layout": (("nosh_cco",), (1000, 760))}
 GAP_UM = 8.0
 # (GDS layer, datatype): colour, IHP SG13G2 layer names
 LAYERS = {(31, 0): 0x30a030,   # NWell
@@ -23,6 +24,7 @@ LAYERS = {(31, 0): 0x30a030,   # NWell
           (10, 0): 0xd040d0,   # Metal2
           (30, 0): 0x20b0b0,   # Metal3
           (128, 0): 0xff9020,  # PolyRes (rppd bodies)
+          (36, 0): 0x909090,   # MIM
           (126, 0): 0xa08000}  # TopMetal1
 
 
@@ -58,7 +60,7 @@ def picture(stem: str, cells: tuple, size: tuple) -> int:
         lp.visible = key in LAYERS or key == (63, 0)
         if key in LAYERS:
             lp.fill_color = lp.frame_color = LAYERS[key]
-            lp.dither_pattern = 12 if key == (31, 0) else 2
+            lp.dither_pattern = 12 if key in ((31, 0), (36, 0)) else 2
         view.set_layer_properties(it, lp)
         it.next()
     view.set_config("background-color", "#ffffff")
