@@ -4,7 +4,7 @@
 #   make test       what CI runs: netlists, layout, RTL, the nosh/ tests, then signoff run on both configurations
 #   make demo       the core at typical: the E0 trim and fit (e0 bench at tt)
 #   make crossings  the blocks' shortest benches at the crossings of the ranges (not in CI)
-.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens iref_tc off_leakage crossings layout_png plots datasheet ring model model_smoke logic flow clean
+.PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens iref_tc off_leakage crossings layout_png plots datasheet ring model model_smoke logic flow clean wirecap
 all: netlist rtl opguess
 
 netlist:
@@ -17,14 +17,20 @@ rtl:
 # the drawn leaves: one GDS a leaf in build/layout (never committed); CELLS=nosh_thermo draws one. Magic writes rppd
 # without EXTBlock: layout/add_extblock.py adds it (KLayout's Python module).
 LEAVES  := nosh_thermo nosh_mirror nosh_divider nosh_ladder nosh_cco
+# the analog part joined (layout/nosh_analog.tcl): a second Magic run draws the leaves again, then the joined cell,
+# and writes the joined cell's GDS alone
+JOINED  := nosh_analog
 MAGICRC := $(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYLOG  = build/layout/magic_$(subst $(eval) ,_,$(or $(CELLS),all)).log
 layout:
 	mkdir -p build/layout
 	CELLS="$(or $(CELLS),$(LEAVES))" LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/nosh_leaves.tcl \
 	  > $(LAYLOG) 2>&1 </dev/null || { tail -20 $(LAYLOG); exit 1; }
-	@for c in $(or $(CELLS),$(LEAVES)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
-	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $(foreach c,$(or $(CELLS),$(LEAVES)),build/layout/$(c).gds)
+	$(if $(CELLS),,CELLS="$(LEAVES) $(JOINED)" WRITE="$(JOINED)" LAYOUT_OUT=build/layout magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) layout/nosh_leaves.tcl > build/layout/magic_joined.log 2>&1 </dev/null || \
+	  { tail -20 build/layout/magic_joined.log; exit 1; })
+	@for c in $(or $(CELLS),$(LEAVES) $(JOINED)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
+	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $(foreach c,$(or $(CELLS),$(LEAVES) $(JOINED)),build/layout/$(c).gds)
 
 # doc/nosh_core_layout.png and doc/nosh_cco_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
 layout_png: layout
@@ -122,3 +128,11 @@ flow:
 
 clean:
 	rm -rf build
+
+# the joined cell's wire capacitance on each net between leaves, against the leaves' own (nosh/wirecap.py); the wire
+# loads of spice/nosh_core.spice and spice/nosh_watch.spice are set from it
+wirecap: netlist layout
+	signoff extract signoff/nosh_analog.toml nosh_analog
+	signoff extract signoff/nosh_core.toml nosh_thermo nosh_mirror nosh_divider nosh_ladder
+	signoff extract signoff/nosh_cco.toml nosh_cco
+	python3 -m nosh.wirecap

@@ -17,19 +17,32 @@ ENCLOSURE_UM = 0.18
 
 
 def add_extblock(path: str) -> int:
-    """Adds EXTBlock to the top cell of the GDS at path; returns the number of polygons added."""
+    """Adds EXTBlock to each cell of the GDS at path that holds resistor poly in itself or in its device cells
+    (cells with no children), where Magic, which reads small device cells into their parent, looks for it; returns
+    the number of polygons added. In a leaf's GDS that is the leaf; in the joined cell's, the ladder within it."""
     layout = db.Layout()
     layout.read(path)
-    top = layout.top_cell()
-    res = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
-    if res.is_empty():
-        return 0
-    poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
-    heads = poly.interacting(res.sized(1))    # heads abut the body; 1 dbu of growth makes them overlap
-    block = (res + heads).merged().sized(round(ENCLOSURE_UM / layout.dbu))
-    top.shapes(layout.layer(*EXTBLOCK)).insert(block)
-    layout.write(path)
-    return block.count()
+    added = 0
+    for cell in layout.each_cell():
+        shapes = {}
+        for lay in (POLYRES, GATPOLY):
+            li = layout.layer(*lay)
+            r = db.Region(cell.shapes(li))
+            for inst in cell.each_inst():
+                child = inst.cell
+                if child.child_cells() == 0:
+                    r += db.Region(child.begin_shapes_rec(li)).transformed(inst.cplx_trans)
+            shapes[lay] = r
+        res = shapes[POLYRES]
+        if res.is_empty():
+            continue
+        heads = shapes[GATPOLY].interacting(res.sized(1))    # heads abut the body; 1 dbu of growth makes them overlap
+        block = (res + heads).merged().sized(round(ENCLOSURE_UM / layout.dbu))
+        cell.shapes(layout.layer(*EXTBLOCK)).insert(block)
+        added += block.count()
+    if added:
+        layout.write(path)
+    return added
 
 
 def main(paths: list[str]) -> int:

@@ -9,10 +9,15 @@ set here [file dirname [file normalize [info script]]]
 set out [file normalize $::env(LAYOUT_OUT)]
 if {![info exists ::env(CELLS)] || $::env(CELLS) eq ""} { puts stderr "nosh_leaves.tcl: CELLS names no leaf"; exit 1 }
 set cells $::env(CELLS)
+# WRITE (environment) names the cells whose GDS is written, all drawn ones if unset: Magic loses an rppd's pSD when
+# it writes the same device cell a second time in one run, so the joined cell is drawn in a run of its own.
+set write $cells
+if {[info exists ::env(WRITE)] && $::env(WRITE) ne ""} { set write $::env(WRITE) }
 source $here/nosh_lib.tcl
 drc off
 foreach cell $cells {
-    file delete -force $out/$cell $out/$cell.gds
+    file delete -force $out/$cell
+    if {$cell in $write} { file delete -force $out/$cell.gds }
     file mkdir $out/$cell
     cd $out/$cell
     if {[catch {
@@ -26,7 +31,7 @@ foreach cell $cells {
         set ::nosh::bbox($cell) [box values]  ;# um, kept for the joined cell
         select clear
         save $cell
-        gds write $out/$cell.gds
+        if {$cell in $write} { gds write $out/$cell.gds }
     } err]} {
         puts stderr "nosh_leaves.tcl: $cell: $err $::errorInfo"
         exit 1

@@ -91,7 +91,7 @@ def wire_caps(joined: str, top: str, leaves: dict) -> dict:
     out = {}
     for n in sorted(nets - SUPPLIES):
         j, lv = in_joined.get(n, 0.0), in_leaves.get(n, 0.0)
-        out[n] = (j, lv, j - lv)
+        out[n] = (j, lv, j - lv + 0.0)
     return out
 
 
