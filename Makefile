@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # Makefile: nosh-watch build, checks and design runs
 # ----------------------------------------------------------------------------
-#   make test       what CI runs: netlists, layout, RTL, the nosh/ tests, then signoff run on both configurations
+#   make test       what CI runs: netlists, layout, RTL, the nosh/ tests, then signoff run on every configuration
 #   make demo       the core at typical: the E0 trim and fit (e0 bench at tt)
 #   make crossings  the blocks' shortest benches at the crossings of the ranges (not in CI)
 .PHONY: all netlist rtl opguess layout pytest signoff test demo char_thermo supply_sens iref_tc off_leakage crossings layout_png plots datasheet ring model model_smoke logic flow clean wirecap
@@ -32,7 +32,7 @@ layout:
 	@for c in $(or $(CELLS),$(LEAVES) $(JOINED)); do test -s build/layout/$$c.gds || { echo "no GDS for $$c"; exit 1; }; done
 	$(or $(PYTHON_EXE),python3) layout/add_extblock.py $(foreach c,$(or $(CELLS),$(LEAVES) $(JOINED)),build/layout/$(c).gds)
 
-# doc/nosh_core_layout.png and doc/nosh_cco_layout.png from the drawn leaves (KLayout's Python module, $PYTHON_EXE)
+# the layout pictures in doc/ (the drawn leaves and the joined analog part; KLayout's Python module, $PYTHON_EXE)
 layout_png: layout
 	$(or $(PYTHON_EXE),python3) doc/plot_layout.py
 
@@ -54,16 +54,21 @@ opguess: netlist
 pytest:
 	python3 -m pytest -q tests
 
-# The two configurations run side by side (nosh_core's on two cores, its log printed after nosh_watch's); the target
-# fails when either run fails (review RV11, design notes "CI time").
+# Every configuration in signoff/, run whole: nosh_watch in front; beside it the drawn leaves' own (nosh_core, then
+# nosh_ladder, then nosh_cco, on two cores) and the joined cell's (nosh_analog, three corners side by side). Their
+# logs are printed after nosh_watch's; the target fails when any run fails (review RV11, design notes "CI time").
+SIDE_CONFIGS := nosh_core nosh_ladder nosh_cco
 signoff: netlist rtl opguess layout
 	@echo "== signoff/pending (not met or not built; printed, not skipped)"; cat signoff/pending
 	@mkdir -p build
-	signoff run signoff/nosh_core.toml -j 2 > build/signoff_nosh_core.log 2>&1 & core=$$!; \
+	{ rc=0; for c in $(SIDE_CONFIGS); do signoff run signoff/$$c.toml -j 2 > build/signoff_$$c.log 2>&1 || rc=1; done; \
+	  exit $$rc; } & side=$$!; \
+	  signoff run signoff/nosh_analog.toml -j 3 > build/signoff_nosh_analog.log 2>&1 & joined=$$!; \
 	  signoff run signoff/nosh_watch.toml; watch=$$?; \
-	  wait $$core; corerc=$$?; \
-	  echo "== signoff run signoff/nosh_core.toml -j 2 (exit $$corerc)"; cat build/signoff_nosh_core.log; \
-	  test $$watch -eq 0 && test $$corerc -eq 0
+	  wait $$side; siderc=$$?; wait $$joined; joinedrc=$$?; \
+	  for c in $(SIDE_CONFIGS) nosh_analog; do echo "== signoff run signoff/$$c.toml"; cat build/signoff_$$c.log; done; \
+	  echo "exit: nosh_watch $$watch, $(SIDE_CONFIGS) $$siderc, nosh_analog $$joinedrc"; \
+	  test $$watch -eq 0 && test $$siderc -eq 0 && test $$joinedrc -eq 0
 
 test: netlist rtl pytest signoff
 

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # benches/analog.py: E0 from f of the joined analog part, and its floor frequency
 # ----------------------------------------------------------------------------
-"""Rows of signoff/nosh_analog.toml on the whole extraction: analog_e0_005/010/015 (E0 fitted from ln f over the
-five temperatures at the code trimmed on f, nosh/analog.py) and analog_osc_f_cold (f at -20 C at the 0.15 eV
+"""Rows of signoff/nosh_analog.toml on the whole extraction: analog_e0_005/010/015 (E0 fitted from ln f at -20, 25
+and 70 C at the code trimmed on f, nosh/analog.py) and analog_osc_f_cold (f at -20 C at the 0.15 eV
 code, judged at the slow corner, whose temperature it is)."""
 
 import os

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# doc/plot_layout.py: the core's three drawn leaves side by side, the ladder and the ring
+# doc/plot_layout.py: the drawn leaves and the analog part joined
 # ----------------------------------------------------------------------------
 """make layout_png: reads build/layout/*.gds with KLayout's Python module ($PYTHON_EXE); writes
-doc/nosh_core_layout.png, doc/nosh_ladder_layout.png and doc/nosh_cco_layout.png."""
+doc/nosh_core_layout.png, doc/nosh_ladder_layout.png, doc/nosh_cco_layout.png and doc/nosh_analog_layout.png
+(the analog part joined)."""
 
 import sys
 from pathlib import Path
@@ -14,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # picture: its cells side by side, and its size in pixels
 PICTURES = {"nosh_core_layout": (("nosh_thermo", "nosh_mirror", "nosh_divider"), (1400, 420)),
             "nosh_ladder_layout": (("nosh_ladder",), (1400, 330)),
-            "nosh_cco_layout": (("nosh_cco",), (1000, 760))}
+            "nosh_cco_layout": (("nosh_cco",), (1000, 760)),
+            "nosh_analog_layout": (("nosh_analog",), (1400, 460))}
 GAP_UM = 8.0
 # (GDS layer, datatype): colour, IHP SG13G2 layer names
 LAYERS = {(31, 0): 0x30a030,   # NWell
@@ -23,6 +25,7 @@ LAYERS = {(31, 0): 0x30a030,   # NWell
           (8, 0): 0x7070ff,    # Metal1
           (10, 0): 0xd040d0,   # Metal2
           (30, 0): 0x20b0b0,   # Metal3
+          (50, 0): 0xe0a000,   # Metal4
           (128, 0): 0xff9020,  # PolyRes (rppd bodies)
           (36, 0): 0x909090,   # MIM
           (126, 0): 0xa08000}  # TopMetal1

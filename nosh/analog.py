@@ -5,7 +5,8 @@
 code is trimmed on f, as a tester trims a part: E0 from f at -20 and 70 C (TRIM_TEMPS_C) at one code, the line
 through it and the origin (E0 = e dV / eta with dV = code I_T R_u is nearly proportional to the code), the code
 nearest the target on that line, checked against its neighbour where the measured E0 lies more than CHECK_STEPS
-of a step from the target. The row's figure is then the five-temperature fit of ln f at that code."""
+of a step from the target. The row's figure is then the fit of ln f at that code over FIT_TEMPS_C: -20, 25 and
+70 C, the trim's two and the middle, so that a code costs three runs of the whole extraction."""
 
 from __future__ import annotations
 
@@ -14,15 +15,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .arrhenius import K_EV, ZERO_C_K, fit_e0
-from .core_e0 import FIT_TEMPS_C
 from .osc import MIN_PERIODS, expected_period, periods
 from .sim import Sim, SimError
 
+FIT_TEMPS_C = (-20.0, 25.0, 70.0)
 TRIM_TEMPS_C = (FIT_TEMPS_C[0], FIT_TEMPS_C[-1])
 LINE_CODE = 57                 # near the 0.10 eV code at every corner
 CHECK_STEPS = 0.4              # the neighbour is simulated when |E0(code) - target| exceeds this many steps
 IREF_A = 200e-9
-RUN_PERIODS = 10               # of the period that the estimate below gives
+RUN_PERIODS = 8                # of the period that the estimate below gives
+STEPS_PER_PERIOD = 300         # the run's largest time step, a fraction of that period
 CODE_MAX = 127
 
 
@@ -60,7 +62,7 @@ def f_run(sim: Sim, code: int, temp_c: float, ev_per_code: float, node: str) -> 
     vdd = float(sim.env.get("SIGNOFF_VDD", "1.2"))
     t = expected_period(iout_estimate(code, temp_c, ev_per_code), vdd)
     pieces = sim.run_continued(f"analog_c{code:03d}_t{temp_c:+06.1f}", "analog_f.sp",
-                               {"code": code, "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
+                               {"code": code, "tstep": f"{t / STEPS_PER_PERIOD:.4g}"}, RUN_PERIODS * t,
                                first_extra=f".ic v({node})=0\n", temp=temp_c)
     f, n = f_of_pieces(pieces, vdd / 2)
     return FRun(code, temp_c, f, n, len(pieces))
@@ -118,7 +120,7 @@ class Runs:
 
 
 def trim_and_fit(sim: Sim, targets, ev_per_code: float, workers: int = 3) -> dict:
-    """{target: (code, five-temperature Fit of ln f, {temp: FRun})} at the corner."""
+    """{target: (code, Fit of ln f over FIT_TEMPS_C, {temp: FRun})} at the corner."""
     runs = Runs(sim, ev_per_code, workers)
     a, b = (0, 0.0), (LINE_CODE, runs.e0_two(LINE_CODE))
     first = {tg: line_code(tg, a, b) for tg in targets}
