@@ -3,9 +3,10 @@ Design review table
 
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
 whole chain (RV1..RV6), the review of the released IP (RV7..RV13) and the review of the plan beyond the
-specification (B1..B6): the failing case, its severity, the fix or the reason for none, and the test or run that
+specification (B1..B6), and the faults planted and failures met in drawing every block (L*, C*, J*): the failing
+case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
-signoff/nosh_core.toml and signoff/nosh_cco.toml.
+signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,63 @@ signoff/nosh_core.toml and signoff/nosh_cco.toml.
      - minor
      - Architecture 8.4 uses alpha T0 (k T0 / E0 - 1); bench iref_tc measures it (RV10).
      - make iref_tc (RV10).
+   * - LF1
+     - Planted layout fault (tests/faults/ladder_tap_swap.patch): each tree node's two switches the wrong way
+       round, so code c selects tap 127 - c.
+     - serious (a slip in the drawing)
+     - None needed: it is a planted case.
+     - Fault of signoff/nosh_ladder.toml; lvs fails on it (signoff run signoff/nosh_ladder.toml -j 2, 2026-12-23).
+   * - CF1
+     - Planted layout fault (tests/faults/cco_cap_wrong_node.patch): the list of cap nodes mistyped, Cl3's top
+       plate on n2.
+     - serious (a slip in the drawing)
+     - None needed: it is a planted case.
+     - Fault of signoff/nosh_cco.toml; lvs fails on it (cap_cmim: 4 in the layout, 5 in the schematic).
+   * - L2
+     - Bench ladder_step: 3 min 22 s a corner, the plain Newton attempt failing at 120 of 128 codes (tree nodes held
+       only by leakage between two off switches).
+     - minor
+     - option noopiter in benches/ladder_step.sp: 23 s, the same figures (design notes, "Ladder layout").
+     - Row ladder_step at every corner.
+   * - L1
+     - At fast, 70 C the tree's on switches pass gate-tunnelling current into the string: up to 12 % more current in
+       the units near d1, step error 0.175 LSB, integral error 1.84 LSB.
+     - minor
+     - None: the trim absorbs it (e0 rows at fast on the drawn ladder); shorter level-0 switches not tried.
+     - Row ladder_step at fast (at most 0.5 LSB); e0 rows of nosh_watch and nosh_core at fast.
+   * - C1
+     - Drawn ring, LVS: nb's gate line and Mpi's drain open; the diode bridges missed the gate contact strip of a
+       10 um gate.
+     - serious
+     - Each bridge reaches 0.26 um over the gate strip.
+     - lvs of signoff/nosh_cco.toml, nosh_watch.toml and nosh_analog.toml.
+   * - C2
+     - Drawn ring, DRC NW.e1: the n-well tie in thick oxide too close to the well's edge.
+     - minor
+     - The tie pulled in, the well and rail raised.
+     - drc of signoff/nosh_cco.toml.
+   * - J1
+     - Joined cell, LVS: no rppd extracted (0 against 127): Magic, writing the ladder's device cells a second time in
+       one run, leaves out the resistor's pSD.
+     - serious
+     - The joined cell is drawn in a Magic run of its own that writes its GDS alone (layout/nosh_leaves.tcl, WRITE).
+     - lvs of signoff/nosh_analog.toml.
+   * - J2
+     - Joined cell, LVS: the mirror's seven lv PMOS on a well net of their own: its vdda pin is metal1, and the
+       joining wire met it on metal2 without a via.
+     - serious
+     - The wire starts on the pin's own layer (layout/nosh_analog.tcl).
+     - lvs of signoff/nosh_analog.toml.
+   * - J3
+     - The extraction names each rppd body a floating net with 1e15 ohm to ground (129 on the ladder); with them a
+       core sweep takes 55 s against 15 s on the schematic ladder (17 s with 1e12 ohm, a diagnosis only).
+     - minor (CI time)
+     - None in the design: the extraction is signoff's; the figures agree to 1e-6 (design notes J3). The joined
+       cell's bench was made shorter (J4).
+     - CI time in doc/design-notes.md.
+   * - J4
+     - Bench analog on the whole extraction took 30 min (176 CPU-minutes) for its three corners, five temperatures
+       a code.
+     - minor (CI time)
+     - Three temperatures a code (-20, 25, 70 C), eight expected periods a run.
+     - signoff run signoff/nosh_analog.toml in CI.

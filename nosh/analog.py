@@ -25,6 +25,7 @@ CHECK_STEPS = 0.4              # the neighbour is simulated when |E0(code) - tar
 IREF_A = 200e-9
 RUN_PERIODS = 8                # of the period that the estimate below gives
 STEPS_PER_PERIOD = 300         # the run's largest time step, a fraction of that period
+LONGER = 3                     # a run with too few periods is made again this many times as long
 CODE_MAX = 127
 
 
@@ -58,14 +59,24 @@ class FRun:
 
 
 def f_run(sim: Sim, code: int, temp_c: float, ev_per_code: float, node: str) -> FRun:
-    """f of the joined part at `code` and `temp_c`, the corner's supplies (benches/analog_f.sp)."""
+    """f of the joined part at `code` and `temp_c`, the corner's supplies (benches/analog_f.sp). The run's length
+    comes from iout_estimate; where it holds fewer than MIN_PERIODS whole periods, it is run once more, LONGER times
+    as long (at the same time step)."""
     vdd = float(sim.env.get("SIGNOFF_VDD", "1.2"))
     t = expected_period(iout_estimate(code, temp_c, ev_per_code), vdd)
-    pieces = sim.run_continued(f"analog_c{code:03d}_t{temp_c:+06.1f}", "analog_f.sp",
-                               {"code": code, "tstep": f"{t / STEPS_PER_PERIOD:.4g}"}, RUN_PERIODS * t,
-                               first_extra=f".ic v({node})=0\n", temp=temp_c)
-    f, n = f_of_pieces(pieces, vdd / 2)
-    return FRun(code, temp_c, f, n, len(pieces))
+    name = f"analog_c{code:03d}_t{temp_c:+06.1f}"
+    for length, tag in ((RUN_PERIODS * t, ""), (LONGER * RUN_PERIODS * t, "_long")):
+        pieces = sim.run_continued(name + tag, "analog_f.sp",
+                                   {"code": code, "tstep": f"{t / STEPS_PER_PERIOD:.4g}"}, length,
+                                   first_extra=f".ic v({node})=0\n", temp=temp_c)
+        try:
+            f, n = f_of_pieces(pieces, vdd / 2)
+        except SimError:
+            if tag:
+                raise
+            continue
+        return FRun(code, temp_c, f, n, len(pieces))
+    raise SimError(f"{name}: no run")   # not reached: the longer run returns or raises
 
 
 def e0_two(f_cold: float, f_hot: float) -> float:

@@ -115,35 +115,32 @@ the binding sigma row, 4 %, holds): it stands in signoff/pending (design notes S
 100 ppm/K at the 0.05 eV code and -2.37 % at the 0.15 eV code. A part must be trimmed with its own I_REF; its
 coefficient is then trimmed out only as far as it is steady (doc/datasheet.md section 8).
 
-### The drawn core
+### Every block drawn (architecture 8.5)
 
-![the drawn leaves](doc/nosh_core_layout.png)
+![the analog part joined](doc/nosh_analog_layout.png)
 
-| cell | size | area | matching |
+| cell | size | area | drawn as |
 |---|---|---|---|
 | nosh_thermo | 52.9 x 10.1 um | 537 um^2 | M1, M1c, M2 common centroid (D A B C C B A D; M1c's units 1.5/8), dummies at the ends |
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8, M4, ten M5, ten M6) common centroid in a ring of dummies; M7 and Cc beside |
+| nosh_ladder | 265.6 x 50.8 um | 13,511 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; inverters at the rows' ends |
+| nosh_cco | 71.0 x 50.15 um | 3,561 um^2 | five stages alike, caps in one row; sink and source units in rows mirrored about their diodes, dummies; Schmitt and buffer at the output end |
+| nosh_analog | 339.6 x 105.15 um | 35,722 um^2 | the five leaves joined by explicit wires (layout/nosh_analog.tcl), pins on its edge |
 
-Sizes and areas from the GDS of `make layout` (2026-12-23); KLayout DRC clean on the kit's deck, LVS matched and
-extracted (C only) in `signoff run signoff/nosh_core.toml` of the CI run above; the picture is `make layout_png`.
-
-The ladder is drawn too, as a leaf of its own: 265.6 x 50.8 um (13,511 um^2), checked by `signoff run
-signoff/nosh_ladder.toml` (row ladder_step, largest step error 0.175 LSB at fast against 0.5; doc/datasheet.md
-section 9); the core's configurations still simulate its schematic.
-
-### The drawn ring
-
-![the drawn ring](doc/nosh_cco_layout.png)
-
-nosh_cco, 71.0 x 50.15 um (3,561 um^2): the five caps in one row, the sink units (Mnb and two units of each Mns<k>)
-in one row mirrored about Mnb, the source units (Mpi, Mpb, Mps1..Mps5) in one row above them, dummies at the rows'
-ends, the switches alike beside the sinks, the Schmitt and buffer at the output end; iin on the left edge, do_osc
-on the right, vdda and vss rails at the top and bottom. `signoff run signoff/nosh_cco.toml -j 2` (2026-12-23):
-SIGNOFF PASS (DRC, LVS, extraction, its planted fault caught); row ring_drift, the extracted ring's f / I_OUT drift
-over -20..70 C fed the specification's I_OUT for the 0.15 eV code, 0.90 / 0.65 / 1.09 % at tt / slow / fast
-(at most 5 %). Its K is about 7.5 % below the schematic ring's (wiring on the ring's nodes; doc/design-notes.md,
-"Drawn ring").
+The joined cell's outline runs from (0, 0) to (339.6, 105.15) um. Its pins: iref (metal3, left edge, y 51.8 um),
+vdda (metal1, top edge, x 99.5..102), do_osc (metal3, top edge, x 176), vss (metal1, bottom edge, on the ladder's
+ring), vddd and di_ecode[6:0] (metal2, right edge, y 2.1 and 3.0..22.2 um). Sizes from the GDS of `make layout`;
+areas from signoff (CELL.area_um2); the picture is `make layout_png` (2026-12-23). Each leaf has its configuration:
+signoff/nosh_core.toml (thermosensor, mirror, divider and ladder; the locked core rows), signoff/nosh_ladder.toml
+(row ladder_step: the largest step error over the 127 codes at I_T = 200 nA, at most 0.5 LSB), signoff/nosh_cco.toml
+(row ring_drift: f / I_OUT over -20..70 C fed the specification's I_OUT for the 0.15 eV code, at most 5 %), each with
+a planted layout fault that LVS catches. The joined cell has signoff/nosh_analog.toml: E0 at the three codes and the
+floor frequency from f alone on its whole extraction (bench analog; the code is trimmed on f, since I_OUT runs inside
+the cell). Every bench of signoff/nosh_watch.toml simulates the five drawn leaves extracted, with the joined cell's
+wires as wire loads in spice/ (`make wirecap`; doc/design-notes.md, "The analog part joined"). The figures are in
+the results table above. The drawn ring's f / I_OUT is about 7.5 % below the schematic ring's (the wiring of its
+nodes).
 
 ### Crossings (RV2)
 

@@ -170,9 +170,9 @@ of 2026-12-23 (.ci/run: make test on a clean clone of a25ba7e, 21.3 min)*
 
 ## 7. Electrical figures
 
-Each figure below names what the bench simulated: "extracted core" is the three drawn leaves (nosh_thermo,
-nosh_mirror, nosh_divider) as extracted by Magic, with the ladder schematic; "schematic ring" is nosh_cco's
-schematic; "model" is model/nosh_afe.sv; "RTL" the logic co-simulated. The limits are those of the specification
+Each figure below names what the bench simulated: "extracted leaves" is the five drawn leaves (nosh_thermo,
+nosh_mirror, nosh_divider, nosh_ladder, nosh_cco) as extracted by Magic, with the joined cell's wires as wire loads
+(section 9); "model" is model/nosh_afe.sv; "RTL" the logic co-simulated. The limits are those of the specification
 (signoff/nosh_watch.limits.toml) and the project's own rows.
 
 <!-- begin: electrical -->
@@ -294,33 +294,48 @@ own coefficient): the code then takes the coefficient out along with everything 
 coefficient is steady; a coefficient that drifts after trim, or differs from the one trimmed with, moves E0 by the
 figures above.
 
-## 9. The drawn core
+## 9. The drawn blocks
 
-The three leaves of the core are drawn in Magic (layout/), DRC clean on the kit's KLayout deck, LVS matched and
-extracted (capacitance only) in `signoff run signoff/nosh_core.toml` (the CI run named in section 7); sizes from the
-GDS of `make layout` (2026-12-23):
+Every analog block is drawn in Magic (layout/), DRC clean on the kit's KLayout deck, LVS matched and extracted
+(capacitance only) by signoff (the CI run named in section 7); sizes from the GDS of `make layout`, areas from signoff
+(2026-12-23):
 
-| cell | size | area | matching |
+| cell | size | area | drawn as |
 |---|---|---|---|
 | nosh_thermo | 52.9 x 10.1 um | 537 um^2 | M1, M1c, M2 common centroid (D A B C C B A D; M1c's units 1.5/8), dummies at the ends |
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8) common centroid in a ring of dummies; M7 and Cc beside |
+| nosh_ladder | 265.6 x 50.8 um | 13,511 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them |
+| nosh_cco | 71.0 x 50.15 um | 3,561 um^2 | five stages alike, caps in one row; sink and source rows mirrored about their diodes |
+| nosh_analog | 339.6 x 105.15 um | 35,722 um^2 | the five leaves joined by explicit wires, pins on its edge |
 
-The three leaves take 4,181 um^2. The ring is not drawn yet (schematic).
+The analog part as one cell, nosh_analog: outline (0, 0) to (339.6, 105.15) um. Pins:
 
-The ladder is drawn as a leaf of its own (`signoff run signoff/nosh_ladder.toml`, 2026-12-23): 265.6 x 50.8 um
-(13,511 um^2); the 127 rppd units side by side with a dummy at each end, the tap tree in one row per level under
-them, the inverters at the rows' right ends; g1, d1, g2 at its left edge, di_ecode[6:0] and vddd at its right. Its
-row ladder_step, the largest step error over the 127 codes at I_T = 200 nA (at most 0.5 LSB): 0.015 / 0.0008 /
-0.175 LSB at tt / slow / fast; full scale 293.7 / 319.4 / 277.7 mV; largest integral error 0.18 / 0.01 / 1.84 LSB
-(at fast the tree's gate-tunnelling current adds up to 12 % to the current in the units nearest d1; design notes
-L1). The core's configurations still simulate the ladder's schematic.
+| pin | layer | edge | place (um) |
+|---|---|---|---|
+| iref | Metal3 | left | y 51.65..51.95 |
+| vdda | Metal1 | top | x 99.5..102.0 |
+| do_osc | Metal3 | top | x 175.85..176.15 |
+| vss | Metal1 | bottom | x 200..210 (the ladder's ring, 0.6 um) |
+| vddd | Metal2 | right | y 1.95..2.25 |
+| di_ecode[6:0] | Metal2 | right | y 2.85..3.15, 5.85..6.15, 8.85..9.15, 11.85..12.15, 16.05..16.35, 19.05..19.35, 22.05..22.35 |
+
+The ladder's row ladder_step (largest step error over the 127 codes at I_T = 200 nA, at most 0.5 LSB), the ring's
+row ring_drift (f / I_OUT over -20..70 C, at most 5 %) and the joined cell's rows (E0 at the three codes and the floor
+frequency from f, on its whole extraction) are in section 7's results (the README's table). At fast, 70 C the
+ladder's tap tree passes gate-tunnelling current into the string (up to 12 % more current near d1, step error
+0.175 LSB; design notes L1); the trim absorbs it. The drawn ring's f / I_OUT is about 7.5 % below the schematic
+ring's (its nodes' wiring).
+
+![the analog part joined](nosh_analog_layout.png)
 
 ![the drawn ladder](nosh_ladder_layout.png)
 
-![the drawn leaves](nosh_core_layout.png)
+![the drawn ring](nosh_cco_layout.png)
 
-*The drawn leaves (doc/plot_layout.py, `make layout_png`, from the GDS of `make layout`).*
+![the drawn leaves of the core](nosh_core_layout.png)
+
+*The layouts (doc/plot_layout.py, `make layout_png`, from the GDS of `make layout`).*
 
 ## 10. Logic area and leakage
 
@@ -379,7 +394,7 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   this release.
 - E0 follows I_REF in proportion, and its temperature coefficient by about -1.4 to -2.4 % per 100 ppm/K (section 8):
   the tag's I_REF sets the accuracy of E0, and a part is trimmed with its own I_REF.
-- The ladder and the ring are schematic (section 9).
+- Every block is drawn (section 9); the cell has no guard ring against its neighbours on a chip, and no fill.
 - The stretch row sigma_stretch (2.5 %) is missed since the supply-current cut: 2.56 % on the extracted core (2.21 %
   on the schematic leaves; 2.0 % before the cut); the binding sigma row (4 %) holds. The drawn M1c's two narrow
   units are the cause found so far (doc/design-notes.md S1).

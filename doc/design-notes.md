@@ -657,3 +657,55 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   - C2. DRC NW.e1 (3 places): an n+ well tie inside the thick-oxide marker needs 0.62 um of n-well around it; the
     tie ran to 0.3 um of the cell's sides and 0.4 um below the top. Fix: the tie stops 0.7 um from the sides and the
     well and the vdda rail go up to 0.65 um above it.
+
+## The analog part joined (nosh_analog, architecture 8.5)
+- layout/nosh_analog.tcl draws one cell of the five drawn leaves, each placed whole (nosh::place, from the outline
+  and pins each leaf's proc leaves in layout/nosh_lib.tcl), joined by explicit paths: metal3 across, metal4 up and
+  down, over the thermosensor, mirror and ladder (metal1 and metal2 only) and in channels around the divider and
+  the ring (metal3 to TopMetal1). Outline 339.6 x 105.15 um (35,722 um^2, signoff's nosh_analog.area_um2): ladder
+  at (74, 0), thermosensor (14, 14), mirror (24, 30), divider (4, 55), ring (103, 55). Pins on the edge: iref
+  (metal3, left, y 51.8), vdda (metal1, top, on the ring's rail drawn past its left edge), do_osc (metal3, top,
+  x 176), vss (metal1, bottom, on the ladder's ring), vddd and di_ecode[6:0] (metal2, right: the ladder's pads).
+  Schematic: spice/nosh_analog.spice (the same connections as spice/nosh_core.spice and nosh_watch.spice, no wire
+  loads), netlisted with the leaves' subcircuits into build/xschem/nosh_analog.spice by make netlist.
+- signoff run signoff/nosh_analog.toml --only drc (2026-12-23): clean at the first try; lvs matched after J1, J2.
+- Wire loads (make wirecap, nosh/wirecap.py, 2026-12-23): on each net between leaves, the capacitance in the joined
+  extraction less that in the leaves' own, every capacitor on the net counted whole to ground. In fF: iref 2.6, g1
+  6.5, d1 2.2, g2 3.6, d5 10.9, id1s 1.9, id1 7.6, id2s 2.3, id2 6.1, iout 8.7 (the whole wire on to the ring's
+  iin), do_osc 1.2; di_ecode and vddd 0 (the ladder's pads are the cell's pins). spice/nosh_core.spice and
+  nosh_watch.spice carry these in place of the 5 fF and 20 fF estimates. Which way, and why: every bench of
+  signoff/nosh_watch.toml simulates the five drawn leaves (their layout keys) with these wire loads, and the joined
+  cell's own configuration simulates its whole extraction. The benches do not simulate the joined cell itself,
+  because a listed parent hides its children's layouts (tool notes): the core's sweeps, the ring bench and the
+  mismatch bench need the leaves alone, and I_OUT, which the e0 trims read through a source between core and ring,
+  runs inside the joined cell.
+- signoff/nosh_analog.toml (kind analog, the corners of nosh_watch.limits.toml): bench analog (benches/analog.py,
+  nosh/analog.py, benches/analog_f.sp) reads f alone: E0 from f at -20 and 70 C at code 57, the line through it and
+  the origin, the code nearest each target on it, its neighbour checked where the measured E0 lies more than 0.4 of
+  a step off; then ln f fitted over -20, 25 and 70 C at that code. Rows analog_e0_005/010/015 (within 10 %) and
+  analog_osc_f_cold (at least 40 Hz, slow). First cut (five fit temperatures, ten expected periods a run; signoff
+  run signoff/nosh_analog.toml -j 3, 2026-12-23, beside other runs): SIGNOFF PASS in 30.0 min (176 CPU-min), codes
+  31 / 59 / 88 (tt), 28 / 54 / 81 (slow), 34 / 67 / 102 (fast); errors +1.55 / +0.02 / +0.36 % (tt), -2.15 / -0.83
+  / +0.47 % (slow), -0.78 / -0.48 / -1.36 % (fast); f at -20 C, 0.15 eV: 150.8 Hz (tt), 155.1 Hz (slow, the row),
+  91.0 Hz (fast). On the schematic leaves before (signoff sim --schematic, tt and slow): codes 29 / 57 / 86 and
+  27 / 53 / 79, errors within 1.5 %, f_cold 174.5 and 181.3 Hz. Then J4.
+- Bench e0 at tt with the ladder and ring drawn and the new wire loads (signoff sim e0 --corner tt -j 1,
+  2026-12-23): codes 31 / 59 / 87 as before, errors -0.11 / -0.05 / -0.29 % (1.20 V) and -0.76 / -0.49 / -0.54 %
+  (1.08 V).
+- J1. LVS of the joined cell found no rppd (0 against 127). Cause: Magic, writing the same device cells a second
+  time in one run (the ladder's GDS first, then the joined cell's), leaves out the rppd's pSD (174 pSD shapes in the
+  first GDS, 45 in the second, seen by writing one cell twice). Fix: make layout draws the leaves and writes their
+  GDS in one run, then draws them again with the joined cell in a second run that writes only nosh_analog.gds
+  (layout/nosh_leaves.tcl, WRITE). layout/add_extblock.py now puts EXTBlock into the cell that holds the resistors
+  (or their device cells), the ladder within the joined cell.
+- J2. LVS: seven lv PMOS of the mirror on a well net of their own. Cause: the mirror's vdda pin is metal1 and the
+  joining wire was drawn on metal2 over it, with no via. Fix: the wire starts on the pin's layer.
+- J3. The extraction names each rppd body a floating net and ties it to ground through 1e15 ohm (129 on the
+  ladder). A core sweep (benches/e0_core.sp at code 57, tt, 1.08 V, by hand) takes 55 s with the drawn ladder
+  against 15 s with its schematic; with those resistors at 1e12 ohm, 17 s; with the floating nets taken out, 20 s,
+  I_OUT the same to 1e-6 (a diagnosis only; the benches simulate the extraction as signoff gives it). The solver
+  option of KLU refuses the decks' .nodeset; noopiter does not help (71 s). Not mended: CI time grows by it.
+- J4. Bench analog took 30 min for three corners (above). Fix: three fit temperatures, the trim's two and 25 C
+  (-20, 25, 70 C), eight expected periods a run at 300 steps a period.
+- The drawn ring's K is about 7.5 % below the schematic ring's (its nodes' wiring, "Drawn ring"), so f on the drawn
+  IP is lower by as much: the model's rows take K from the same drawn ring.
