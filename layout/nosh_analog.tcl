@@ -53,21 +53,16 @@ proc nosh_analog {} {
     set yl [nosh_analog::to_ladder g1 73]
     nosh::path metal3 $W [list $xit $yg1 73 $yg1 73 $yl]
 
-    # d1: thermosensor bus, up metal4 at x 55, across to the ladder's middle pin
-    set yd1 [nosh_analog::yc xlad d1]
-    nosh::via 2 4 55 [nosh_analog::yc xthm d1]
-    nosh::path metal4 $W [list 55 [nosh_analog::yc xthm d1] 55 $yd1]
-    nosh::via 3 4 55 $yd1
-    nosh_analog::to_ladder d1 73
-    nosh::path metal3 $W [list 55 $yd1 73 $yd1]
-
-    # g2: thermosensor bus, down metal4 at x 42.6 below the thermosensor, across to the ladder's bottom pin
-    set yg2 [nosh_analog::yc xlad g2]
-    nosh::via 2 4 42.6 [nosh_analog::yc xthm g2]
-    nosh::path metal4 $W [list 42.6 [nosh_analog::yc xthm g2] 42.6 $yg2]
-    nosh::via 3 4 42.6 $yg2
-    nosh_analog::to_ladder g2 73
-    nosh::path metal3 $W [list 42.6 $yg2 73 $yg2]
+    # d1 and g2: thermosensor bus, metal4 up (d1, at x 55) or down below the thermosensor (g2, at x 42.6) to the
+    # height of the ladder's pin, across on metal3 to it
+    foreach {pin xv} {d1 55 g2 42.6} {
+        set yp [nosh_analog::yc xlad $pin]
+        nosh::via 2 4 $xv [nosh_analog::yc xthm $pin]
+        nosh::path metal4 $W [list $xv [nosh_analog::yc xthm $pin] $xv $yp]
+        nosh::via 3 4 $xv $yp
+        nosh_analog::to_ladder $pin 73
+        nosh::path metal3 $W [list $xv $yp 73 $yp]
+    }
 
     # id1s, id2s: thermosensor buses up metal4 into the mirror, across metal3 onto the mirror's strips
     foreach {pin xv ym} {id1s 45.5 40.0 id2s 40.2 44.3} {
