@@ -263,8 +263,8 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - The extraction names each rppd body a floating net with 1e15 ohm to ground (129 on the ladder); with them a
        core sweep takes 55 s against 15 s on the schematic ladder (17 s with 1e12 ohm, a diagnosis only).
      - minor (CI time)
-     - None in the design: the extraction is signoff's; the figures agree to 1e-6 (design notes J3). The joined
-       cell's bench was made shorter (J4).
+     - pivtol=1e-20 in the configurations' [spice] options (the extraction itself is signoff's): I_OUT the same to
+       3e-7, the sweep about 2.7 times faster (design notes J3); the joined cell's bench made shorter (J4).
      - CI time in doc/design-notes.md.
    * - J4
      - Bench analog on the whole extraction took 30 min (176 CPU-minutes) for its three corners, five temperatures

@@ -704,7 +704,11 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   ladder). A core sweep (benches/e0_core.sp at code 57, tt, 1.08 V, by hand) takes 55 s with the drawn ladder
   against 15 s with its schematic; with those resistors at 1e12 ohm, 17 s; with the floating nets taken out, 20 s,
   I_OUT the same to 1e-6 (a diagnosis only; the benches simulate the extraction as signoff gives it). The solver
-  option of KLU refuses the decks' .nodeset; noopiter does not help (71 s). Not mended: CI time grows by it.
+  option of KLU refuses the decks' .nodeset; noopiter does not help (71 s). Fix: pivtol=1e-20 in the [spice] options of
+  nosh_watch, nosh_core and nosh_analog (a pivot of 1e-15 S lies below ngspice's default pivtol of 1e-13): the same
+  sweep, run beside a full CI load, 74 s against 55 s for the schematic ladder and about 200 s without it (3.7 x the
+  schematic's when both ran alone), I_OUT the same to 3e-7. A first CI run without it (2026-12-23) had reached only
+  the chain bench after 29 min and was stopped.
 - J4. Bench analog took 30 min for three corners (above). Fix: three fit temperatures, the trim's two and 25 C
   (-20, 25, 70 C), eight expected periods a run at 300 steps a period.
 - The drawn ring's K is about 7.5 % below the schematic ring's (its nodes' wiring, "Drawn ring"), so f on the drawn
