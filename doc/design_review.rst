@@ -263,8 +263,8 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - The extraction names each rppd body a floating net with 1e15 ohm to ground (129 on the ladder); with them a
        core sweep takes 55 s against 15 s on the schematic ladder (17 s with 1e12 ohm, a diagnosis only).
      - minor (CI time)
-     - pivtol=1e-20 in the configurations' [spice] options (the extraction itself is signoff's): I_OUT the same to
-       3e-7, the sweep about 2.7 times faster (design notes J3); the joined cell's bench made shorter (J4).
+     - pivtol=1e-20 in nosh_analog's [spice] options (the extraction itself is signoff's): I_OUT the same to 3e-7,
+       the sweep about 2.7 times faster (design notes J3); the joined cell's bench made shorter (J4).
      - CI time in doc/design-notes.md.
    * - J4
      - Bench analog on the whole extraction took 30 min (176 CPU-minutes) for its three corners, five temperatures
@@ -272,3 +272,9 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - minor (CI time)
      - Three temperatures a code (-20, 25, 70 C), eight expected periods a run.
      - signoff run signoff/nosh_analog.toml in CI.
+   * - J5
+     - With the drawn ladder and ring in nosh_watch: e0 and model at fast stop (a core sweep at code 106 falls back to
+       a transient op) and chain at slow miscounts (count_err -45).
+     - serious
+     - Not yet: main simulates the ladder and ring from schematics; the drawn state is on branch drawn-ip.
+     - signoff/pending rows drawn_leaves_in_ip and wire_loads.

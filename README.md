@@ -137,9 +137,10 @@ signoff/nosh_core.toml (thermosensor, mirror, divider and ladder; the locked cor
 (row ring_drift: f / I_OUT over -20..70 C fed the specification's I_OUT for the 0.15 eV code, at most 5 %), each with
 a planted layout fault that LVS catches. The joined cell has signoff/nosh_analog.toml: E0 at the three codes and the
 floor frequency from f alone on its whole extraction (bench analog; the code is trimmed on f, since I_OUT runs inside
-the cell). Every bench of signoff/nosh_watch.toml simulates the five drawn leaves extracted, with the joined cell's
-wires as wire loads in spice/ (`make wirecap`; doc/design-notes.md, "The analog part joined"). The figures are in
-the results table above. The drawn ring's f / I_OUT is about 7.5 % below the schematic ring's (the wiring of its
+the cell). The benches of signoff/nosh_watch.toml still simulate the drawn core leaves with the ladder and ring from their
+schematics and the 5 / 20 fF wire estimates: with the drawn ladder and ring and the joined cell's wire loads
+(`make wirecap`) in, the CI run of 2026-12-23 failed (e0 and model at fast, chain at slow; signoff/pending rows
+drawn_leaves_in_ip and wire_loads; doc/design-notes.md, "The analog part joined"). The drawn ring's f / I_OUT is about 7.5 % below the schematic ring's (the wiring of its
 nodes).
 
 ### Crossings (RV2)
