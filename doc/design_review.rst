@@ -278,3 +278,10 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - serious
      - Not yet: main simulates the ladder and ring from schematics; the drawn state is on branch drawn-ip.
      - signoff/pending rows drawn_leaves_in_ip and wire_loads.
+   * - J6
+     - Bench analog at slow did not finish within signoff's 30 minutes in CI (10.6 min alone): the equation's period
+       at the slow corner's -20 C was 1.7 times short, so runs fell short of whole periods and ran again three times
+       as long.
+     - serious (CI red)
+     - Each run's length from the corner's runs made before (nosh/analog.py, expected_f); 6.8 min, no run repeated.
+     - tests/test_analog.py; signoff run signoff/nosh_analog.toml in CI.

@@ -6,7 +6,13 @@ code is trimmed on f, as a tester trims a part: E0 from f at -20 and 70 C (TRIM_
 through it and the origin (E0 = e dV / eta with dV = code I_T R_u is nearly proportional to the code), the code
 nearest the target on that line, checked against its neighbour where the measured E0 lies more than CHECK_STEPS
 of a step from the target. The row's figure is then the fit of ln f at that code over FIT_TEMPS_C: -20, 25 and
-70 C, the trim's two and the middle, so that a code costs three runs of the whole extraction."""
+70 C, the trim's two and the middle, so that a code costs three runs of the whole extraction.
+
+Each run's length is RUN_PERIODS of the period expected from what was already measured at the corner (Runs.period):
+the line code's f at the same temperature, moved along the line, or the code's own f at the trim temperatures
+interpolated in 1/kT; only the line code's own runs start from the specification's equation at the typical E0 per
+code. That equation alone was 1.7 times off at the slow corner's -20 C, so that runs there fell short of whole
+periods and ran again three times as long (design notes J6)."""
 
 from __future__ import annotations
 
@@ -58,12 +64,11 @@ class FRun:
     pieces: int
 
 
-def f_run(sim: Sim, code: int, temp_c: float, ev_per_code: float, node: str) -> FRun:
-    """f of the joined part at `code` and `temp_c`, the corner's supplies (benches/analog_f.sp). The run's length
-    comes from iout_estimate; where it holds fewer than MIN_PERIODS whole periods, it is run once more, LONGER times
-    as long (at the same time step)."""
+def f_run(sim: Sim, code: int, temp_c: float, t: float, node: str) -> FRun:
+    """f of the joined part at `code` and `temp_c`, the corner's supplies (benches/analog_f.sp), over RUN_PERIODS
+    of the expected period `t`; where that holds fewer than MIN_PERIODS whole periods, it is run once more, LONGER
+    times as long (at the same time step)."""
     vdd = float(sim.env.get("SIGNOFF_VDD", "1.2"))
-    t = expected_period(iout_estimate(code, temp_c, ev_per_code), vdd)
     name = f"analog_c{code:03d}_t{temp_c:+06.1f}"
     for length, tag in ((RUN_PERIODS * t, ""), (LONGER * RUN_PERIODS * t, "_long")):
         pieces = sim.run_continued(name + tag, "analog_f.sp",
@@ -77,6 +82,28 @@ def f_run(sim: Sim, code: int, temp_c: float, ev_per_code: float, node: str) -> 
             continue
         return FRun(code, temp_c, f, n, len(pieces))
     raise SimError(f"{name}: no run")   # not reached: the longer run returns or raises
+
+
+def _inv_kt(temp_c: float) -> float:
+    return 1.0 / (K_EV * (temp_c + ZERO_C_K))
+
+
+def expected_f(code: int, temp_c: float, measured: dict, ev_per_code: float, vdd: float) -> float:
+    """f expected at (code, temp_c) from `measured` {(code, temp): f}: the code's own f at both trim temperatures,
+    ln f interpolated in 1/kT; else the line code's f at temp_c and at both trim temperatures, moved along the line
+    (E0 = step * code, step from the line code's two-temperature E0); else the specification's equation at the
+    typical E0 per code (iout_estimate) through the ring's nominal charge (nosh/osc.py)."""
+    if (code, temp_c) in measured:
+        return measured[(code, temp_c)]
+    cold, hot = TRIM_TEMPS_C
+    if (code, cold) in measured and (code, hot) in measured:
+        w = (_inv_kt(temp_c) - _inv_kt(cold)) / (_inv_kt(hot) - _inv_kt(cold))
+        return math.exp((1 - w) * math.log(measured[(code, cold)]) + w * math.log(measured[(code, hot)]))
+    line = [(LINE_CODE, t) for t in TRIM_TEMPS_C]
+    if (LINE_CODE, temp_c) in measured and all(p in measured for p in line):
+        step = e0_two(*(measured[p] for p in line)) / LINE_CODE
+        return measured[(LINE_CODE, temp_c)] * math.exp(-step * (code - LINE_CODE) * _inv_kt(temp_c))
+    return 1.0 / expected_period(iout_estimate(code, temp_c, ev_per_code), vdd)
 
 
 def e0_two(f_cold: float, f_hot: float) -> float:
@@ -114,11 +141,16 @@ class Runs:
         self.node = ring_ic_node(sim.netlist.read_text())
         self.done: dict[tuple[int, float], FRun] = {}
 
+    def period(self, code: int, temp_c: float) -> float:
+        """The period expected at (code, temp_c) from the runs done so far (module docstring)."""
+        f = {p: r.f_hz for p, r in self.done.items()}
+        return 1.0 / expected_f(code, temp_c, f, self.ev_per_code, float(self.sim.env.get("SIGNOFF_VDD", "1.2")))
+
     def need(self, pairs) -> None:
         todo = sorted({p for p in pairs if p not in self.done})
+        lengths = {p: self.period(*p) for p in todo}
         with ThreadPoolExecutor(max_workers=self.workers) as ex:
-            for p, r in zip(todo, ex.map(lambda p: f_run(self.sim, p[0], p[1], self.ev_per_code, self.node),
-                                         todo)):
+            for p, r in zip(todo, ex.map(lambda p: f_run(self.sim, p[0], p[1], lengths[p], self.node), todo)):
                 self.done[p] = r
 
     def f(self, code: int, temp_c: float) -> float:

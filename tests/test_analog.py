@@ -7,7 +7,9 @@ import math
 
 import pytest
 
-from nosh.analog import e0_two, iout_estimate, line_code, nearest, ring_ic_node, TRIM_TEMPS_C
+from nosh.analog import (LINE_CODE, e0_two, expected_f, iout_estimate, line_code, nearest, ring_ic_node,
+                         TRIM_TEMPS_C)
+from nosh.osc import expected_period
 from nosh.arrhenius import K_EV, ZERO_C_K
 
 
@@ -59,6 +61,30 @@ def test_iout_estimate_and_node():
     assert iout_estimate(85, -20.0, 0.15 / 85) == pytest.approx(200e-9 * math.exp(-0.15 / (K_EV * 253.15)))
     assert ring_ic_node(".subckt nosh_analog a b\nC1 xcco_n1 vss 1f\n") == "xana.xcco_n1"
     assert ring_ic_node(".subckt nosh_cco vdda vss iin do_osc\nXMps1 n1 iin vdda vdda\n") == "xana.xcco.n1"
+
+
+def test_expected_f_from_the_line_code_and_from_the_code_itself():
+    # a part whose E0 is 0.002 eV a code: the line code's two runs predict any code at either trim temperature
+    def part(code, t):
+        return arrhenius_f(0.002 * code, t, pre=3e5)
+
+    cold, hot = TRIM_TEMPS_C
+    measured = {(LINE_CODE, t): part(LINE_CODE, t) for t in TRIM_TEMPS_C}
+    for t in TRIM_TEMPS_C:
+        assert expected_f(90, t, measured, 0.0017, 1.2) == pytest.approx(part(90, t), rel=1e-9)
+    # 25 C from the code's own two runs, ln f linear in 1/kT
+    measured.update({(90, t): part(90, t) for t in TRIM_TEMPS_C})
+    assert expected_f(90, 25.0, measured, 0.0017, 1.2) == pytest.approx(part(90, 25.0), rel=1e-9)
+    assert expected_f(90, cold, measured, 0.0017, 1.2) == measured[(90, cold)]
+
+
+def test_expected_f_falls_back_to_the_equation():
+    # nothing measured, or the line code at one temperature only: the specification's equation at the typical step
+    want = 1.0 / expected_period(iout_estimate(30, 25.0, 0.0017), 1.2)
+    assert expected_f(30, 25.0, {}, 0.0017, 1.2) == pytest.approx(want)
+    one = {(LINE_CODE, TRIM_TEMPS_C[0]): 1e3}
+    assert expected_f(30, TRIM_TEMPS_C[0], one, 0.0017, 1.2) == pytest.approx(
+        1.0 / expected_period(iout_estimate(30, TRIM_TEMPS_C[0], 0.0017), 1.2))
 
 
 # ---- nosh.wirecap: wire capacitance of the joined cell between its leaves

@@ -712,6 +712,15 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   the chain bench after 29 min and was stopped.
 - J4. Bench analog took 30 min for three corners (above). Fix: three fit temperatures, the trim's two and 25 C
   (-20, 25, 70 C), eight expected periods a run at 300 steps a period.
+- J6. CI on main (.ci/run on a clean clone of ed6bc43, 2026-12-23, 40 min, exit 2): every configuration passed but
+  nosh_analog, whose bench analog at slow had not finished after signoff's 30 minutes (spec 1 of 5). Alone (signoff
+  sim signoff/nosh_analog.toml analog --corner slow, 2026-12-23) it took 10.6 min: at slow, -20 C, the equation's
+  period at the typical E0 per code was 1.7 times short, so runs at codes 81 and 82 held fewer than three whole
+  periods and ran again three times as long, in up to 20 pieces. Fix (nosh/analog.py, expected_f): each run's length
+  comes from the runs already made at the corner, the line code's f moved along the line, or the code's own f at -20
+  and 70 C interpolated in 1/kT for 25 C; only the line code's two runs start from the equation. The same bench: 6.8
+  min with the e0 bench running beside it, no run made again, codes 28 / 54 / 81, errors -2.31 / -0.78 / +0.52 %,
+  f_cold 155.0 Hz (before: -2.36 / -0.65 / +0.47 %, 155.1 Hz).
 - The drawn ring's K is about 7.5 % below the schematic ring's (its nodes' wiring, "Drawn ring"), so f on the drawn
   IP is lower by as much: the model's rows take K from the same drawn ring.
 - CI with every leaf drawn in nosh_watch and nosh_core (.ci/run on a clean clone of e67facd, pivtol in, 2026-12-23,
