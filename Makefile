@@ -135,10 +135,9 @@ clean:
 	rm -rf build
 
 # the joined cell's wire capacitance on each net between leaves, against the leaves' own (nosh/wirecap.py); the wire
-# loads of spice/ are to be set from it (signoff/pending: wire_loads)
+# loads of spice/nosh_core.spice and spice/nosh_watch.spice are set from it
 wirecap: netlist layout
 	signoff extract signoff/nosh_analog.toml nosh_analog
-	signoff extract signoff/nosh_core.toml nosh_thermo nosh_mirror nosh_divider
-	signoff extract signoff/nosh_ladder.toml nosh_ladder
+	signoff extract signoff/nosh_core.toml nosh_thermo nosh_mirror nosh_divider nosh_ladder
 	signoff extract signoff/nosh_cco.toml nosh_cco
 	python3 -m nosh.wirecap

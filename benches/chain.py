@@ -10,7 +10,10 @@ from nosh.chain import cnt_at_end, counter_state_at, pwl_from, window_periods
 from nosh import bench
 from nosh.sim import Sim, SimError
 
-TSTOP = 4.4e-3
+# cnt is latched on the third rising edge of osc after wclk's (rtl/nosh_counter.sv: two synchroniser stages, then
+# the edge); at the slow corner's -20 C the 0.05 eV code's period is about 75 us on the drawn ring, so the run goes
+# on 0.5 ms past the second wclk edge (design notes J7).
+TSTOP = 4.7e-3
 RST_AT = 0.2e-3              # rst_n rises here (20 ns edge)
 WCLK_AT = (0.5e-3, 4.2e-3)   # wclk rising edges (20 ns edges, 1 us high)
 EDGE = 20e-9

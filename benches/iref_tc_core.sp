@@ -5,7 +5,9 @@
 .param code=30
 .param tstart=25
 .csparam tstart={tstart}
-.options abstol=1e-15 itl2=200
+* itl2 = 1000: on the drawn ladder at fast, code 106, Newton took more than 200 iterations from 47.5 to 70 C and
+* ngspice fell back to a transient op (design notes J7).
+.options abstol=1e-15 itl2=1000
 .include $ROOT/benches/supply.spice
 .param iref=200n
 .param alpha=0

@@ -22,9 +22,9 @@ E0_CORNERS = (("tt", "tt"), ("slow", "slow"), ("fast", "fast"), ("fast, 1.08 V",
 TARGETS = (("005", 0.05), ("010", 0.10), ("015", 0.15))
 SHELF_DAYS = (7, 30, 365)
 T_COLD_C, T_REF_C, T_HOT_C = -20.0, 5.0, 70.0
-LEAVES = "extracted core, schematic ring"
-# What each bench of nosh_watch simulates (the cells.spice of its run folder): the three drawn core leaves as
-# extracted, the ladder and ring from their schematics.
+LEAVES = "extracted leaves"
+# What each bench of nosh_watch simulates (the cells.spice of its run folder): the five drawn leaves as extracted,
+# with the joined cell's wire loads (spice/).
 NETLIST = {"e0": LEAVES, "e0_mismatch": LEAVES, "stab": LEAVES, "osc": LEAVES, "idd": LEAVES, "startup": LEAVES,
            "startup_10us": LEAVES, "track": LEAVES, "track_005": LEAVES, "track_010": LEAVES,
            "chain": LEAVES + ", RTL", "model": "model", "logic": "RTL", "flow": "routed logic (flow/)",

@@ -276,8 +276,10 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - With the drawn ladder and ring in nosh_watch: e0 and model at fast stop (a core sweep at code 106 falls back to
        a transient op) and chain at slow miscounts (count_err -45).
      - serious
-     - Not yet: main simulates the ladder and ring from schematics; the drawn state is on branch drawn-ip.
-     - signoff/pending rows drawn_leaves_in_ip and wire_loads.
+     - Both traced (design notes J7): Newton needed more than 200 iterations for the step to 70 C (itl2 = 1000 in
+       the core sweeps); the chain run ended before the closing window's cnt was latched, three osc edges after wclk
+       on the slower drawn ring (the run goes on 0.5 ms past the edge).
+     - e0, model and chain rows of signoff/nosh_watch.toml at every corner, in CI.
    * - J6
      - Bench analog at slow did not finish within signoff's 30 minutes in CI (10.6 min alone): the equation's period
        at the slow corner's -20 C was 1.7 times short, so runs fell short of whole periods and ran again three times

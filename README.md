@@ -13,9 +13,9 @@ accumulated rate's activation energy nE0 spans 0.05 to 0.60 eV), aligns it by a 
 
 ## Results (modes n = 1 to 4, the whole IP under 1.5 uA)
 
-nosh_thermo, nosh_mirror and nosh_divider are drawn (layout/) and every bench simulates their extraction; the ladder
-and the ring are schematic in these benches. The ring is drawn too (nosh_cco, below) and signed off alone by
-signoff/nosh_cco.toml. Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).
+Every analog leaf is drawn (layout/: nosh_thermo, nosh_mirror, nosh_divider, nosh_ladder, nosh_cco) and every bench
+simulates their extraction, with the wires between them taken from the joined cell (section "Every block drawn"
+below). Whole-chain transients run in pieces where ngspice 45 stops (doc/design-notes.md N1).
 `signoff`, the project's sign-off tool, judges every row below: only its verdict SIGNOFF PASS signs a configuration
 off; rows not met or not built stand in signoff/pending, and while one does the verdict is SIGNOFF OPEN. The table is
 generated from a sign-off run by `make datasheet RUN=<run folder> LABEL=<run>` (doc/datasheet_tables.py); the
@@ -137,11 +137,10 @@ signoff/nosh_core.toml (thermosensor, mirror, divider and ladder; the locked cor
 (row ring_drift: f / I_OUT over -20..70 C fed the specification's I_OUT for the 0.15 eV code, at most 5 %), each with
 a planted layout fault that LVS catches. The joined cell has signoff/nosh_analog.toml: E0 at the three codes and the
 floor frequency from f alone on its whole extraction (bench analog; the code is trimmed on f, since I_OUT runs inside
-the cell). The benches of signoff/nosh_watch.toml still simulate the drawn core leaves with the ladder and ring from their
-schematics and the 5 / 20 fF wire estimates: with the drawn ladder and ring and the joined cell's wire loads
-(`make wirecap`) in, the CI run of 2026-12-23 failed (e0 and model at fast, chain at slow; signoff/pending rows
-drawn_leaves_in_ip and wire_loads; doc/design-notes.md, "The analog part joined"). The drawn ring's f / I_OUT is about 7.5 % below the schematic ring's (the wiring of its
-nodes).
+the cell). Every bench of signoff/nosh_watch.toml simulates the five drawn leaves' extractions with the wires between
+them from the joined cell's extraction (`make wirecap`: 1.9 to 10.9 fF a net, in spice/nosh_core.spice and
+nosh_watch.spice; doc/design-notes.md, "The analog part joined", J7). The drawn ring's f / I_OUT is about 7.5 % below
+the schematic ring's (the wiring of its nodes).
 
 ### Crossings (RV2)
 

@@ -170,10 +170,10 @@ of 2026-12-23 (.ci/run: make test on a clean clone of a25ba7e, 21.3 min)*
 
 ## 7. Electrical figures
 
-Each figure below names what the bench simulated: "extracted core" is the three drawn leaves (nosh_thermo,
-nosh_mirror, nosh_divider) as extracted by Magic, with the ladder schematic; "schematic ring" is nosh_cco's
-schematic; "model" is model/nosh_afe.sv; "RTL" the logic co-simulated. The ladder and ring are drawn (section 9) and
-judged in their own configurations; the IP's benches do not simulate them drawn yet (signoff/pending). The limits are those of the specification
+Each figure below names what the bench simulated: "extracted leaves" is the five drawn leaves (nosh_thermo,
+nosh_mirror, nosh_divider, nosh_ladder, nosh_cco) as extracted by Magic, with the wires between them from the joined
+cell's extraction (section 9); "extracted core" is nosh_core's four leaves, the ring from its schematic; "model" is
+model/nosh_afe.sv; "RTL" the logic co-simulated. The limits are those of the specification
 (signoff/nosh_watch.limits.toml) and the project's own rows.
 
 <!-- begin: electrical -->
@@ -395,8 +395,8 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   this release.
 - E0 follows I_REF in proportion, and its temperature coefficient by about -1.4 to -2.4 % per 100 ppm/K (section 8):
   the tag's I_REF sets the accuracy of E0, and a part is trimmed with its own I_REF.
-- Every block is drawn (section 9), but the IP's benches simulate the ladder and ring from their schematics with
-  estimated wire loads (signoff/pending rows drawn_leaves_in_ip, wire_loads); the cell has no guard ring and no fill.
+- Every block is drawn and the IP's benches simulate the drawn leaves with the joined cell's wire loads (section 9);
+  the joined cell has no guard ring and no fill.
 - The stretch row sigma_stretch (2.5 %) is missed since the supply-current cut: 2.56 % on the extracted core (2.21 %
   on the schematic leaves; 2.0 % before the cut); the binding sigma row (4 %) holds. The drawn M1c's two narrow
   units are the cause found so far (doc/design-notes.md S1).

@@ -673,8 +673,8 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   extraction less that in the leaves' own, every capacitor on the net counted whole to ground. In fF: iref 2.6, g1
   6.5, d1 2.2, g2 3.6, d5 10.9, id1s 1.9, id1 7.6, id2s 2.3, id2 6.1, iout 8.7 (the whole wire on to the ring's
   iin), do_osc 1.2; di_ecode and vddd 0 (the ladder's pads are the cell's pins). spice/nosh_core.spice and
-  nosh_watch.spice are to carry these in place of the 5 fF and 20 fF estimates (done on branch drawn-ip, not on main;
-  see the CI run below). Which way, and why: every bench of
+  nosh_watch.spice are to carry these in place of the 5 fF and 20 fF estimates (done, J7;
+  see the CI runs below). Which way, and why: every bench of
   signoff/nosh_watch.toml simulates the five drawn leaves (their layout keys) with these wire loads, and the joined
   cell's own configuration simulates its whole extraction. The benches do not simulate the joined cell itself,
   because a listed parent hides its children's layouts (tool notes): the core's sweeps, the ring bench and the
@@ -706,7 +706,7 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   against 15 s with its schematic; with those resistors at 1e12 ohm, 17 s; with the floating nets taken out, 20 s,
   I_OUT the same to 1e-6 (a diagnosis only; the benches simulate the extraction as signoff gives it). The solver
   option of KLU refuses the decks' .nodeset; noopiter does not help (71 s). Fix: pivtol=1e-20 in the [spice] options of
-  nosh_analog (and of nosh_watch and nosh_core on branch drawn-ip) (a pivot of 1e-15 S lies below ngspice's default pivtol of 1e-13): the same
+  nosh_analog, nosh_watch and nosh_core (a pivot of 1e-15 S lies below ngspice's default pivtol of 1e-13): the same
   sweep, run beside a full CI load, 74 s against 55 s for the schematic ladder and about 200 s without it (3.7 x the
   schematic's when both ran alone), I_OUT the same to 3e-7. A first CI run without it (2026-12-23) had reached only
   the chain bench after 29 min and was stopped.
@@ -721,14 +721,29 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   and 70 C interpolated in 1/kT for 25 C; only the line code's two runs start from the equation. The same bench: 6.8
   min with the e0 bench running beside it, no run made again, codes 28 / 54 / 81, errors -2.31 / -0.78 / +0.52 %,
   f_cold 155.0 Hz (before: -2.36 / -0.65 / +0.47 %, 155.1 Hz).
+- J7. The two failures of that run, found by signoff sim on e67facd's state (2026-12-23):
+  - e0 at fast (signoff sim signoff/nosh_watch.toml e0 --corner fast): at code 106 every start of the core's sweeps
+    met ngspice's transient-op fall-back. Decks by hand: the step to 70 C (from 47.5 C, or from 62.5 C with 7.5 C
+    steps) did not converge in itl2 = 200 Newton iterations; with itl2 = 1000 it converged directly (I_OUT 631.05 pA,
+    the value source stepping gives from nothing), without pivtol too, so pivtol is not the cause. Fix: itl2 = 1000
+    in benches/e0_core.sp and iref_tc_core.sp. The same bench then: 1.29 / -0.35 / +0.23 % (1.32 V), -1.17 / +0.64 /
+    -0.46 % (1.08 V), all rows met, 8.7 min. Seen on the way: at reltol = 1e-3 (ngspice's default) two converged
+    solutions at one temperature, reached from different starts, differ in I_OUT by up to 2 % at -20 C (d1 by 0.1 mV,
+    within that tolerance); at reltol = 1e-5 they agree to 2e-5 between 2.5 and 47.5 C, but the 70 C step fails again.
+    The benches keep the default (a diagnosis only, recorded for the trim's resolution).
+  - chain at slow (signoff sim ... chain --corner slow): the counter's state log shows the window's closing wclk edge
+    shifted only to the synchroniser's last stage when the run ended: cnt is latched on the third rising edge of osc
+    after wclk, up to three periods (210 us at -20 C on the drawn ring, 14.3 kHz at the 0.05 eV code; the schematic
+    ring, 7.5 % faster, had made it within the 200 us the bench ran past the edge). A bench fault, not the logic's. Fix: the run
+    ends 0.5 ms past the second wclk edge (benches/chain.py, TSTOP 4.7 ms): cnt = 49, periods = 49.
 - The drawn ring's K is about 7.5 % below the schematic ring's (its nodes' wiring, "Drawn ring"), so f on the drawn
   IP is lower by as much: the model's rows take K from the same drawn ring.
 - CI with every leaf drawn in nosh_watch and nosh_core (.ci/run on a clean clone of e67facd, pivtol in, 2026-12-23,
   stopped at 38 min when the rows had been judged): nosh_core, nosh_ladder, nosh_cco and nosh_analog SIGNOFF PASS;
   nosh_watch's spec 25 of 36: e0 and model at fast stopped where a core sweep restarted from 2.5 C at code 106 fell
   back to a transient op (nosh/sim.py counts that a failed run), and chain at slow counted 4 windows' edges against 49
-  periods (count_err -45). Not diagnosed in the time left. main keeps nosh_watch.toml, nosh_core.toml and spice/ as
-  released (the ladder and ring simulated from their schematics, the estimated wire loads); the drawn-leaf state is
-  on branch drawn-ip; signoff/pending rows drawn_leaves_in_ip and wire_loads. Analog rows of that run: tt +1.54 /
+  periods (count_err -45). Not diagnosed in the time left; the next commit (ed6bc43) took nosh_watch.toml,
+  nosh_core.toml and spice/ back to the schematic ladder and ring and the estimated wire loads, with pending rows
+  drawn_leaves_in_ip and wire_loads, until J7 put the drawn state back (e67facd's) with its two fixes. Analog rows of that run: tt +1.54 /
   -0.08 / +0.43 % (codes 31 / 59 / 88), fast -0.91 / -0.36 / -1.32 % (34 / 67 / 102), f_cold 150.6 Hz (tt),
   90.8 Hz (fast); nosh_watch e0 at tt on the drawn leaves: -0.11 / -0.05 / -0.29 %, as before.
