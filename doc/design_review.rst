@@ -287,3 +287,10 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - serious (CI red)
      - Each run's length from the corner's runs made before (nosh/analog.py, expected_f); 6.8 min, no run repeated.
      - tests/test_analog.py; signoff run signoff/nosh_analog.toml in CI.
+   * - J8
+     - With every leaf drawn, CI took 73.9 min (issue's aim 45): the drawn ladder's extraction in every core sweep,
+       and the same sweeps simulated by several benches and by both nosh_watch and nosh_core.
+     - minor (CI time)
+     - A sweep run alike elsewhere is copied (nosh/simcache.py); nosh_core's e0 simulates the drawn ring as
+       nosh_watch's does, so that its sweeps are shared.
+     - tests/test_simcache.py; CI time in doc/design-notes.md ("CI time", J8).

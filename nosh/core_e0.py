@@ -43,7 +43,7 @@ def measure(sim: Sim, code: int, params: dict | None = None, name: str = "", dec
         d = sim.workdir / (base if start == START_TEMPS_C[0] else f"{base}_from{start:g}")
         try:
             sim.run(d.name, deck, {**(params or {}), "code": code, "tstart": start},
-                    outputs=("e0_down.txt", "e0_up.txt"))
+                    outputs=("e0_down.txt", "e0_up.txt"), shared=True)
             break
         except SimError as e:
             if not any(r in str(e) for r in RESTART_ON) or start == START_TEMPS_C[-1]:

@@ -25,7 +25,7 @@ class FakeSim:
     def __init__(self, workdir, fail=(), error=NO_DC):
         self.workdir, self.fail, self.error, self.starts = workdir, fail, error, []
 
-    def run(self, name, bench, params, outputs=()):
+    def run(self, name, bench, params, outputs=(), shared=False):
         start = params["tstart"]
         self.starts.append(start)
         if start in self.fail:
@@ -80,7 +80,7 @@ class LineSim(FakeSim):
         import threading
         self.codes, self.bad_code, self.now, self.most, self._lock = [], bad_code, 0, 0, threading.Lock()
 
-    def run(self, name, bench, params, outputs=()):
+    def run(self, name, bench, params, outputs=(), shared=False):
         import time
         code = params["code"]
         with self._lock:

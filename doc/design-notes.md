@@ -444,6 +444,21 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   chain 10.2 to 12.5 min at its four runs (7.1 to 9.3 in the run above: with the searches side by side and nosh_core
   beside, up to about twelve ngspice runs share the eight cores), track 6.2 to 6.4, logic 4.1, flow 3.9, model 2.5 /
   3.5 / 3.9, e0 2.0 / 2.8 / 3.0. The chain bench at fast is now the critical path of the rows.
+- J8. CI with every leaf drawn (.ci/run on a clean clone of 792e025, HOME empty, nothing else running,
+  2026-12-23): exit 0 in 73.9 min, every configuration SIGNOFF PASS, over the issue's 45 min. nosh_watch's rows
+  53.3 min (signoff's spec check), its three faults 19.2 min; nosh_core's rows 44.6 min beside them (its e0 at fast
+  restarted twice at code 106 before the start from 2.5 C converged), nosh_analog's 26.3 min. The benches' run
+  folders: e0 22 to 30 min a corner (2.0 to 3.0 in the release's run), chain 21 to 28 min (10 to 12.5), model 13 to
+  17 min, track 15 to 23 min, osc at slow 20 min: the drawn ladder's extraction (2,749 wire capacitors, 2,350 of
+  them between two signal nets, and 129 floating nets) in every core sweep and transient, with far more ngspice
+  runs than the eight cores at once. The core sweeps were the same runs several times over: bench model repeats bench e0's three
+  trim searches at each corner, osc, startup, startup_10us and track repeat the 0.15 eV (or their own) search, and
+  nosh_core's e0 repeated nosh_watch's but for its schematic ring. Fix: a core sweep that another bench has run on
+  the same deck, header and cells is copied, not simulated again (nosh/simcache.py: the key is the SHA-256 of what
+  ngspice reads, included files and model files by their text; a failed run is never stored; tests/test_simcache.py),
+  and signoff/nosh_core.toml simulates the drawn ring too, its cells listed as nosh_watch's e0 bench lists them, so
+  that its sweeps are nosh_watch's. Bench e0 at tt (signoff sim, 2026-12-23): 7.1 min, then 5.6 s run again with
+  the same figures (-0.1133 / -0.0542 / -0.2914 %); nosh_core's e0 at tt gives the same figures as nosh_watch's.
 
 ## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
 **I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
