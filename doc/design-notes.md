@@ -460,8 +460,7 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   that its sweeps are nosh_watch's. Bench e0 at tt (signoff sim, 2026-12-23): 7.1 min, then 5.6 s run again with
   the same figures (-0.1133 / -0.0542 / -0.2914 %); nosh_core's e0 at tt gives the same figures as nosh_watch's.
   Then (.ci/run on a clean clone of a178bc1, HOME empty, nothing else running, 2026-12-23): exit 0 in 50.2 min,
-  every configuration SIGNOFF PASS with the figures of the run before to the fourth digit (e0 at tt -0.1133 /
-  -0.0542 / -0.2914 % in both). nosh_watch's rows 29.6 min (53.3), its faults 19.2 min (divider_m7_lv, the model
+  every configuration SIGNOFF PASS (e0 at tt -0.1133 / -0.0542 / -0.2914 %, as in the run before). nosh_watch's rows 29.6 min (53.3), its faults 19.2 min (divider_m7_lv, the model
   bench at three corners on its own netlist, from the rows' end); nosh_core's rows 20.0 min (44.6), nosh_analog's
   17.9 (26.3). The chain bench, 16.5 to 20.5 min a run, is now the rows' longest. Still over the issue's 45 min:
   signoff/pending ci_time.
