@@ -1,18 +1,23 @@
 # ----------------------------------------------------------------------------
 # nosh/core_e0.py: the core's five-temperature E0 fit and code trim
 # ----------------------------------------------------------------------------
-"""A sweep that fails starts again from 47.5 C, then 2.5 C (N6, N17); trim reuses earlier runs; trims runs the
-searches of several targets side by side (one ngspice run a thread), each code simulated once."""
+"""A sweep is two runs: the operating point at its start temperature, from the typical guess, then the two sweeps
+from that solution given whole as .nodeset (design notes J9). A sweep that fails starts again from 47.5 C, then
+2.5 C (N6, N17); trim reuses earlier runs; trims runs the searches of several targets side by side (one ngspice
+run a thread), each code simulated once."""
 
 from __future__ import annotations
 
+import re
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 from .arrhenius import Fit, fit_e0
-from .sim import NO_DC, Sim, SimError
+from .sim import NO_DC, ROOT, Sim, SimError, state_ic
 from .spiceout import read_table
+from .spiceraw import read_raw
 from .trim import Trim, search
 
 FIT_TEMPS_C = (-20.0, 2.5, 25.0, 47.5, 70.0)
@@ -24,6 +29,25 @@ RESTART_ON = (NO_DC, "singular matrix")
 # The whole code range (design notes N0: the negative I_OUT once read at code 127 was the transient-op fall-back).
 TRIM_LO, TRIM_HI = 0, 127
 COLUMNS = ("iout", "d1", "g1", "s", "id1s", "id2s", "viout", "d5")
+# The sweep decks' first guess, the typical solution (make opguess): the operating-point run starts from it, and
+# the sweep run takes that run's whole solution in its place.
+GUESS = re.compile(r"^\.include \$ROOT/build/opguess/core_nodeset\.spice$", re.MULTILINE)
+
+
+def op_deck(src: str) -> str:
+    """The sweep deck `src` with one operating point, written whole to op.raw, in place of its .control block
+    (the run sets the temperature)."""
+    if src.count(".control\n") != 1 or len(GUESS.findall(src)) != 1:
+        raise SimError("a core sweep deck needs one .control block and one typical-guess .include")
+    return src[:src.index(".control\n")] + ".control\nset num_threads=1\nop\nwrite $RUNDIR/op.raw\n.endc\n.end\n"
+
+
+def swept_from(src: str, nodeset: Path) -> str:
+    """The sweep deck `src` starting from the solution in `nodeset` in place of the typical guess."""
+    text, n = GUESS.subn(f".include {nodeset}", src)
+    if n != 1:
+        raise SimError("a core sweep deck needs one typical-guess .include")
+    return text
 
 
 @dataclass(frozen=True)
@@ -39,11 +63,22 @@ def measure(sim: Sim, code: int, params: dict | None = None, name: str = "", dec
     if not 0 <= code <= 127:
         raise ValueError(f"code {code} is outside 0..127")
     base = name or f"code{code:03d}"
+    src = (ROOT / "benches" / deck).read_text()
     for start in START_TEMPS_C:
         d = sim.workdir / (base if start == START_TEMPS_C[0] else f"{base}_from{start:g}")
+        p = {**(params or {}), "code": code, "tstart": start}
         try:
-            sim.run(d.name, deck, {**(params or {}), "code": code, "tstart": start},
-                    outputs=("e0_down.txt", "e0_up.txt"), shared=True)
+            # the operating point at the start: its first point is nearly all of a sweep's time, where the sweeps
+            # from its solution take a few Newton steps a point (J9)
+            (d / "op").mkdir(parents=True, exist_ok=True)
+            (d / "op" / "op_deck.sp").write_text(op_deck(src))
+            sim.run(f"{d.name}/op", d / "op" / "op_deck.sp", p, outputs=("op.raw",), temp=start, shared=True)
+            names, data = read_raw(d / "op" / "op.raw")
+            nodeset = d / "op" / "op_nodeset.spice"
+            nodeset.write_text(f"* the operating point of run {d.name}/op at {start:g} C (nosh/core_e0.py)\n"
+                               + state_ic(names, data[-1], card=".nodeset"))
+            (d / "sweep_deck.sp").write_text(swept_from(src, nodeset))
+            sim.run(d.name, d / "sweep_deck.sp", p, outputs=("e0_down.txt", "e0_up.txt"), shared=True)
             break
         except SimError as e:
             if not any(r in str(e) for r in RESTART_ON) or start == START_TEMPS_C[-1]:

@@ -5,8 +5,8 @@
 measure (model, osc, startup, track, idd): the same deck, header and cells at the same corner. ngspice gives the
 same output for the same input, so such a run is simulated once and its output files copied to the others.
 
-A run's key is the SHA-256 of what ngspice reads: the run's deck with its own folder's name taken out and every
-.include replaced by the text of the file it names (recursively, comment lines left out), the .spiceinit, and the
+A run's key is the SHA-256 of what ngspice reads: the run's deck with every .include replaced by the text of the
+file it names (recursively, comment lines left out) and then its own folder's name taken out, the .spiceinit, and the
 bytes of every model library (.lib) and compiled model (osdi) those name, so that a changed kit is a new key. The
 first process to ask for a key holds its lock while it simulates; a second one waits and then copies. A run that
 fails is never stored: each caller that asks for it runs it and fails as it would alone."""
@@ -46,7 +46,7 @@ def expanded(text: str, seen: tuple = ()) -> str:
 
 def key(deck_text: str, rundir: Path, spiceinit: str) -> str:
     """The key of a run whose deck, written for folder `rundir`, is `deck_text`."""
-    text = expanded(deck_text.replace(str(rundir), "$RUNDIR"))
+    text = expanded(deck_text).replace(str(rundir), "$RUNDIR")
     h = hashlib.sha256()
     for part in (text, spiceinit):
         h.update(part.encode())

@@ -90,13 +90,22 @@ def search(
             else:
                 b = code
 
+    # Secant steps through the last two codes simulated (the ends at first), kept inside the bracket: on a
+    # straight E0(code) the first lands on the nearest code or next to it, and the second closes the bracket.
+    # Where two steps in a row leave more than half of the distance to the target, one bisection.
+    last, slow = [lo, hi], 0
+    miss = min(abs(e_lo - target), abs(e_hi - target))
     while b - a > 1:
-        width = b - a
-        guess = a + round((target - cache[a]) / (cache[b] - cache[a]) * width)
+        c1, c2 = last[-2], last[-1]
+        if slow >= 2 or cache[c2] == cache[c1]:
+            guess, slow = (a + b) // 2, 0
+        else:
+            guess = c2 + round((target - cache[c2]) * (c2 - c1) / (cache[c2] - cache[c1]))
         guess = min(max(guess, a + 1), b - 1)
         probe(guess)
-        if b - a > 1 and 2 * (b - a) > width:
-            probe((a + b) // 2)
+        last.append(guess)
+        slow = slow + 1 if abs(cache[guess] - target) > 0.5 * miss else 0
+        miss = abs(cache[guess] - target)
     if target <= 0.5 * (cache[a] + cache[b]):
         return done(a)
     return done(b)

@@ -6,6 +6,7 @@ temperatures where a sweep did not converge (the runs are faked; their tables ca
 
 import math
 
+import numpy as np
 import pytest
 
 from nosh.arrhenius import K_EV
@@ -19,19 +20,36 @@ def iout(tc):
     return 1e-9 * math.exp(-E0 / (K_EV * (tc + 273.15)))
 
 
+def write_op_raw(path, nodes):
+    """A binary raw file of one operating point, as ngspice's `write` makes it."""
+    names = ["v(" + n + ")" for n in nodes] + ["i(vm)"]
+    head = "".join(f"\t{i}\t{n}\tvoltage\n" for i, n in enumerate(names))
+    data = np.array([[0.5 + 0.01 * i for i in range(len(names))]], dtype="<f8")
+    path.write_bytes(f"Title: op\nFlags: real\nNo. Variables: {len(names)}\nNo. Points: 1\nVariables:\n{head}"
+                     .encode() + b"Binary:\n" + data.tobytes())
+
+
 class FakeSim:
-    """Writes the sweeps' tables as benches/e0_core.sp would; starts listed in `fail` do not converge."""
+    """Writes the operating point and the sweeps' tables as benches/e0_core.sp's two runs would; starts listed in
+    `fail` do not converge, in the operating-point run (or in the sweeps, with fail_in = "sweep")."""
 
-    def __init__(self, workdir, fail=(), error=NO_DC):
-        self.workdir, self.fail, self.error, self.starts = workdir, fail, error, []
+    def __init__(self, workdir, fail=(), error=NO_DC, fail_in="op"):
+        self.workdir, self.fail, self.error, self.fail_in = workdir, fail, error, fail_in
+        self.starts, self.ops, self.decks = [], [], []
 
-    def run(self, name, bench, params, outputs=(), shared=False):
+    def run(self, name, bench, params, outputs=(), shared=False, temp=None):
         start = params["tstart"]
-        self.starts.append(start)
-        if start in self.fail:
-            raise SimError(f"{name}: ngspice failed: Note: Transient op started ({self.error})")
         d = self.workdir / name
-        d.mkdir(parents=True)
+        self.decks.append(bench.read_text())
+        if "op.raw" in outputs:
+            self.ops.append((start, temp))
+            if start in self.fail and self.fail_in == "op":
+                raise SimError(f"{name}: ngspice failed: Note: Transient op started ({self.error})")
+            write_op_raw(d / "op.raw", ("iout", "xcore.d1", "xcore.xdiv.s"))
+            return ""
+        self.starts.append(start)
+        if start in self.fail and self.fail_in == "sweep":
+            raise SimError(f"{name}: ngspice failed: Note: Transient op started ({self.error})")
         for part, temps in (("e0_down.txt", [t for t in (70, 47.5, 25, 2.5, -20) if t <= start]),
                             ("e0_up.txt", [t for t in (-20, 2.5, 25, 47.5, 70) if t >= start])):
             rows = [" ".join(f"{tc} {iout(tc) if k == 0 else 0.5}" for k in range(len(COLUMNS))) for tc in temps]
@@ -42,22 +60,39 @@ class FakeSim:
 def test_sweeps_from_25_give_the_five_points(tmp_path):
     sim = FakeSim(tmp_path)
     run = measure(sim, 85)
-    assert sim.starts == [25.0]
+    assert sim.ops == [(25.0, 25.0)] and sim.starts == [25.0]
     assert run.rows["iout"] == pytest.approx(tuple(iout(t) for t in FIT_TEMPS_C))
     assert run.fit.e0_ev == pytest.approx(E0, rel=1e-6)
+
+
+def test_the_sweeps_start_from_the_operating_point_run(tmp_path):
+    sim = FakeSim(tmp_path)
+    measure(sim, 85)
+    op, sweep = sim.decks
+    assert "\nop\n" in op and "dc temp" not in op and "core_nodeset.spice" in op
+    assert "core_nodeset.spice" not in sweep and f".include {tmp_path}/code085/op/op_nodeset.spice" in sweep
+    assert "dc temp $&tstart 70 22.5" in sweep
+    nodeset = (tmp_path / "code085" / "op" / "op_nodeset.spice").read_text()
+    assert ".nodeset v(xcore.xdiv.s)=0.52" in nodeset and "i(vm)" not in nodeset
 
 
 def test_a_sweep_that_does_not_converge_starts_again_elsewhere(tmp_path):
     sim = FakeSim(tmp_path, fail=(25.0,))
     assert measure(sim, 87).fit.e0_ev == pytest.approx(E0, rel=1e-6)
-    assert sim.starts == [25.0, 47.5]
+    assert [s for s, _ in sim.ops] == [25.0, 47.5] and sim.starts == [47.5]
     assert (tmp_path / "code087_from47.5").is_dir()
+
+
+def test_a_failed_sweep_after_its_operating_point_starts_again_elsewhere(tmp_path):
+    sim = FakeSim(tmp_path, fail=(25.0,), fail_in="sweep")
+    assert measure(sim, 87).fit.e0_ev == pytest.approx(E0, rel=1e-6)
+    assert [s for s, _ in sim.ops] == [25.0, 47.5] and sim.starts == [25.0, 47.5]
 
 
 def test_a_singular_matrix_starts_again_elsewhere(tmp_path):
     sim = FakeSim(tmp_path, fail=(25.0,), error="Warning: singular matrix:  check node xcore.xlad.m0[33]")
     assert measure(sim, 56).fit.e0_ev == pytest.approx(E0, rel=1e-6)
-    assert sim.starts == [25.0, 47.5]
+    assert [s for s, _ in sim.ops] == [25.0, 47.5]
 
 
 def test_no_start_converging_fails(tmp_path):
@@ -69,7 +104,7 @@ def test_other_failures_are_not_retried(tmp_path):
     sim = FakeSim(tmp_path, fail=(25.0,), error="Error: no such vector")
     with pytest.raises(SimError):
         measure(sim, 85)
-    assert sim.starts == [25.0]
+    assert [s for s, _ in sim.ops] == [25.0] and sim.starts == []
 
 
 class LineSim(FakeSim):
@@ -80,9 +115,12 @@ class LineSim(FakeSim):
         import threading
         self.codes, self.bad_code, self.now, self.most, self._lock = [], bad_code, 0, 0, threading.Lock()
 
-    def run(self, name, bench, params, outputs=(), shared=False):
+    def run(self, name, bench, params, outputs=(), shared=False, temp=None):
         import time
         code = params["code"]
+        if "op.raw" in outputs:
+            write_op_raw(self.workdir / name / "op.raw", ("iout",))
+            return ""
         with self._lock:
             self.codes.append(code)
             self.now += 1
@@ -92,7 +130,6 @@ class LineSim(FakeSim):
             if code == self.bad_code:
                 raise SimError(f"{name}: ngspice failed: Error: no such vector")
             d = self.workdir / name
-            d.mkdir(parents=True)
             e0 = 0.002 * code + 1e-4
             for part, temps in (("e0_down.txt", (25, 2.5, -20)), ("e0_up.txt", (25, 47.5, 70))):
                 rows = [" ".join(f"{tc} {math.exp(-e0 / (K_EV * (tc + 273.15))) if k == 0 else 0.5}"

@@ -84,3 +84,15 @@ def test_key_follows_model_files(tmp_path):
     assert key(deck, run, "init") != k
     with pytest.raises(CacheError):
         key(deck, run, f"osdi {tmp_path / 'none.osdi'}\n")
+
+
+def test_key_reads_a_file_included_from_the_run_folder(tmp_path):
+    for name in ("e0", "model"):
+        run = tmp_path / name
+        run.mkdir()
+        (run / "guess.spice").write_text(f"* written by the run {name}\n.nodeset v(a)=0.5\n")
+    a, b = tmp_path / "e0", tmp_path / "model"
+    deck = "* title\n.include {d}/guess.spice\n.control\nwrdata {d}/out.txt v(a)\n.endc\n"
+    assert key(deck.format(d=a), a, "init") == key(deck.format(d=b), b, "init")
+    (b / "guess.spice").write_text(".nodeset v(a)=0.6\n")
+    assert key(deck.format(d=a), a, "init") != key(deck.format(d=b), b, "init")

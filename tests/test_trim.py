@@ -57,9 +57,10 @@ def test_nearest_code(f, target):
 
 @pytest.mark.parametrize("target", [0.05, 0.10, 0.15])
 def test_straight_curve_needs_few_calls(target):
-    """E0 nearly in proportion to the code, as the ladder makes it: the interpolation saves the bisection's calls."""
+    """E0 nearly in proportion to the code, as the ladder makes it: the two ends, the secant step onto the nearest
+    code or next to it, and its neighbour."""
     e0 = Counted(linear)
-    assert search(e0, target).evaluations <= 5
+    assert search(e0, target).evaluations <= 4
 
 
 def test_linear_known_codes():

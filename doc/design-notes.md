@@ -464,6 +464,27 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   bench at three corners on its own netlist, from the rows' end); nosh_core's rows 20.0 min (44.6), nosh_analog's
   17.9 (26.3). The chain bench, 16.5 to 20.5 min a run, is now the rows' longest. Still over the issue's 45 min:
   signoff/pending ci_time.
+- J9. Where a core sweep's time goes (fast, code 44 of divider_m7_lv's model run, its deck run by hand with
+  `rusage`, 2026-12-24): 49.5 s, of which the first point of each of the two sweeps, the operating point at 25 C,
+  takes 19 s (8,656 Newton iterations, reached by dynamic gmin stepping); the other four points about 1.5 s each.
+  ngspice starts each .dc's first point afresh, so the same 25 C solution was found twice. The typical guess
+  (make opguess) is the schematic's solution: about 2,600 of the extracted netlist's nodes are not in it, and with
+  the nodeset of another code's own extracted solution (codes 0, 90, 127) or without any, the point still needs gmin
+  stepping (8,000 to 19,000 iterations); options gminsteps = 10, gminsteps = 0 (source stepping) and itl1 = 1000
+  were no faster. From the same code's own solution given whole as .nodeset, both sweeps take 2 s (13 iterations
+  for the first point), and the five I_OUT values agree with the sweeps' to 3e-7. Fix (nosh/core_e0.py): a sweep
+  is two runs, the operating point at the start temperature from the typical guess (written whole to op.raw), then
+  the two sweeps from that solution as .nodeset; the restarts from 47.5 and 2.5 C follow a failure of either run
+  (tests/test_core_e0.py). The shared-run key now expands the included files before it takes the run's folder out
+  (a run includes a file from its own folder; tests/test_simcache.py). The trim search steps by the secant through
+  the last two codes simulated, with a bisection after two steps that leave more than half of the distance to the
+  target (nosh/trim.py): on a straight E0(code) the two ends and two codes, against up to five; on the tests' curves
+  the same codes as before, 11 % fewer runs (tests/test_trim.py). Bench model on a copy with divider_m7_lv applied,
+  at its three corners side by side (signoff sim model, 2026-12-24, nothing else running): 9.8 min before, 5.2 min
+  with the two-run sweeps, 4.2 min with the secant steps too (11 / 12 / 14 sweeps at tt / slow / fast, against
+  12 / 17 / 17); the same trimmed codes, the fault still caught at fast (model_f_27 +13.47 %, +13.46 before), and
+  the tt and slow figures within 0.03 % of before (the ring's f at 25 C moved from 616.49 to 616.33 Hz with its
+  source current's fifth digit).
 
 ## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
 **I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
