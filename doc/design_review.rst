@@ -294,3 +294,11 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - A sweep run alike elsewhere is copied (nosh/simcache.py); nosh_core's e0 simulates the drawn ring as
        nosh_watch's does, so that its sweeps are shared.
      - tests/test_simcache.py; CI time in doc/design-notes.md ("CI time", J8).
+   * - J9
+     - CI still took 50.2 min after J8 (issue's aim 45): a core sweep solved its 25 C operating point twice by gmin
+       stepping (19 s of its 50 s, each time), and the trim spent a bisection where its interpolation was on course.
+     - minor (CI time)
+     - A sweep is an operating-point run, then both sweeps from that solution given whole as .nodeset
+       (nosh/core_e0.py); the trim steps by the secant of its last two codes (nosh/trim.py). CI 34.2 min.
+     - tests/test_core_e0.py, tests/test_trim.py, tests/test_simcache.py; CI time in doc/design-notes.md ("CI time",
+       J9).

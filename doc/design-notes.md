@@ -485,6 +485,12 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   12 / 17 / 17); the same trimmed codes, the fault still caught at fast (model_f_27 +13.47 %, +13.46 before), and
   the tt and slow figures within 0.03 % of before (the ring's f at 25 C moved from 616.49 to 616.33 Hz with its
   source current's fifth digit).
+  Then (.ci/run on a clean clone of 755eed9, HOME empty, nothing else running, 2026-12-24): exit 0 in 34.2 min
+  (50.2), every configuration SIGNOFF PASS, 36 of 36 nosh_watch rows met. nosh_watch's rows 23.1 min (29.6), its
+  faults 10.1 min (19.2; divider_m7_lv still caught); nosh_core's rows 12.9 min (20.0), nosh_analog's 15.6 (17.9).
+  The chain bench, 14.0 to 17.5 min a run, is still the rows' longest. Against a178bc1's run the e0 errors moved by
+  at most 0.0004 points (same codes), the model rows by at most 0.074 points (model_f_70 at fast, 2.460 to
+  2.386 %: the chain runs' f), the rest of the README's table not at all; signoff/pending ci_time removed.
 
 ## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
 **I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
