@@ -468,10 +468,10 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   `rusage`, 2026-12-24): 49.5 s, of which the first point of each of the two sweeps, the operating point at 25 C,
   takes 19 s (8,656 Newton iterations, reached by dynamic gmin stepping); the other four points about 1.5 s each.
   ngspice starts each .dc's first point afresh, so the same 25 C solution was found twice. The typical guess
-  (make opguess) is the schematic's solution: about 2,600 of the extracted netlist's nodes are not in it, and with
-  the nodeset of another code's own extracted solution (codes 0, 90, 127) or without any, the point still needs gmin
-  stepping (8,000 to 19,000 iterations); options gminsteps = 10, gminsteps = 0 (source stepping) and itl1 = 1000
-  were no faster. From the same code's own solution given whole as .nodeset, both sweeps take 2 s (13 iterations
+  (make opguess) is the schematic's solution (426 nodes; most of the extraction's 2,619 are not in it). With code
+  44's whole extracted solution as the nodeset at codes 0, 90 and 127, or with no nodeset at codes 0 and 44, the
+  point still needed gmin stepping (8,000 to 19,000 iterations); options gminsteps = 10, gminsteps = 0 (source
+  stepping) and itl1 = 1000 were no faster. From the same code's own solution given whole as .nodeset, both sweeps take 2 s (13 iterations
   for the first point), and the five I_OUT values agree with the sweeps' to 3e-7. Fix (nosh/core_e0.py): a sweep
   is two runs, the operating point at the start temperature from the typical guess (written whole to op.raw), then
   the two sweeps from that solution as .nodeset; the restarts from 47.5 and 2.5 C follow a failure of either run
