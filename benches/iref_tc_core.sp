@@ -17,7 +17,8 @@ xcore vdda vddd 0 iref e6 e5 e4 e3 e2 e1 e0 iout nosh_core
 Vm iout iin 0
 xcco vdda 0 iin osc nosh_cco
 Cosc osc 0 5f
-* Operating-point guess for the first point: the typical solution (make opguess, benches/op_guess.py).
+* Operating-point guess for the first point: the typical solution (make opguess, benches/op_guess.py). nosh/core_e0.py
+* runs this deck's operating point first and then its sweeps from that solution in place of this line (J9).
 .include $ROOT/build/opguess/core_nodeset.spice
 .control
 set num_threads=1
