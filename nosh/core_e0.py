@@ -72,13 +72,13 @@ def measure(sim: Sim, code: int, params: dict | None = None, name: str = "", dec
             # from its solution take a few Newton steps a point (J9)
             (d / "op").mkdir(parents=True, exist_ok=True)
             (d / "op" / "op_deck.sp").write_text(op_deck(src))
-            sim.run(f"{d.name}/op", d / "op" / "op_deck.sp", p, outputs=("op.raw",), temp=start, shared=True)
+            sim.run(f"{d.name}/op", d / "op" / "op_deck.sp", p, outputs=("op.raw",), temp=start)
             names, data = read_raw(d / "op" / "op.raw")
             nodeset = d / "op" / "op_nodeset.spice"
             nodeset.write_text(f"* the operating point of run {d.name}/op at {start:g} C (nosh/core_e0.py)\n"
                                + state_ic(names, data[-1], card=".nodeset"))
             (d / "sweep_deck.sp").write_text(swept_from(src, nodeset))
-            sim.run(d.name, d / "sweep_deck.sp", p, outputs=("e0_down.txt", "e0_up.txt"), shared=True)
+            sim.run(d.name, d / "sweep_deck.sp", p, outputs=("e0_down.txt", "e0_up.txt"))
             break
         except SimError as e:
             if not any(r in str(e) for r in RESTART_ON) or start == START_TEMPS_C[-1]:

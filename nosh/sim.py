@@ -13,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-from . import simcache
 from .spiceraw import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,12 +143,11 @@ class Sim:
         return (f"{title}\n.include {self.header}\n.include {self.netlist}\n{sets}{extra}{body}")
 
     def run(self, name: str, bench: str, params: dict | None = None, extra: str = "",
-            outputs: tuple[str, ...] = (), temp: float | None = None, stop_ok: bool = False,
-            shared: bool = False) -> str:
+            outputs: tuple[str, ...] = (), temp: float | None = None, stop_ok: bool = False) -> str:
         """Runs one deck in workdir/name and returns ngspice's output; files in `outputs` must be written.
         With stop_ok, a transient that stopped with "timestep too small" is not an error (the caller reads
-        where it stopped, see run_continued); every other error still is. With shared, a run that another bench
-        has made alike is copied rather than simulated again (nosh/simcache.py)."""
+        where it stopped, see run_continued); every other error still is. Every call simulates: no run is
+        shared with another bench or kept for a later one."""
         d = self.workdir / name
         d.mkdir(parents=True, exist_ok=True)
         init = _spiceinit(self.env.get("PDK_ROOT", "/opt/pdk"))
@@ -158,18 +156,7 @@ class Sim:
         deck.write_text(self.deck(bench, params, extra, temp).replace("$RUNDIR", str(d)))
         for o in outputs:
             (d / o).unlink(missing_ok=True)
-        if not shared:
-            return self._ngspice(deck, outputs, stop_ok)
-        try:
-            k = simcache.key(deck.read_text(), d, init)
-        except simcache.CacheError as e:
-            raise SimError(f"{deck}: {e}") from None
-        with simcache.Entry(ROOT / simcache.CACHE_DIR, k) as entry:
-            if entry.has(outputs):
-                return entry.load(d, outputs)
-            out = self._ngspice(deck, outputs, stop_ok)
-            entry.store(d, outputs)
-            return out
+        return self._ngspice(deck, outputs, stop_ok)
 
     def _ngspice(self, deck: Path, outputs: tuple[str, ...], stop_ok: bool) -> str:
         d = deck.parent

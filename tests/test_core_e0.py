@@ -37,7 +37,7 @@ class FakeSim:
         self.workdir, self.fail, self.error, self.fail_in = workdir, fail, error, fail_in
         self.starts, self.ops, self.decks = [], [], []
 
-    def run(self, name, bench, params, outputs=(), shared=False, temp=None):
+    def run(self, name, bench, params, outputs=(), temp=None):
         start = params["tstart"]
         d = self.workdir / name
         self.decks.append(bench.read_text())
@@ -115,7 +115,7 @@ class LineSim(FakeSim):
         import threading
         self.codes, self.bad_code, self.now, self.most, self._lock = [], bad_code, 0, 0, threading.Lock()
 
-    def run(self, name, bench, params, outputs=(), shared=False, temp=None):
+    def run(self, name, bench, params, outputs=(), temp=None):
         import time
         code = params["code"]
         if "op.raw" in outputs:
