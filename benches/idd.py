@@ -4,25 +4,17 @@
 """Row idd (ia_ua, with I_REF's master); id_ua is vddd's, the bench's kit-cell load."""
 
 import math
-import re
 
+from nosh.codes import design_codes
 from nosh.core_e0 import FIT_TEMPS_C, measure
 from nosh.osc import frequency
 from nosh import bench
-from nosh.sim import ROOT, Sim
-
-
-def design_code(tag: str) -> int:
-    text = (ROOT / "spice" / "nosh_codes.spice").read_text()
-    m = re.search(rf"^\.param\s+code_{tag}\s*=\s*(\d+)\s*$", text, flags=re.M)
-    if m is None:
-        raise ValueError(f"spice/nosh_codes.spice has no code_{tag}")
-    return int(m.group(1))
+from nosh.sim import Sim
 
 
 def main() -> int:
     sim = Sim.from_env()
-    code = design_code("005")
+    code = design_codes("tt")[0.05]
     iout = measure(sim, code).rows["iout"]
     if not all(i > 0 for i in iout):
         raise ValueError(f"code {code}: I_OUT {iout} is not positive at every fit temperature")

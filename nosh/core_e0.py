@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """A sweep is two runs: the operating point at its start temperature, from the typical guess, then the two sweeps
 from that solution given whole as .nodeset (design notes J9). A sweep that fails starts again from 47.5 C, then
-2.5 C (N6, N17); trim reuses earlier runs; trims runs the searches of several targets side by side (one ngspice
-run a thread), each code simulated once."""
+2.5 C (N6, N17); trim reuses earlier runs of the same bench; trims runs the searches of several targets side by side
+(one ngspice run a thread), each code simulated once. A search starts at the code listed for the corner in
+spice/nosh_codes.spice (nosh/codes.py), which sets how many sweeps it makes and not the code it finds (RV14)."""
 
 from __future__ import annotations
 
@@ -15,6 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .arrhenius import Fit, fit_e0
+from .codes import start_code
 from .sim import NO_DC, ROOT, Sim, SimError, state_ic
 from .spiceout import read_table
 from .spiceraw import read_raw
@@ -105,12 +107,12 @@ def trim(sim: Sim, target_ev: float, runs: dict | None = None) -> tuple[Trim, di
             runs[code] = measure(sim, code)
         return runs[code].fit.e0_ev
 
-    return search(e0_of_code, target_ev, TRIM_LO, TRIM_HI), runs
+    return search(e0_of_code, target_ev, TRIM_LO, TRIM_HI, start=start_code(target_ev, sim.corner)), runs
 
 
 class SharedRuns:
-    """code -> CoreRun for searches that run side by side: each code is simulated once, in the thread that asks
-    for it first; a thread that asks for a code being simulated waits for that run (and gets its error)."""
+    """code -> CoreRun for searches of one bench that run side by side: each code is simulated once, in the thread
+    that asks for it first; a thread that asks for a code being simulated waits for that run (and gets its error)."""
 
     def __init__(self, sim: Sim):
         self.sim = sim
@@ -138,16 +140,16 @@ class SharedRuns:
 
 
 def trims(sim: Sim, targets, workers: int = 3) -> tuple[dict, dict]:
-    """{target: Trim} and every run made (code -> CoreRun): both ends of the code range first (every search starts
-    there), then one search a target, side by side. Each search is the one trim() makes; only the order in time of
-    the simulations differs, and the result depends only on the E0 values (nosh/trim.py)."""
+    """{target: Trim} and every run made (code -> CoreRun): one search a target, side by side, each from the
+    corner's listed code. Each search is the one trim() makes; only the order in time of the simulations differs,
+    and the result depends only on the E0 values (nosh/trim.py)."""
     targets = list(targets)
     runs = SharedRuns(sim)
 
     def one(target: float) -> Trim:
-        return search(lambda code: runs.get(code).fit.e0_ev, target, TRIM_LO, TRIM_HI)
+        return search(lambda code: runs.get(code).fit.e0_ev, target, TRIM_LO, TRIM_HI,
+                      start=start_code(target, sim.corner))
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        list(ex.map(runs.get, (TRIM_LO, TRIM_HI)))
         found = list(ex.map(one, targets))
     return dict(zip(targets, found)), runs.done()

@@ -10,12 +10,12 @@ from __future__ import annotations
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import core_e0, ring
+from .codes import CodesError, design_codes as codes_at
 from .arrhenius import K_EV, FitError
 from .sim import ROOT, Sim, SimError
 
@@ -153,15 +153,10 @@ def parse_params(text: str) -> Params:
 
 def design_codes(path: Path = CODES_FILE) -> dict:
     """{target eV: code} from spice/nosh_codes.spice's .param code_005 / code_010 / code_015 lines."""
-    text = Path(path).read_text()
-    out = {}
-    for t in TARGETS_EV:
-        tag = f"{round(t * 100):03d}"
-        m = re.search(rf"^\.param\s+code_{tag}\s*=\s*(\d+)\s*$", text, re.M)
-        if not m:
-            raise ParamsError(f"{path}: no .param code_{tag}")
-        out[t] = int(m.group(1))
-    return out
+    try:
+        return codes_at("tt", path)
+    except CodesError as e:
+        raise ParamsError(str(e)) from None
 
 
 @dataclass

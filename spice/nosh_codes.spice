@@ -7,3 +7,12 @@
 .param code_005=31
 .param code_010=59
 .param code_015=87
+* Where a trim search starts at the slow and fast corners (nosh/codes.py): the codes their e0 trims gave in the same
+* run (slow 29 / 55 / 80, fast 35 / 67 / 103). The search finds the same code from any start; a near one saves
+* sweeps.
+.param code_005_slow=29
+.param code_010_slow=55
+.param code_015_slow=80
+.param code_005_fast=35
+.param code_010_fast=67
+.param code_015_fast=103

@@ -33,6 +33,8 @@ class FakeSim:
     """Writes the operating point and the sweeps' tables as benches/e0_core.sp's two runs would; starts listed in
     `fail` do not converge, in the operating-point run (or in the sweeps, with fail_in = "sweep")."""
 
+    corner = "tt"  # the trims start from the typical design codes of spice/nosh_codes.spice
+
     def __init__(self, workdir, fail=(), error=NO_DC, fail_in="op"):
         self.workdir, self.fail, self.error, self.fail_in = workdir, fail, error, fail_in
         self.starts, self.ops, self.decks = [], [], []
@@ -159,6 +161,21 @@ def test_trims_side_by_side_match_one_search_at_a_time(tmp_path):
 
 
 def test_trims_fail_where_a_run_fails(tmp_path):
+    from nosh.codes import design_codes
     from nosh.core_e0 import trims
-    with pytest.raises(SimError):
-        trims(LineSim(tmp_path, bad_code=127), (0.05, 0.15))
+    with pytest.raises(SimError):  # the 0.15 eV search starts at the typical design code
+        trims(LineSim(tmp_path, bad_code=design_codes("tt")[0.15]), (0.05, 0.15))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast", "slow_hv"])
+def test_trims_start_at_the_corners_codes(tmp_path, corner):
+    """Each search's first sweep is the code listed for the corner (a crossing takes the typical codes); the
+    codes found are the same from every start."""
+    from nosh.codes import design_codes
+    from nosh.core_e0 import trims
+    sim = LineSim(tmp_path)
+    sim.corner = corner
+    found, _ = trims(sim, (0.05, 0.10, 0.15), workers=1)
+    listed = design_codes(corner if corner != "slow_hv" else "tt")
+    assert sim.codes[0] == listed[0.05]
+    assert {t: f.code for t, f in found.items()} == {0.05: 25, 0.10: 50, 0.15: 75}

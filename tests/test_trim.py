@@ -140,3 +140,58 @@ def test_bad_range_raises(lo, hi):
 def test_bad_target_raises():
     with pytest.raises(TrimError):
         search(linear, float("nan"))
+
+
+# A search from a start code (the corner's expected code): the same code as from the ends, in fewer simulations
+# when the start is near.
+@pytest.mark.parametrize("f", [linear, convex, concave], ids=["linear", "convex", "concave"])
+@pytest.mark.parametrize("target", [0.05, 0.10, 0.15])
+@pytest.mark.parametrize("start", [0, 1, 20, 29, 58, 88, 100, 126, 127])
+def test_from_start_same_code_as_from_ends(f, target, start):
+    e0 = Counted(f)
+    t = search(e0, target, start=start)
+    assert t.code == search(f, target).code == brute_nearest(f, target)
+    assert t.clipped is None
+    assert t.evaluations == len(e0.calls) <= MAX_EVALS
+    assert len(set(e0.calls)) == len(e0.calls)
+    assert e0.calls[0] == start
+
+
+@pytest.mark.parametrize("target, below", [(0.05, 28), (0.10, 58), (0.15, 87)])
+@pytest.mark.parametrize("offset", [0, 1])
+def test_from_a_near_start_two_calls(target, below, offset):
+    """On the straight curve a start on either code of the pair that brackets the target (e0(below) < target <=
+    e0(below + 1)) needs that code and the other one."""
+    assert linear(below) < target <= linear(below + 1)
+    e0 = Counted(linear)
+    assert search(e0, target, start=below + offset).evaluations == 2
+
+
+@pytest.mark.parametrize("start", [31, 59, 87])
+def test_from_a_far_start_few_calls(start):
+    """A start 16 codes off (another corner's code): the step on the line through the origin lands near."""
+    e0 = Counted(lambda c: 0.0017 * (c - 16) + 0.001 if c >= 16 else 0.0001 * (c + 1))
+    search(e0, 0.15, start=start)
+    assert len(e0.calls) <= 4
+
+
+@pytest.mark.parametrize("start", [0, 60, 127])
+@pytest.mark.parametrize("target", [0.0, 0.5])
+def test_from_start_clipped(start, target):
+    t = search(convex, target, start=start)
+    assert (t.code, t.clipped) == ((0, "low") if target < 0.04 else (127, "high"))
+
+
+def test_from_start_target_on_low_end_not_clipped():
+    assert (search(convex, convex(0), start=50).code, search(convex, convex(0), start=50).clipped) == (0, None)
+
+
+def test_from_start_falling_curve_raises():
+    with pytest.raises(TrimError, match="does not rise"):
+        search(lambda c: 0.2 - 0.001 * c, 0.1, start=60)
+
+
+@pytest.mark.parametrize("start", [-1, 128, 2.5, True, "60"])
+def test_bad_start_raises(start):
+    with pytest.raises(TrimError, match="start"):
+        search(linear, 0.1, start=start)
