@@ -18,7 +18,7 @@ from .arrhenius import Fit, fit_e0
 from .sim import NO_DC, ROOT, Sim, SimError, state_ic
 from .spiceout import read_table
 from .spiceraw import read_raw
-from .trim import Trim, search
+from .trim import Trim, search, search_from
 
 FIT_TEMPS_C = (-20.0, 2.5, 25.0, 47.5, 70.0)
 # Where the sweeps start: a step that Newton cannot finish from one start it finishes from another (design notes N6).
@@ -137,17 +137,23 @@ class SharedRuns:
         return {c: f.result() for c, f in sorted(futs.items()) if f.done() and f.exception() is None}
 
 
-def trims(sim: Sim, targets, workers: int = 3) -> tuple[dict, dict]:
+def trims(sim: Sim, targets, workers: int = 3, start: tuple[int, int] | None = None) -> tuple[dict, dict]:
     """{target: Trim} and every run made (code -> CoreRun): both ends of the code range first (every search starts
     there), then one search a target, side by side. Each search is the one trim() makes; only the order in time of
-    the simulations differs, and the result depends only on the E0 values (nosh/trim.py)."""
+    the simulations differs, and the result depends only on the E0 values (nosh/trim.py). With `start` (two codes,
+    the typical design codes), every search starts its secant from those two codes instead (nosh.trim.search_from:
+    the same code wherever E0 rises with the code), and they are simulated first."""
     targets = list(targets)
     runs = SharedRuns(sim)
+    first = (TRIM_LO, TRIM_HI) if start is None else tuple(start)
 
     def one(target: float) -> Trim:
-        return search(lambda code: runs.get(code).fit.e0_ev, target, TRIM_LO, TRIM_HI)
+        e0 = lambda code: runs.get(code).fit.e0_ev  # noqa: E731
+        if start is None:
+            return search(e0, target, TRIM_LO, TRIM_HI)
+        return search_from(e0, target, first, TRIM_LO, TRIM_HI)
 
     with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
-        list(ex.map(runs.get, (TRIM_LO, TRIM_HI)))
+        list(ex.map(runs.get, first))
         found = list(ex.map(one, targets))
     return dict(zip(targets, found)), runs.done()

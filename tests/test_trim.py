@@ -140,3 +140,75 @@ def test_bad_range_raises(lo, hi):
 def test_bad_target_raises():
     with pytest.raises(TrimError):
         search(linear, float("nan"))
+
+
+# search_from: the secant started from the typical design codes (bench supply)
+from nosh.trim import search_from  # noqa: E402
+
+STARTS = [(31, 87), (0, 127), (0, 1), (126, 127), (5, 6), (60, 120)]
+
+
+@pytest.mark.parametrize("f", [linear, convex, concave], ids=["linear", "convex", "concave"])
+@pytest.mark.parametrize("start", STARTS)
+@pytest.mark.parametrize("target", [0.0, 0.03, 0.05, 0.0999, 0.10, 0.15, 0.16, 0.2169, 0.25])
+def test_from_start_gives_the_search_s_code(f, start, target):
+    """Any two start codes: the code and clip that the search from the ends gives, each code simulated once."""
+    e0 = Counted(f)
+    t = search_from(e0, target, start)
+    ref = search(f, target)
+    assert (t.code, t.clipped) == (ref.code, ref.clipped)
+    assert t.e0_ev == f(t.code)
+    assert e0.calls[:2] == list(start)
+    assert len(set(e0.calls)) == len(e0.calls) == t.evaluations <= 12
+    assert [c for c, _ in t.trace] == e0.calls
+
+
+@pytest.mark.parametrize("target", [0.05, 0.15])
+def test_from_design_codes_is_short(target):
+    """On a straight E0(code) started near the answer: the two start codes and at most two steps, no end."""
+    e0 = Counted(linear)
+    t = search_from(e0, target, (31, 87))
+    assert t.code == brute_nearest(linear, target)
+    assert t.evaluations <= 4 and 0 not in e0.calls and 127 not in e0.calls
+
+
+@pytest.mark.parametrize("f", [linear, convex], ids=["linear", "convex"])
+@pytest.mark.parametrize("a", [0, 30, 86, 126])
+def test_from_near_equal_neighbours_both_orders(f, a):
+    mid = 0.5 * (f(a) + f(a + 1))
+    d = 1e-6 * (f(a + 1) - f(a))
+    assert search_from(f, mid - d, (31, 87)).code == a
+    assert search_from(f, mid + d, (31, 87)).code == a + 1
+    assert search_from(f, mid, (31, 87)).code == a
+
+
+def test_from_clips_at_the_range_ends():
+    assert (search_from(convex, 0.01, (31, 87)).code, search_from(convex, 0.01, (31, 87)).clipped) == (0, "low")
+    assert (search_from(convex, 0.5, (31, 87)).code, search_from(convex, 0.5, (31, 87)).clipped) == (127, "high")
+    assert search_from(convex, convex(0), (31, 87)).clipped is None
+
+
+def test_from_a_known_answer():
+    """(0.05 - 0.001) / 0.0017 = 28.8 -> 29; 0.149 / 0.0017 = 87.6 -> 88 (as the search from the ends)."""
+    assert search_from(linear, 0.05, (31, 87)).code == 29
+    assert search_from(linear, 0.15, (31, 87)).code == 88
+
+
+def test_from_a_curve_that_does_not_rise_raises():
+    with pytest.raises(TrimError, match="does not rise"):
+        search_from(lambda c: 0.2 - 0.001 * c, 0.1, (31, 87))
+    bump = lambda c: linear(c) if c != 60 else 0.01  # noqa: E731  (a dip inside the range, met by the steps)
+    with pytest.raises(TrimError, match="does not rise"):
+        search_from(bump, linear(60), (31, 87))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, "garbage"])
+def test_from_bad_e0_raises(bad):
+    with pytest.raises(TrimError, match="code 87"):
+        search_from(lambda c: bad if c == 87 else linear(c), 0.1, (31, 87))
+
+
+@pytest.mark.parametrize("start", [(87, 31), (31, 31), (-1, 87), (31, 128), (31.0, 87), (True, 87), (31,), None])
+def test_from_bad_start_raises(start):
+    with pytest.raises(TrimError):
+        search_from(linear, 0.1, start)
