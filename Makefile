@@ -43,9 +43,11 @@ plots:
 	python3 -m pip install --quiet matplotlib
 	python3 doc/plots.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
-# rewrites the generated blocks of doc/datasheet.md and README.md
+# rewrites the generated blocks of doc/datasheet.md and README.md (ONLY="supply off_leakage": those blocks alone, from
+# a folder that holds their benches' runs, with LABEL naming the runs)
+ONLY  ?=
 datasheet:
-	python3 doc/datasheet_tables.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
+	python3 doc/datasheet_tables.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)") $(if $(ONLY),--only $(ONLY))
 
 # the typical operating point as a .nodeset guess for the mismatch bench (design notes N4)
 opguess: netlist

@@ -5,6 +5,7 @@
 
 import argparse
 import datetime
+import functools
 import re
 import sys
 import textwrap
@@ -13,8 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nosh.results import (ResultsError, bench_figures, by_target, e0_trim, read_model_f, read_pending,  # noqa: E402
-                          read_faults, read_rows, read_table_md, read_track_log, read_values, read_verdict, bench_log,
-                          values_of)
+                          bench_netlist, read_faults, read_rows, read_table_md, read_track_log, read_values,
+                          read_verdict, bench_log, values_of)
 from nosh.settings import N_MODES, choose, f_at  # noqa: E402
 from nosh.spiceout import read_figures  # noqa: E402
 
@@ -22,13 +23,11 @@ E0_CORNERS = (("tt", "tt"), ("slow", "slow"), ("fast", "fast"), ("fast, 1.08 V",
 TARGETS = (("005", 0.05), ("010", 0.10), ("015", 0.15))
 SHELF_DAYS = (7, 30, 365)
 T_COLD_C, T_REF_C, T_HOT_C = -20.0, 5.0, 70.0
-LEAVES = "extracted leaves"
-# What each bench of nosh_watch simulates (the cells.spice of its run folder): the five drawn leaves as extracted,
-# with the joined cell's wire loads (spice/).
-NETLIST = {"e0": LEAVES, "e0_mismatch": LEAVES, "stab": LEAVES, "osc": LEAVES, "idd": LEAVES, "startup": LEAVES,
-           "startup_10us": LEAVES, "track": LEAVES, "track_005": LEAVES, "track_010": LEAVES,
-           "chain": LEAVES + ", RTL", "model": "model", "logic": "RTL", "flow": "routed logic (flow/)",
-           "off_leakage": LEAVES}
+# What each bench of nosh_watch simulated is read from its run folder's cells.spice (bench_netlist); these benches
+# report a figure of the model, the logic or the flow, whatever cells their folders list.
+NOT_NETLIST = {"model": "model", "logic": "RTL", "flow": "routed logic (flow/)"}
+# Benches whose figure comes from the transistors and the logic co-simulated.
+WITH_RTL = ("chain",)
 # The configurations run beside nosh_watch (make signoff), each in its own folder beside nosh_watch's, and what their
 # benches simulate.
 SIDE = {"nosh_core": "extracted core and ring", "nosh_ladder": "extracted ladder", "nosh_cco": "extracted ring",
@@ -52,17 +51,46 @@ def limit_text(r) -> str:
 
 
 class Run:
-    """The figures of one run: nosh_watch's folder, and the side configurations' folders beside it."""
+    """The figures of one run: nosh_watch's folder, and the side configurations' folders beside it; each is read
+    when a block first asks for it (a block of one bench's folders needs only that folder)."""
 
     def __init__(self, run: Path, label: str):
         self.run, self.core, self.label = run, run.parent / "nosh_core", label
-        dirs = {"nosh_watch": run, **{c: run.parent / c for c in SIDE}}
-        self.values = [v for d in dirs.values() for v in read_values(d / "spec" / "values.csv")]
-        self.table = {k: v for d in dirs.values() for k, v in read_table_md(d / "spec" / "table.md").items()}
-        self.rows = [r for c in dirs for r in read_rows(Path(f"signoff/{c}.toml"), ROOT)]
-        self.pending = read_pending(ROOT / "signoff" / "pending")
-        self.verdict = {c: read_verdict(d / "report.json") for c, d in dirs.items()}
-        self.faults = {c: read_faults(d / "report.json") for c, d in dirs.items()}
+        self.dirs = {"nosh_watch": run, **{c: run.parent / c for c in SIDE}}
+
+    @functools.cached_property
+    def values(self):
+        return [v for d in self.dirs.values() for v in read_values(d / "spec" / "values.csv")]
+
+    @functools.cached_property
+    def table(self):
+        return {k: v for d in self.dirs.values() for k, v in read_table_md(d / "spec" / "table.md").items()}
+
+    @functools.cached_property
+    def rows(self):
+        return [r for c in self.dirs for r in read_rows(Path(f"signoff/{c}.toml"), ROOT)]
+
+    @functools.cached_property
+    def pending(self):
+        return read_pending(ROOT / "signoff" / "pending")
+
+    @functools.cached_property
+    def verdict(self):
+        return {c: read_verdict(d / "report.json") for c, d in self.dirs.items()}
+
+    @functools.cached_property
+    def faults(self):
+        return {c: read_faults(d / "report.json") for c, d in self.dirs.items()}
+
+    def netlist(self, bench: str) -> str:
+        """What `bench` simulated in this run: the words of its run folders' cells.spice (every corner's, which must
+        agree, or each corner's words are given), or the fixed words of a bench whose figure is the model's, the
+        logic's or the flow's."""
+        if bench in NOT_NETLIST:
+            return NOT_NETLIST[bench]
+        if not (self.run / "spec" / bench).is_dir():
+            return "not in this run"
+        return bench_netlist(self.run, bench) + (", RTL" if bench in WITH_RTL else "")
 
     def figures(self, r) -> str:
         vs = values_of(self.values, r.name)
@@ -97,7 +125,7 @@ def block_results(run: Run) -> str:
         name = f"{r.name} ({r.config})" if r.config != "nosh_watch" else r.name
         name += " (stretch)" if r.stretch else ""
         out.append(f"| {name} | {run.figures(r) or '-'} | {limit_text(r)} | "
-                   f"{SIDE.get(r.config) or NETLIST.get(r.bench, r.bench)} | {run.status(r)} |")
+                   f"{SIDE.get(r.config) or run.netlist(r.bench)} | {run.status(r)} |")
     faults = "; ".join(f"{n} ({c}) {st}" for c, fs in run.faults.items() for n, st in fs) or "none in this run"
     out += ["", f"Planted faults (tests/faults/, [[fault]] entries; 'pass' is signoff's: the fault was caught): {faults}."]
     out += ["", whole_ip(run)]
@@ -126,7 +154,7 @@ def block_electrical(run: Run) -> str:
         if not fig:
             pend = run.pending.get(f"{r.config}:spec:{r.name}")
             fig = f"pending: {pend}" if pend else "not measured in this run"
-        out.append(f"| {r.about} ({r.name}) | {fig} | {limit_text(r)} | {NETLIST.get(r.bench, r.bench)} |")
+        out.append(f"| {r.about} ({r.name}) | {fig} | {limit_text(r)} | {run.netlist(r.bench)} |")
     return "\n".join(out) + "\n"
 
 
@@ -193,6 +221,76 @@ def block_logic(run: Run) -> str:
     return "\n".join([head, "", "| figure | value |", "|---|---|"] + rows + ["", whole_ip(run)]) + "\n"
 
 
+OFF_GROUPS = ("iout", "id2", "id2s", "ring")
+OFF_OP = re.compile(r"^# 70 C: vdda ([0-9.]+) V, .*; I_OUT (\S+) A$", re.M)
+CORNER_ORDER = ("tt", "slow", "fast")
+
+
+def block_off_leakage(run: Run) -> str:
+    """Bench off_leakage's figures at 70 C at each corner it ran, and what it simulated (its cells.spice)."""
+    d = run.run / "spec" / "off_leakage"
+    corners = sorted((f.name for f in d.iterdir() if f.is_dir()) if d.is_dir() else [],
+                     key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else len(CORNER_ORDER), c))
+    if not corners:
+        raise ResultsError(f"{d}: bench off_leakage is not in this run")
+    out = [f"*Generated by doc/datasheet_tables.py (make datasheet) from bench off_leakage of {run.label}; what it "
+           f"simulated (its run folders' cells.spice): {bench_netlist(run.run, 'off_leakage')}*", "",
+           "| corner, 70 C | iout | id2 | id2s | ring (five nodes) | summed | against I_OUT at the typical 0.15 eV code |",
+           "|---|---|---|---|---|---|---|"]
+    own = []
+    for c in corners:
+        f = bench_figures(run.run, "off_leakage", c)
+        m = OFF_OP.search(bench_log(run.run, "off_leakage", c))
+        if not m:
+            raise ResultsError(f"{d / c}: no '# 70 C: vdda ... I_OUT ... A' line")
+        try:
+            vdda, iout = float(m.group(1)), float(m.group(2))
+            parts = [f[f"leak_{g}_pa"] for g in OFF_GROUPS]
+            total = f["leak_pa"]
+        except (KeyError, ValueError) as e:
+            raise ResultsError(f"{d / c}: no figure {e}") from None
+        if not iout > 0:
+            raise ResultsError(f"{d / c}: I_OUT {iout} A is not positive")
+        out.append(f"| {c}, {vdda:.2f} V | " + " | ".join(f"{x:.3f} pA" for x in parts)
+                   + f" | {total:.2f} pA | {100 * total * 1e-12 / iout:.2f} % of {iout * 1e9:.2f} nA |")
+        if "leak_corner_temp_pa" in f:
+            own.append(f"{c}: {f['leak_corner_temp_pa']:.3f} pA")
+    if own:
+        out += ["", "Summed at each corner's own temperature: " + "; ".join(own) + "."]
+    return "\n".join(out) + "\n"
+
+
+SUPPLY_ROWS = (("e0_supply_005", "e0_005_pct"), ("e0_supply_015", "e0_015_pct"), ("iout_supply", "iout_pct"))
+
+
+def block_supply(run: Run) -> str:
+    """Bench supply at each corner it ran (architecture 8.2 step 1): the codes trimmed at the corner's own supply,
+    E0 at 1.08 and 1.32 V against the trim, I_OUT's change over the supply at -20 and 70 C, and what it simulated."""
+    d = run.run / "spec" / "supply"
+    corners = sorted((f.name for f in d.iterdir() if f.is_dir()) if d.is_dir() else [],
+                     key=lambda c: (CORNER_ORDER.index(c) if c in CORNER_ORDER else len(CORNER_ORDER), c))
+    if not corners:
+        raise ResultsError(f"{d}: bench supply is not in this run")
+    out = [f"*Generated by doc/datasheet_tables.py (make datasheet) from bench supply of {run.label}; what it "
+           f"simulated (its run folders' cells.spice): {bench_netlist(run.run, 'supply')}*", "",
+           "| corner | 0.05 eV: code trimmed at the corner's supply; E0 at 1.08 / 1.32 V against it "
+           "| 0.15 eV: the same | I_OUT at 1.32 V against 1.08 V, 0.15 eV code: -20 / 70 C "
+           "| rows e0_supply_005 / e0_supply_015 / iout_supply (limit 2 %) | sweeps |",
+           "|---|---|---|---|---|---|"]
+    for c in corners:
+        f = bench_figures(run.run, "supply", c)
+        try:
+            e0 = [f"code {int(f[f'code_{t}'])}; {f[f'e0_{t}_lv_pct']:+.2f} / {f[f'e0_{t}_hv_pct']:+.2f} %"
+                  for t in ("005", "015")]
+            io = f"{f['iout_m20_slope_pct']:+.2f} / {f['iout_70_slope_pct']:+.2f} %"
+            rows = " / ".join(f"{f[fig]:.2f}" for _, fig in SUPPLY_ROWS) + " %"
+            sweeps = f"{int(f['sweeps'])}"
+        except KeyError as e:
+            raise ResultsError(f"{d / c}: no figure {e}") from None
+        out.append(f"| {c} | {e0[0]} | {e0[1]} | {io} | {rows} | {sweeps} |")
+    return "\n".join(out) + "\n"
+
+
 def block_pending(run: Run) -> str:
     out = ["*Generated by doc/datasheet_tables.py (make datasheet) from signoff/pending*", "",
            "| key | reason |", "|---|---|"]
@@ -217,17 +315,22 @@ def block_plot_f(run: Run) -> str:
 
 BLOCKS = {"results": block_results, "electrical": block_electrical, "e0_codes": block_e0_codes,
           "settings": block_settings, "logic": block_logic,
-          "pending": block_pending, "plot_e0": block_plot_e0, "plot_f": block_plot_f}
+          "pending": block_pending, "off_leakage": block_off_leakage, "supply": block_supply, "plot_e0": block_plot_e0, "plot_f": block_plot_f}
 
 
-def rewrite(path: Path, run: Run) -> list:
+def rewrite(path: Path, run: Run, only=None) -> list:
+    """Rewrites every marked block of `path` from `run`, or only the blocks named in `only` (the others stay as
+    they are); returns the names of the blocks rewritten."""
     text = path.read_text()
-    done = []
+    done, seen = [], []
 
     def sub(m):
         name = m.group(2)
         if name not in BLOCKS:
             raise ResultsError(f"{path}: no generator for block {name}")
+        seen.append(name)
+        if only is not None and name not in only:
+            return m.group(0)
         done.append(name)
         body = BLOCKS[name](run)
         body = "".join(ln if ln.startswith(("|", "!")) or len(ln) <= 119 else textwrap.fill(ln, 118) + "\n"
@@ -235,7 +338,7 @@ def rewrite(path: Path, run: Run) -> list:
         return m.group(1) + body + m.group(4)
 
     new = BLOCK.sub(sub, text)
-    if text.count("<!-- begin: ") != len(done):
+    if text.count("<!-- begin: ") != len(seen):
         raise ResultsError(f"{path}: a begin mark without its end mark")
     path.write_text(new)
     return done
@@ -245,14 +348,24 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nosh_watch"))
     ap.add_argument("--label", default="")
+    ap.add_argument("--only", nargs="+", metavar="BLOCK",
+                    help="rewrite only these blocks, from a folder that may hold only their benches (give --label)")
     ap.add_argument("files", nargs="*", default=[str(ROOT / "doc" / "datasheet.md"), str(ROOT / "README.md")])
     a = ap.parse_args()
     run_dir = Path(a.run).resolve()
     try:
-        day = datetime.date.fromtimestamp((run_dir / "report.json").stat().st_mtime).isoformat()
-        run = Run(run_dir, a.label or f"signoff run in {run_dir} ({day})")
+        if a.only and not a.label:
+            raise ResultsError("--only needs --label, the words that name the runs")
+        unknown = [b for b in a.only or () if b not in BLOCKS]
+        if unknown:
+            raise ResultsError(f"no generator for block {', '.join(unknown)}")
+        label = a.label or f"signoff run in {run_dir} " \
+            f"({datetime.date.fromtimestamp((run_dir / 'report.json').stat().st_mtime).isoformat()})"
+        run = Run(run_dir, label)
+        if not a.only:  # the whole run is read before any file is written
+            run.values, run.table, run.rows, run.pending, run.verdict, run.faults  # noqa: B018
         for f in a.files:
-            print(f"{f}: {', '.join(rewrite(Path(f), run)) or 'no blocks'}")
+            print(f"{f}: {', '.join(rewrite(Path(f), run, a.only)) or 'no blocks'}")
     except (ResultsError, OSError, ValueError) as e:
         print(f"doc/datasheet_tables.py: {e}", file=sys.stderr)
         return 1

@@ -18,8 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nosh.arrhenius import K_EV, ZERO_C_K, fit_e0  # noqa: E402
-from nosh.results import (ResultsError, by_target, e0_trim, read_model_f, read_values, track_points,  # noqa: E402
-                          value_at)
+from nosh.results import (TRACK_BENCHES, ResultsError, bench_netlist, benches_netlist, by_target,  # noqa: E402
+                          e0_trim, read_model_f, read_values, track_points, value_at)
 
 SIZE, DPI = (8.0, 5.0), 100          # 800 x 500 px
 COLOURS = {0.05: "tab:blue", 0.10: "tab:green", 0.15: "tab:red"}
@@ -78,8 +78,7 @@ def plot_arrhenius(run: Path, label: str, out: Path):
     ax.set_title("Oscillator frequency against 1/kT, typical corner", fontsize=11)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=8, loc="center right", bbox_to_anchor=(1.0, 0.66))
-    footer(fig, f"Points: transistors (benches track_005, track_010, track at tt; extracted core, schematic ring); "
-                f"{src}. Run: {label}.")
+    footer(fig, f"Points: transistors ({benches_netlist(run, TRACK_BENCHES, 'at tt')}); {src}. Run: {label}.")
     save(fig, out)
 
 
@@ -108,7 +107,7 @@ def plot_e0_error(run: Path, label: str, out: Path):
     ax.set_title("E0 error by corner and target (trimmed code beside each point)", fontsize=11)
     ax.grid(True, axis="y", alpha=0.3)
     ax.legend(fontsize=8, loc="lower right")
-    footer(fig, f"Bench e0 (rows e0_*, e0_*_fast_lv), extracted core. Run: {label}.")
+    footer(fig, f"Bench e0 (rows e0_*, e0_*_fast_lv), {bench_netlist(run, 'e0')}. Run: {label}.")
     save(fig, out)
 
 

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import csv
 import io
+import os
 import json
 import math
 import re
@@ -277,3 +278,79 @@ def e0_trim(run: Path, corner: str) -> dict[str, tuple[int, float, float]]:
             raise ResultsError(f"e0 at {corner}: no figure {e.args[0]}") from None
         out[tag] = (int(code), e0, err)
     return out
+
+
+# What a run simulated, from the cells.spice that signoff writes in its folder: a comment line a cell, "* CELL,
+# extracted by Magic" for a drawn leaf taken from its layout, "* CELL" for its schematic.
+CELLS_HEAD = re.compile(r"^\* The cells of bench (\S+)\s*$")
+CELL_LINE = re.compile(r"^\* (nosh_\w+)(, extracted by Magic)?\s*$")
+CORE_LEAVES = ("nosh_mirror", "nosh_ladder", "nosh_thermo", "nosh_divider")
+RING = "nosh_cco"
+
+
+def read_cells(path: Path) -> dict[str, bool]:
+    """cell -> True where the run simulated its extraction, False where its schematic (a run's cells.spice)."""
+    lines = _text(path).splitlines()
+    if not lines or not CELLS_HEAD.match(lines[0]):
+        raise ResultsError(f"{path}: not a cells.spice of signoff (no '* The cells of bench' line)")
+    out = {}
+    for ln in lines[1:]:
+        m = CELL_LINE.match(ln)
+        if m:
+            if m.group(1) in out:
+                raise ResultsError(f"{path}: {m.group(1)} is listed twice")
+            out[m.group(1)] = m.group(2) is not None
+    if not out:
+        raise ResultsError(f"{path}: no cell listed")
+    return out
+
+
+def netlist_words(cells: dict[str, bool]) -> str:
+    """The words for what was simulated: "extracted leaves" (all five drawn leaves extracted), "schematic leaves",
+    or each part as it was run ("extracted core, schematic ring", "extracted nosh_thermo, ...; schematic ...")."""
+    if not cells:
+        raise ResultsError("no cells to describe")
+    if set(cells) == set(CORE_LEAVES) | {RING} and len(set(cells.values())) == 1:
+        return "extracted leaves" if all(cells.values()) else "schematic leaves"
+    parts = []
+    core = [c for c in CORE_LEAVES if c in cells]
+    if len(core) == len(CORE_LEAVES) and len({cells[c] for c in core}) == 1:
+        parts.append((cells[core[0]], "core"))
+        rest = [c for c in cells if c not in CORE_LEAVES]
+    else:
+        rest = list(cells)
+    for c in rest:
+        parts.append((cells[c], "ring" if c == RING else c))
+    words = []
+    for state, name in (("extracted", True), ("schematic", False)):
+        names = [n for s, n in parts if s is name]
+        if names:
+            words.append(f"{state} " + " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names))
+    return ", ".join(words)
+
+
+def bench_netlist(run: Path, bench: str) -> str:
+    """The words for what `bench` simulated, from every cells.spice under its run folder (spec/BENCH/...): one set
+    of words where all agree, otherwise each folder's ("tt: ...; fast: ..."). No folder or no cells.spice raises."""
+    d = Path(run) / "spec" / bench
+    files = sorted(Path(root) / "cells.spice" for root, _, names in os.walk(d, followlinks=True)
+                   if "cells.spice" in names)
+    if not files:
+        raise ResultsError(f"{d}: no cells.spice, so no record of what the bench simulated")
+    words = {str(f.parent.relative_to(d)): netlist_words(read_cells(f)) for f in files}
+    if len(set(words.values())) == 1:
+        return next(iter(words.values()))
+    return "; ".join(f"{k}: {w}" for k, w in words.items())
+
+
+TRACK_BENCHES = ("track_005", "track_010", "track")
+
+
+def benches_netlist(run: Path, benches, where: str = "") -> str:
+    """What several benches simulated (the datasheet plot's footer, review RV17): "benches A, B at tt; WORDS" where
+    their cells.spice agree, otherwise each bench's words."""
+    words = {b: bench_netlist(run, b) for b in benches}
+    at = f" {where}" if where else ""
+    if len(set(words.values())) == 1:
+        return f"benches {', '.join(words)}{at}; {next(iter(words.values()))}"
+    return "; ".join(f"bench {b}{at}: {w}" for b, w in words.items())

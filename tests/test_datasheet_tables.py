@@ -73,3 +73,22 @@ def test_whole_ip_sums_analog_and_leakage(tmp_path):
 def test_whole_ip_fails_without_a_figure(tmp_path):
     with pytest.raises((ResultsError, KeyError)):
         dt.whole_ip(_fake_run(tmp_path, flow="leakage_nw = 360.000\n"))
+
+
+def test_only_rewrites_the_named_blocks(tmp_path, monkeypatch):
+    monkeypatch.setattr(dt, "BLOCKS", {"a": lambda run: "new a\n", "b": lambda run: "new b\n"})
+    p = tmp_path / "doc.md"
+    p.write_text(DOC)
+    assert dt.rewrite(p, run=None, only=["b"]) == ["b"]
+    assert "old text" in p.read_text() and "new b" in p.read_text() and "new a" not in p.read_text()
+
+
+def test_only_needs_a_label_and_known_blocks(tmp_path, monkeypatch, capsys):
+    doc = tmp_path / "doc.md"
+    doc.write_text(DOC)
+    monkeypatch.setattr(sys, "argv", ["datasheet_tables.py", "--run", str(tmp_path), "--only", "supply", str(doc)])
+    assert dt.main() == 1 and "--label" in capsys.readouterr().err
+    monkeypatch.setattr(sys, "argv", ["datasheet_tables.py", "--run", str(tmp_path), "--label", "x", "--only",
+                                      "nosuch", str(doc)])
+    assert dt.main() == 1 and "nosuch" in capsys.readouterr().err
+    assert doc.read_text() == DOC
