@@ -162,3 +162,16 @@ def test_trims_fail_where_a_run_fails(tmp_path):
     from nosh.core_e0 import trims
     with pytest.raises(SimError):
         trims(LineSim(tmp_path, bad_code=127), (0.05, 0.15))
+
+
+def test_trims_from_the_design_codes_match_the_ends(tmp_path):
+    """Started from two codes inside the range (bench supply: the typical design codes), the same codes as from the
+    range's ends, in fewer runs, each code once."""
+    from nosh.core_e0 import trims
+    (tmp_path / "ends").mkdir(), (tmp_path / "start").mkdir()
+    ends, _ = trims(LineSim(tmp_path / "ends"), (0.05, 0.15))
+    sim = LineSim(tmp_path / "start")
+    found, runs = trims(sim, (0.05, 0.15), workers=2, start=(31, 87))
+    assert {t: f.code for t, f in found.items()} == {t: f.code for t, f in ends.items()} == {0.05: 25, 0.15: 75}
+    assert set(sim.codes[:2]) == {31, 87} and 0 not in sim.codes and 127 not in sim.codes
+    assert len(sim.codes) == len(set(sim.codes)) == len(runs) <= 6
