@@ -2,9 +2,9 @@ Design review table
 ===================
 
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
-whole chain (RV1..RV6), the review of the released IP (RV7..RV13) and the review of the plan beyond the
-specification (B1..B6), and the faults planted and failures met in drawing every block (L*, C*, J*): the failing
-case, its severity, the fix or the reason for none, and the test or run that
+whole chain (RV1..RV6), the review of the released IP (RV7..RV13), the review of the drawn IP (RV16, RV17) and the
+review of the plan beyond the specification (B1..B6), and the faults planted and failures met in drawing every block
+(L*, C*, J*): the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
 signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
 
@@ -174,6 +174,26 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - Bench off_leakage: replicas of the off devices, junctions and gates on the I_OUT, I_D2 and ring nodes at their
        operating voltages (found in the simulated netlist by the nets they touch, so the extraction is read too).
      - Project row off_leakage (at most 26 pA, tt and fast at 70 C); the figure in doc/datasheet.md section 7.
+   * - RV16
+     - Rows model_ntot_n1, _n2 and _n4 read the same figure as model_ntot (-0.7083 % at tt each), and the datasheet
+       did not say why or what they test.
+     - minor
+     - The datasheet (section 7) says what they test: each n's accumulator path, every window's step against
+       increment = min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))); their figure equals model_ntot's by
+       construction (cnt^n aligned, so the fitted slope is n times the count's at every n), not a new accuracy.
+     - Bench model's check_increments at each n (tests/test_model_ntot.py: the windows of one power fail the check
+       of another); rows model_ntot_n1, _n2, _n4 at every corner in CI.
+   * - RV17
+     - Words that describe a run did not match it: the Arrhenius plot's footer (doc/plots.py) and the datasheet's
+       off-state leakage paragraph said "schematic ring", while every bench simulates the drawn ring.
+     - minor
+     - Such words come from the run's own record, its folders' cells.spice (nosh/results.py read_cells,
+       netlist_words, bench_netlist): the plot footers (track and e0 benches), the results table's netlist column
+       (doc/datasheet_tables.py, which had them typed in) and the off-state leakage table, now a generated block of
+       bench off_leakage's run.
+     - tests/test_run_netlist.py (known records, every leaf extracted never reads "schematic", corners and benches
+       that differ each named, a missing or garbled record failing); make datasheet on the off_leakage runs of
+       2026-12-24 (tt and fast).
    * - B1
      - A regulated ring rail vr = I_X R_r leaves about 0.10 V of headroom at ss, -20 C, 1.08 V, wcs.
      - serious

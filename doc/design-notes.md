@@ -794,3 +794,34 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   drawn_leaves_in_ip and wire_loads, until J7 put the drawn state back (e67facd's) with its two fixes. Analog rows of that run: tt +1.54 /
   -0.08 / +0.43 % (codes 31 / 59 / 88), fast -0.91 / -0.36 / -1.32 % (34 / 67 / 102), f_cold 150.6 Hz (tt),
   90.8 Hz (fast); nosh_watch e0 at tt on the drawn leaves: -0.11 / -0.05 / -0.29 %, as before.
+
+## Supply rows (architecture 8.2 step 1, review RR1)
+Bench supply (benches/supply.py, nosh/supply.py) and project rows e0_supply_005, e0_supply_015 (E0 at 1.08 and
+1.32 V against E0 at the code trimmed at the corner's own supply, at most 2 %) and iout_supply (I_OUT at the 0.15 eV
+code, max / min - 1 over the sweeps' supplies at -20 and 70 C, at most 2 %). The trims start their secant from the
+typical design codes 31 and 87 (nosh.trim.search_from: the code of the search from the range's ends wherever E0
+rises with the code; every simulated E0 is checked to rise, tests/test_trim.py), so a corner takes the two design
+codes, one to three steps a target and the sweeps at the supply ends that are not the corner's: 8 sweeps at tt and
+slow, 9 at fast, 1.6 to 2.5 min a corner (two ngspice runs at a time beside other work). Runs: `signoff sim
+signoff/nosh_watch.toml supply --corner C -j 1` at tt, slow, fast one after another, on 691c98d, extracted leaves,
+2026-12-24:
+
+| corner | codes (0.05 / 0.15 eV) | E0 at 1.08 / 1.32 V against the trim, 0.05 eV | the same, 0.15 eV | I_OUT(1.32) / I_OUT(1.08) - 1 at -20 / 70 C |
+|---|---|---|---|---|
+| tt, 1.2 V | 31 / 87 | -0.65 / +0.24 % | -0.25 / -0.25 % | -5.11 / -5.14 % |
+| slow, 1.08 V | 29 / 80 | 0 / +2.01 % | 0 / +1.04 % | -4.26 / -2.46 % |
+| fast, 1.32 V | 35 / 103 | +0.76 / 0 % | +5.51 / 0 % | -12.78 / -21.21 % |
+
+The trimmed codes are those of bench e0 at each corner in the CI run of 755eed9 (31 / 87, 29 / 80, 35 / 103).
+Failures (rows missed; not mended here, the levers of 8.2 step 1 are not in this netlist):
+- iout_supply at every corner (5.42 / 4.45 / 26.93 %): I_OUT falls as the supply rises, at tt about -21 %/V as N8
+  measured at code 85 (-22..-25 %/V). Cause, from N8's holds at tt: Mit's channel-length modulation (2.0 % of I_OUT
+  over the range), the tap tree's gates on vddd (2.3 %), the drains of M1c and M2 (0.9 %), Md1c (0.5 %), Mir and M6
+  (-1.0 %); at fast the fall is 12.8 % at -20 C and 21.2 % at 70 C, so the supply also moves the slope there, which
+  is the next failure. Fix planned: 8.2 step 1's drain-equalised copies and the tap tree on a static rail.
+- e0_supply_015 at fast: E0 at code 103 reads 0.1586 eV at 1.08 V against 0.1503 eV at 1.32 V (+5.51 %), RR1's case
+  (the e0 bench trims 97 at fast, 1.08 V). The terms that act through dV (Mit, the tap tree) grow as E0/kT toward
+  the cold end, so I_OUT's supply dependence differs between -20 and 70 C. Fix: as above; no row was eased.
+- e0_supply_005 at slow: 2.01 % (E0 at code 29 higher at 1.32 V). 0.014 points over; the same levers.
+Not run: the per-device holds of N8 at slow and fast (RR1 asks them before choosing a lever; they belong to the
+lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fast; slow at 1.32 V inside slow's).
