@@ -192,8 +192,9 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        (doc/datasheet_tables.py, which had them typed in) and the off-state leakage table, now a generated block of
        bench off_leakage's run.
      - tests/test_run_netlist.py (known records, every leaf extracted never reads "schematic", corners and benches
-       that differ each named, a missing or garbled record failing); make datasheet on the off_leakage runs of
-       2026-12-24 (tt and fast).
+       that differ each named, a missing or garbled record failing); make datasheet ONLY=off_leakage on the
+       off_leakage runs of 2026-12-24 (tt and fast). Not run: make plots, which needs a whole run's folder; the
+       committed doc/nosh_f_arrhenius.png keeps its old footer until it is drawn from the next CI run.
    * - B1
      - A regulated ring rail vr = I_X R_r leaves about 0.10 V of headroom at ss, -20 C, 1.08 V, wcs.
      - serious
