@@ -117,7 +117,8 @@ the binding sigma row, 4 %, holds): it stands in signoff/pending (design notes S
 
 ### I_REF's temperature coefficient (review RV10)
 
-`make iref_tc` (extracted core, tt, 2026-12-23): with I_REF = 200 nA (1 + alpha (T - 27 C)), E0 moves by -1.40 % per
+`make iref_tc` (tt, 2026-12-23; nosh_thermo, nosh_mirror and nosh_divider extracted, the ladder and ring then
+from their schematics): with I_REF = 200 nA (1 + alpha (T - 27 C)), E0 moves by -1.40 % per
 100 ppm/K at the 0.05 eV code and -2.37 % at the 0.15 eV code. A part must be trimmed with its own I_REF; its
 coefficient is then trimmed out only as far as it is steady (doc/datasheet.md section 8).
 
@@ -163,6 +164,11 @@ reaches 2,245,920 with I_REF 10 % low, above 21 bits (N11): the window count is 
 
 At tt (make supply_sens, code 85 = 0.15 eV): I_OUT -22..-25 %/V, f -104 %/V (the ring's period is 5 C vdda / I_OUT),
 so the rate moves -104, -209 and -313 %/V for n = 1, 2, 3; E0 +0.75 %/V. N8 names the devices behind I_OUT's part.
+Bench supply (rows e0_supply_005, e0_supply_015, iout_supply, every corner, architecture 8.2 step 1) trims the 0.05
+and 0.15 eV codes at the corner's own supply and fits E0 at 1.08 and 1.32 V: E0 holds within 2 % but at slow, 0.05 eV
+(2.01 %) and at fast, 0.15 eV (+5.5 % at 1.08 V, review RR1); I_OUT moves by 4.3 to 21.2 % over the supply, against
+2 % (signoff sim supply at tt, slow, fast on 691c98d, 2026-12-24; doc/datasheet.md section 8). The three rows stand
+in signoff/pending until the levers of 8.2 step 1 are in.
 
 ### Thermosensor device (RV6)
 

@@ -73,7 +73,7 @@ The IP is specified and signed off over the following conditions.
 ## 5. E0 code table
 
 "Trim" is the code whose fitted E0 (ln I_OUT against 1/kT at -20, 2.5, 25, 47.5 and 70 C) is nearest the target
-at that corner; the e0 bench searches it on the extracted core. The trimmed codes, their fitted E0 and its error at
+at that corner; the e0 bench searches it on the extracted leaves (the core loaded by the drawn ring). The trimmed codes, their fitted E0 and its error at
 each corner are:
 
 <!-- begin: e0_codes -->
@@ -325,8 +325,9 @@ The largest window count there (I_REF 10 % low) is about 2.246 million, within c
 
 **I_REF's temperature coefficient (review RV10).** dV = I_T R_u code and I_OUT = I_R exp(-e dV / (eta k T)) both
 come from I_REF, so a coefficient of I_REF moves E0: with I_REF = 200 nA (1 + alpha (T - 27 C)), architecture 8.4
-estimates E0 from I_OUT to move by alpha T0 (k T0 / E0 - 1). Figures of `make iref_tc` (bench iref_tc, tt, the
-extracted core, codes trimmed with a steady 200 nA as bench e0 does, then the five-temperature fit of ln I_OUT with
+estimates E0 from I_OUT to move by alpha T0 (k T0 / E0 - 1). Figures of `make iref_tc` (bench iref_tc, tt, on
+nosh_thermo, nosh_mirror and nosh_divider extracted with the ladder and ring from their schematics, before those two
+were drawn; codes trimmed with a steady 200 nA as bench e0 does, then the five-temperature fit of ln I_OUT with
 I_REF's coefficient alpha; 2026-12-23):
 
 | target, code | E0 at alpha -300 / 0 / +300 ppm/K | change per 100 ppm/K | estimate (8.4) |
