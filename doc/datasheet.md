@@ -440,7 +440,7 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   current of the kit's lv devices in its PSP model, not a node or block of this design.
 - The rate's supply sensitivity (section 8) is the ring's: a ring whose period does not follow vdda is not part of
   this release.
-- The core itself follows the supply (section 8, bench supply): I_OUT moves by 4 to 21 % over 1.08..1.32 V, and at
+- The core itself follows the supply (section 8, bench supply): I_OUT moves by 2.5 to 21 % over 1.08..1.32 V, and at
   fast E0 at the 0.15 eV code by 5.5 %, against the 2 % rows of architecture 8.2 step 1 (signoff/pending).
 - E0 follows I_REF in proportion, and its temperature coefficient by about -1.4 to -2.4 % per 100 ppm/K (section 8):
   the tag's I_REF sets the accuracy of E0, and a part is trimmed with its own I_REF.
