@@ -166,9 +166,9 @@ At tt (make supply_sens, code 85 = 0.15 eV): I_OUT -22..-25 %/V, f -104 %/V (the
 so the rate moves -104, -209 and -313 %/V for n = 1, 2, 3; E0 +0.75 %/V. N8 names the devices behind I_OUT's part.
 Bench supply (rows e0_supply_005, e0_supply_015, iout_supply, every corner, architecture 8.2 step 1) trims the 0.05
 and 0.15 eV codes at the corner's own supply and fits E0 at 1.08 and 1.32 V: E0 holds within 2 % but at slow, 0.05 eV
-(2.01 %) and at fast, 0.15 eV (+5.5 % at 1.08 V, review RR1); I_OUT moves by up to 5.1 % (tt), 4.3 % (slow) and
-21.2 % (fast) over the supply, against 2 % (signoff sim supply at tt, slow, fast on 691c98d, 2026-12-24; doc/datasheet.md section 8). The three rows stand
-in signoff/pending until the levers of 8.2 step 1 are in.
+(2.01 %) and at fast, 0.15 eV (+5.5 % at 1.08 V, review RR1); I_OUT moves by up to 5.1 % (tt), 4.3 % (slow) and 21.2 %
+(fast) over the supply, against 2 % (signoff sim supply at tt, slow, fast on 691c98d, 2026-12-24; doc/datasheet.md
+section 8). The three rows stand in signoff/pending until the levers of 8.2 step 1 are in.
 
 ### Thermosensor device (RV6)
 
