@@ -11,7 +11,8 @@ not a second one. I_OUT at -20 and 70 C comes from the same sweeps at the 0.15 e
 
 Sweeps (each one operating point and its two .dc temp runs, two at a time): the two design codes, then the trim's
 secant steps (one or two a target where E0 is nearly straight in the code), then two codes at each supply end that
-is not the corner's: at tt 2 + steps + 4, at slow and fast 2 + steps + 2. The log's `sweeps` counts them."""
+is not the corner's: at tt 2 + steps + 4, at slow and fast 2 + steps + 2. The log's `sweeps` counts them: 8 at tt
+and slow, 9 at fast, 1.6 to 2.5 min a corner (signoff sim, 691c98d, 2026-12-24; design notes "Supply rows")."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
