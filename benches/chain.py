@@ -10,12 +10,14 @@ from nosh.chain import cnt_at_end, counter_state_at, pwl_from, window_periods
 from nosh import bench
 from nosh.sim import Sim, SimError
 
-# cnt is latched on the third rising edge of osc after wclk's (rtl/nosh_counter.sv: two synchroniser stages, then
-# the edge); at the slow corner's -20 C the 0.05 eV code's period is about 75 us on the drawn ring, so the run goes
-# on 0.5 ms past the second wclk edge (design notes J7).
-TSTOP = 4.7e-3
+# The window (0.5 ms, 4.8 ms] holds the specification's 100 oscillator periods at typical, 70 C, 0.05 eV (row
+# chain_tt): 92 periods in 3.7 ms at the typical design code 31 on the drawn leaves (signoff sim chain --corner tt,
+# 2026-12-24), so 4.3 ms gives about 107. cnt is latched on the third rising edge of osc after wclk's
+# (rtl/nosh_counter.sv: two synchroniser stages, then the edge); at the slow corner's -20 C the 0.05 eV code's period
+# is about 90 us on the drawn ring, so the run goes on 0.5 ms past the second wclk edge (design notes J7).
+TSTOP = 5.3e-3
 RST_AT = 0.2e-3              # rst_n rises here (20 ns edge)
-WCLK_AT = (0.5e-3, 4.2e-3)   # wclk rising edges (20 ns edges, 1 us high)
+WCLK_AT = (0.5e-3, 4.8e-3)   # wclk rising edges (20 ns edges, 1 us high)
 EDGE = 20e-9
 HIGH = 1e-6
 
@@ -44,7 +46,7 @@ def main() -> int:
             (folder / "nosh_counter_state.in").write_text(counter_state_at(log.read_text(), t0 - prev.t0) + "\n")
         return f"vwclk wclk_src 0 pwl({pwl_from(wclk, t0)})\nvrst rst_src 0 pwl({pwl_from(rst, t0)})\n"
 
-    # At the slow corner, -20 C, ngspice stops every 50..150 us: about 60 pieces for the 4.4 ms.
+    # ngspice 45 stops now and then with "timestep too small" (N1); the run goes on from there, a piece each time.
     pieces = sim.run_continued("chain", "chain_piece.sp", {}, TSTOP, first_extra=".ic v(xwatch.xcco.n1)=0\n",
                                each_piece=each_piece, max_pieces=200)
     periods, _ = window_periods(pieces, vdd / 2, vddd / 2)

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
-whole chain (RV1..RV6), the review of the released IP (RV7..RV13), the review of the drawn IP (RV16, RV17) and the
+whole chain (RV1..RV6), the review of the released IP (RV7..RV13), the review of the drawn IP (RV14..RV17) and the
 review of the plan beyond the specification (B1..B6), and the faults planted and failures met in drawing every block
 (L*, C*, J*): the failing case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
@@ -174,6 +174,25 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - Bench off_leakage: replicas of the off devices, junctions and gates on the I_OUT, I_D2 and ring nodes at their
        operating voltages (found in the simulated netlist by the nets they touch, so the extraction is read too).
      - Project row off_leakage (at most 26 pA, tt and fast at 70 C); the figure in doc/datasheet.md section 7.
+   * - RV14
+     - Benches shared runs through a cache: nosh/simcache.py copied a core sweep that one bench made (e0) into the
+       run folders of others (model, osc, startup, track) and from nosh_watch's runs into nosh_core's, so those
+       benches reported figures they did not simulate, and a row's figure hung on which bench ran first.
+     - serious
+     - The cache and its test are gone (nosh/sim.py simulates every run it is asked for); nosh_core's e0 simulates
+       its own sweeps. CI kept short by sweeps the trims need not make: every trim search starts at the code listed
+       for its corner (spice/nosh_codes.spice, nosh/codes.py) and steps out to the pair of codes that brackets the
+       target, which is the same pair from any start (design notes "CI time", J10).
+     - tests/test_trim.py (every start gives the code of the search from the range's ends, on three curves; a near
+       start takes two sweeps), tests/test_codes.py, tests/test_core_e0.py; bench e0 at fast (signoff sim, 2026-12-24):
+       the codes of the CI run of 755eed9 in 6 and 8 sweeps; CI time in doc/design-notes.md.
+   * - RV15
+     - The typical design codes sat two codes below the typical trim on the extraction (29 / 57 / 85 against
+       31 / 59 / 87), so the sigma row and the benches that take a design code ran about 3 meV off their targets.
+     - minor
+     - spice/nosh_codes.spice holds 31 / 59 / 87, from bench e0's trim at tt in the CI run of 755eed9 (named beside
+       them), and the slow and fast corners' codes of the same run as the trims' starts.
+     - Rows sigma, idd, chain and off_leakage in CI (they take the design codes); tests/test_codes.py.
    * - RV16
      - Rows model_ntot_n1, _n2 and _n4 read the same figure as model_ntot (-0.7083 % at tt each), and the datasheet
        did not say why or what they test.
@@ -321,5 +340,5 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - minor (CI time)
      - A sweep is an operating-point run, then both sweeps from that solution given whole as .nodeset
        (nosh/core_e0.py); the trim steps by the secant of its last two codes (nosh/trim.py). CI 34.2 min.
-     - tests/test_core_e0.py, tests/test_trim.py, tests/test_simcache.py; CI time in doc/design-notes.md ("CI time",
-       J9).
+     - tests/test_core_e0.py, tests/test_trim.py (tests/test_simcache.py went with the cache, RV14); CI time in
+       doc/design-notes.md ("CI time", J9).

@@ -451,9 +451,9 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   run of 2026-12-23 on a178bc1), 2.56 % with the ladder and ring from schematics (2.21 % on the schematic leaves; 2.0 %
   before the cut); the binding sigma row (4 %) holds. The drawn M1c's two narrow
   units are the cause found so far (doc/design-notes.md S1).
-- The typical design codes (spice/nosh_codes.spice: 29 / 57 / 85) were set before the cut; the trim at tt now picks
-  31 / 59 / 87 on the extracted core (design notes S2). The rows trim at each corner; benches that use the design
-  codes (idd, chain, sigma) run about two codes (about 0.0035 eV) below the targets.
+- The typical design codes (spice/nosh_codes.spice) are 31 / 59 / 87, the trim at tt on the extracted leaves (CI run
+  of 2026-12-24 on 755eed9; review RV15; 29 / 57 / 85 before, set ahead of the supply-current cut). The rows trim at
+  each corner; benches that take the design codes (idd, chain, sigma, off_leakage) run at the typical trim.
 - The analog supply row (at most 1.5 uA) counts vdda only. The logic's leakage on vddd (section 10, Liberty
   figure at typical, 25 C) adds to it, so the whole IP draws more than the analog figure at 27 C; it is reported
   beside the analog figure, as the specification asks, with no bound.

@@ -196,7 +196,7 @@ What the files' heads no longer say (each head names the file's rows; N1, N4, N6
   parasitics) at the core's DC I_OUT; n1 starts at 0 V so that the ring starts at once; the first two rising edges of
   osc are start-up; fewer than three whole periods is an error. Pieces overlap by their last step, which is dropped.
 - benches/chain_piece.sp and nosh/chain.py: rst_n rises at 0.2 ms, wclk at 0.5 and 4.2 ms (about 100 periods at 70 C,
-  typical), both from 10 kohm into 1 pF with 20 ns edges (wclk 1 us high); the window is (0.5 ms, 4.2 ms]. cnt[21:0]
+  typical; 0.5 and 4.8 ms since RV15's codes, "CI time", J10), both from 10 kohm into 1 pF with 20 ns edges (wclk 1 us high); the window is (0.5 ms, 4.2 ms]. cnt[21:0]
   is read from the bridged outputs at the end of the last piece.
 - benches/op_guess.py: the typical op (27 C, 1.2 V, no mismatch) of benches/e0_mismatch.sp; nodes a netlist lacks
   (inside an extracted leaf) are ignored by ngspice.
