@@ -5,19 +5,25 @@
 # bottom plate (Metal5) tied down to that rail, each top plate up through TopVia1 and a Metal3 riser to its node
 # n<k>; a second vss rail (p+ tie), joined to the bottom one by straps on both side edges; the NMOS band; a channel
 # of Metal2 tracks, one net a track; the PMOS band in one n-well under the vdda rail (n+ tie, top edge).
-# The matched units are hv 0.5/10 turned upright (L along y), so each row is short: the sink row
-# D 1 2 3 4 5 B 5 4 3 2 1 D (B = Mnb, k = one unit of Mns<k>) is mirrored about the bias diode, so every sink's
-# two units share Mnb's centroid and a linear gradient cancels in each 1:2 copy; the source row
-# D 1 2 3 I B 4 5 D (I = Mpi, B = Mpb, k = Mps<k>) sits above it, the input diode in its middle. D are dummies,
-# every terminal on the row's rail. Gates meet a Metal2 line across each row (nb, iin); drains rise (NMOS) or fall
-# (PMOS) to their tracks: NMOS drains take the lower tracks, PMOS drains the upper ones, so no two stubs meet.
+# The matched units are hv 1/20 (20 um^2 each, review RR4) turned upright (L along y), so each row is short: the
+# sink row D 1a 2a 3a 4a 5a B 5b 4b 3b 2b 1b D L (B = Mnb, ka and kb = the two units of sink k, each its own
+# instance) is mirrored about the bias diode, so every sink's two units share Mnb's centroid and a linear gradient
+# cancels in each 1:2 copy; the source row D 1 2 3 I B 4 5 D L (I = Mpi, B = Mpb, k = Mps<k>) sits above it, the
+# input diode in its middle. D are dummies, every terminal on the row's rail; L, beyond each row's dummy, is the
+# Schmitt restorer's current limit (Mln, Mlp: hv 1/10, about 2 I_OUT, unmatched). Gates meet a Metal2 line across
+# each row (nb, iin); drains rise (NMOS) or fall (PMOS) to their tracks: NMOS drains take the lower tracks, PMOS
+# drains the upper ones, so no two stubs meet.
 # The five switches Msw1..Msw5 stand alike beside the sinks; the Schmitt and the buffer at the output end (their
 # PMOS above the switches, their NMOS beyond them), do_osc on the right edge, iin on the left edge.
 namespace eval nosh_cco {
-    variable Y0 27.8      ;# the lowest track's centre; tracks 0.3 um wide at a 0.6 um pitch
+    variable Y0 37.8      ;# the lowest track's centre; tracks 0.3 um wide at a 0.6 um pitch
     # track of each net; nets whose spans never meet share a track (nb / sx, x1 / vdda)
     variable row {x1 0 x2 1 x3 2 x4 3 x5 4 nb 5 n1 6 n2 7 n3 8 n4 9 n5 10
-                  so 11 b1 12 do_osc 13 sy 14 vss 15 sx 5 vdda 0}
+                  so 11 b1 12 do_osc 13 sy 14 vss 15 vsn 16 vsp 17 sx 5 vdda 0}
+    variable UW 1.0       ;# matched unit: hv W/L 1/20
+    variable UL 20.0
+    variable LL 10.0      ;# the restorer's limits: hv 1/10
+    variable P 2.1        ;# unit pitch in a row: a 1 um device is 1.55 um wide with its implant
 }
 
 proc nosh_cco::ytrack {net} {
@@ -78,74 +84,87 @@ proc nosh_cco::small {inst type w l ox oy side d g s} {
 
 proc nosh_cco {} {
     variable ::nosh_cco::xs
+    variable ::nosh_cco::UW; variable ::nosh_cco::UL; variable ::nosh_cco::LL; variable ::nosh_cco::P
     set xs {}
     set W 71.0          ;# cell width: five caps at a 14 um pitch and the side straps
     set ycap 1.2        ;# caps' lower edge
     set yr1 15.2; set yr2 15.8      ;# the inner vss rail (p+ tie)
-    set cyn 21.84       ;# sink units' centre: active 16.5..27.18
-    set oyn 26.0        ;# small NMOS (switches, Schmitt, buffer), gate contact above
-    set cyp 42.84       ;# source units' centre: active 37.5..48.18
-    set oyp 38.5        ;# small PMOS, gate contact below
-    set yt1 48.9; set ytop 50.15    ;# n-well tie and vdda rail up to the top edge (NW.e1: 0.62 um of well around the tie)
+    set cyn 26.84       ;# sink units' centre: active 16.5..37.18
+    set oyn 36.0        ;# small NMOS (switches, Schmitt, buffer), gate contact above
+    set cyp 59.04       ;# source units' centre: active 48.7..69.38, 0.7 um above the last track
+    set oyp 49.7        ;# small PMOS, gate contact below
+    set yt1 70.1; set ytop 71.35    ;# n-well tie and vdda rail up to the top edge (NW.e1: 0.62 um of well around the tie)
     set vss_rail [list rail $yr1]
     set vdda_rail [list rail [expr {$yt1 + 0.3}]]
 
-    # --- the sink row: hv NMOS 0.5/10 upright (drain above, gate contact right), 1.6 um pitch
+    # --- the sink row: hv NMOS 1/20 upright (drain above, gate contact right), then the limit Mln (hv 1/10)
+    # Offsets of an upright device of width w about its origin (x) and of length l (y): S/D contacts on the centre
+    # line ox -/+ 0.095, gate contact strip at ox +/- (w/2 + 0.18), contacts' ends at l/2 + 0.06..0.32.
+    set g [expr {$UW / 2.0 + 0.18}]
     set i 0
-    foreach u {D 1 2 3 4 5 B 5 4 3 2 1 D} {
-        set ox [expr {1.5 + 1.6 * $i}]
-        if {$u eq "B"} { set name Mnb } elseif {$u eq "D"} { set name MnD$i } else { set name Mns${u}_$i }
-        nosh_cco::mos $name sg13_hv_nmos 0.5 10 90 $ox $cyn
+    foreach u {D 1a 2a 3a 4a 5a B 5b 4b 3b 2b 1b D L} {
+        set ox [expr {1.5 + $P * $i}]
+        set l $UL
+        switch -glob $u { B { set name Mnb } D { set name MnD$i } L { set name Mln; set l $LL } default { set name Mns$u } }
+        nosh_cco::mos $name sg13_hv_nmos $UW $l 90 $ox $cyn
         set xd [expr {$ox - 0.095}]                       ;# drain and source contacts' centre line
+        set yd [expr {$cyn + $l / 2.0 + 0.2}]             ;# drain contact's centre
         if {$u eq "D"} {
             # dummy: one Metal1 plate over drain, gate and source, down to the rail
-            nosh::rect metal1 [expr {$ox - 0.275}] $yr1 [expr {$ox + 0.455}] [expr {$cyn + 5.32}]
+            nosh::rect metal1 [expr {$ox - 0.095 - $UW / 2.0 + 0.07}] $yr1 [expr {$ox - 0.095 + $UW / 2.0 + 0.3}] [expr {$yd + 0.12}]
         } else {
-            nosh::path metal1 0.26 [list $xd [expr {$cyn - 5.2}] $xd $yr1]                 ;# source to vss
-            nosh::via 1 2 [expr {$ox + 0.43}] $cyn 0.15                                   ;# gate to the nb line
-            if {$u eq "B"} {
-                # the bias diode: drain joined to the gate contact above the drain, one stub to track nb
-                nosh::rect metal1 [expr {$ox - 0.275}] [expr {$cyn + 4.8}] [expr {$ox + 0.455}] [expr {$cyn + 5.5}]
-                nosh_cco::stub nb $xd [expr {$cyn + 5.2}]
-            } else {
-                nosh_cco::stub x$u $xd [expr {$cyn + 5.2}]
+            nosh::path metal1 0.26 [list $xd [expr {$cyn - $l / 2.0 - 0.2}] $xd $yr1]       ;# source to vss
+            nosh::via 1 2 [expr {$ox + $g}] $cyn 0.15                                       ;# gate to the nb line
+            switch -glob $u {
+                B {
+                    # the bias diode: drain joined to the gate contact above the drain, one stub to track nb
+                    nosh::rect metal1 [expr {$ox - 0.095 - $UW / 2.0 + 0.07}] [expr {$yd - 0.4}] \
+                        [expr {$ox - 0.095 + $UW / 2.0 + 0.3}] [expr {$yd + 0.3}]
+                    nosh_cco::stub nb $xd $yd
+                }
+                L { nosh_cco::stub vsn $xd $yd }
+                default { nosh_cco::stub x[string index $u 0] $xd $yd }
             }
         }
         incr i
     }
-    nosh::rect metal2 [expr {1.5 + 1.6 - 0.15 + 0.43}] [expr {$cyn - 0.15}] [expr {1.5 + 1.6 * 11 + 0.58}] [expr {$cyn + 0.15}]
+    nosh::rect metal2 [expr {1.5 + $P + $g - 0.15}] [expr {$cyn - 0.15}] [expr {1.5 + $P * 13 + $g + 0.15}] [expr {$cyn + 0.15}]
 
-    # --- the source row: hv PMOS 0.5/10 upright (drain below, gate contact left)
+    # --- the source row: hv PMOS 1/20 upright (drain below, gate contact left), then the limit Mlp (hv 1/10)
     set j 0
-    foreach u {D 1 2 3 I B 4 5 D} {
-        set ox [expr {4.7 + 1.6 * $j}]
-        switch $u { I { set name Mpi } B { set name Mpb } D { set name MpD$j } default { set name Mps$u } }
-        nosh_cco::mos $name sg13_hv_pmos 0.5 10 270 $ox $cyp
+    foreach u {D 1 2 3 I B 4 5 D L} {
+        set ox [expr {4.7 + $P * $j}]
+        set l $UL
+        switch $u { I { set name Mpi } B { set name Mpb } D { set name MpD$j } L { set name Mlp; set l $LL } default { set name Mps$u } }
+        nosh_cco::mos $name sg13_hv_pmos $UW $l 270 $ox $cyp
         set xd [expr {$ox + 0.095}]
+        set yd [expr {$cyp - $l / 2.0 - 0.2}]
+        set x1 [expr {$ox + 0.095 - $UW / 2.0 - 0.3}]; set x2 [expr {$ox + 0.095 + $UW / 2.0 - 0.07}]
         if {$u eq "D"} {
-            nosh::rect metal1 [expr {$ox - 0.455}] [expr {$cyp - 5.32}] [expr {$ox + 0.275}] $yt1
+            nosh::rect metal1 $x1 [expr {$yd - 0.12}] $x2 $yt1
         } else {
-            nosh::path metal1 0.26 [list $xd [expr {$cyp + 5.2}] $xd $yt1]               ;# source to vdda
-            nosh::via 1 2 [expr {$ox - 0.43}] $cyp 0.15                                   ;# gate to the iin line
+            nosh::path metal1 0.26 [list $xd [expr {$cyp + $l / 2.0 + 0.2}] $xd $yt1]       ;# source to vdda
+            nosh::via 1 2 [expr {$ox - $g}] $cyp 0.15                                       ;# gate to the iin line
             switch $u {
-                I { nosh::rect metal1 [expr {$ox - 0.455}] [expr {$cyp - 5.5}] [expr {$ox + 0.275}] [expr {$cyp - 4.8}] }
-                B { nosh_cco::stub nb $xd [expr {$cyp - 5.2}] }
-                default { nosh_cco::stub n$u $xd [expr {$cyp - 5.2}] }
+                I { nosh::rect metal1 $x1 [expr {$yd - 0.3}] $x2 [expr {$yd + 0.4}] }
+                B { nosh_cco::stub nb $xd $yd }
+                L { nosh_cco::stub vsp $xd $yd }
+                default { nosh_cco::stub n$u $xd $yd }
             }
         }
         incr j
     }
-    nosh::rect metal2 0 [expr {$cyp - 0.15}] [expr {4.7 + 1.6 * 7 - 0.28}] [expr {$cyp + 0.15}]
+    nosh::rect metal2 0 [expr {$cyp - 0.15}] [expr {4.7 + $P * 9 - $g + 0.15}] [expr {$cyp + 0.15}]
 
     # --- the switches, alike: hv NMOS 0.5/1, drain n<k>, gate n<k-1>, source x<k>
     for {set k 1} {$k <= 5} {incr k} {
-        set ox [expr {23.5 + 2.4 * ($k - 1)}]
+        set ox [expr {32.0 + 2.4 * ($k - 1)}]
         nosh_cco::small Msw$k sg13_hv_nmos 0.5 1 $ox $oyn 1 n$k n[expr {($k + 3) % 5 + 1}] x$k
     }
 
     # --- Schmitt and buffer PMOS above the switches, gate contact below
-    set x 23.0
-    foreach {inst w l d g s} [list Sp1 0.3 4 sy n5 $vdda_rail  Sp2 0.3 4 so n5 sy  Sp3 0.3 1 vss so sy \
+    set x 27.0
+    foreach {inst w l d g s} [list Sp1 0.3 4 sy n5 vsp  Sp2 0.3 4 so n5 sy  Sp3 0.3 1 vss so sy \
                                    Bp1 0.6 1 b1 so $vdda_rail  Bp2 1 0.5 do_osc b1 $vdda_rail] {
         set ox [expr {$x + $l / 2.0 + 0.34}]
         nosh_cco::small $inst sg13_hv_pmos $w $l $ox $oyp -1 $d $g $s
@@ -153,8 +172,8 @@ proc nosh_cco {} {
         set x [expr {$ox + $l / 2.0 + 0.34 + 1.2}]
     }
     # --- Schmitt and buffer NMOS beyond the switches, gate contact above
-    set x 42.0
-    foreach {inst w l d g s} [list Sn1 0.3 4 sx n5 $vss_rail  Sn2 0.3 4 so n5 sx  Sn3 0.3 1 vdda so sx \
+    set x 44.0
+    foreach {inst w l d g s} [list Sn1 0.3 4 sx n5 vsn  Sn2 0.3 4 so n5 sx  Sn3 0.3 1 vdda so sx \
                                    Bn1 0.3 1 b1 so $vss_rail  Bn2 0.5 0.5 do_osc b1 $vss_rail] {
         set ox [expr {$x + $l / 2.0 + 0.34}]
         nosh_cco::small $inst sg13_hv_nmos $w $l $ox $oyn 1 $d $g $s
@@ -194,9 +213,18 @@ proc nosh_cco {} {
     nosh::rect hvpsd 0.3 $yr1 [expr {$W - 0.3}] $yr2
     nosh::rect hvpsc 0.42 [expr {$yr1 + 0.12}] [expr {$W - 0.42}] [expr {$yr2 - 0.12}]
     foreach xa [list 0 [expr {$W - 0.6}]] { nosh::rect metal1 $xa 0 [expr {$xa + 0.6}] $yr2 }   ;# side straps
-    nosh::rect nwell 0 [expr {$cyp - 5.34 - 0.62}] $W $ytop
+    nosh::rect nwell 0 [expr {$cyp - $UL / 2.0 - 0.34 - 0.62}] $W $ytop
     nosh::rect hvnsd 0.7 $yt1 [expr {$W - 0.7}] [expr {$yt1 + 0.6}]
     nosh::rect hvnsc 0.82 [expr {$yt1 + 0.12}] [expr {$W - 0.82}] [expr {$yt1 + 0.48}]
+    # more well ties (LU.a: P+ active within 20 um of a tie; the rail's tie is 21.4 um above the units' lower ends):
+    # upright strips at both ends of the source row, 0.72 um clear of its actives, and a strip along the top of the
+    # small PMOS, each tied to the vdda rail in Metal1
+    set ywb [expr {$cyp - $UL / 2.0 - 0.34}]              ;# the well's lower edge + 0.62
+    foreach {xa xb ya yb} [list 2.7 3.3 $ywb $yt1  24.95 25.55 $ywb $yt1  24.95 47.0 50.9 51.5] {
+        nosh::rect hvnsd $xa $ya $xb $yb
+        nosh::rect hvnsc [expr {$xa + 0.12}] [expr {$ya + 0.12}] [expr {$xb - 0.12}] [expr {$yb - 0.12}]
+        nosh::rect metal1 $xa $ya $xb $yb
+    }
 
     # --- the tracks, each from its first to its last connection; do_osc on to the right edge
     dict lappend xs do_osc [expr {$W - 0.15}]

@@ -10,19 +10,19 @@ T {switch carries I_OUT, so a period is 5 C_L vdda / I_OUT whatever the threshol
 T {buffer. hv MOS throughout: thick oxide, no gate tunnelling current on the high-impedance restorer nodes.} 0 -1310 0 0 0.35 0.35 {}
 T {Supply: vdda 1.08..1.32 V. Branch currents: Mpi, the diode at iin, carries I_OUT (0.1..40 nA), which the} 0 -1270 0 0 0.35 0.35 {layer=4}
 T {divider sinks; Mpb and Mnb carry I_OUT; in each stage the source Mps gives I_OUT and the sink Mns takes 2 I_OUT;} 0 -1240 0 0 0.35 0.35 {layer=4}
-T {the Schmitt restorer and the buffer draw current only on edges.} 0 -1210 0 0 0.35 0.35 {layer=4}
+T {the Schmitt restorer draws at most 2 I_OUT a side while n5 crosses its thresholds (Mlp, Mln), the buffer only on edges.} 0 -1210 0 0 0.35 0.35 {layer=4}
 T {Region: Mpi, Mpb, Mnb and the sources Mps in weak to moderate inversion, saturated; the sinks Mns saturated} 0 -1180 0 0 0.35 0.35 {layer=4}
 T {while they discharge C_L; the switches Msw, the Schmitt restorer and the buffer switch.} 0 -1150 0 0 0.35 0.35 {layer=4}
-T {Matching: Mpi, Mpb and Mps1..Mps5; Mnb with Mns1..Mns5 (1:2, m = 2 of the same 0.5/10 unit: a 1/10 device carries about 1.5x two 0.5/10 in weak inversion, N5); the five stages alike (Msw1..Msw5, Cl1..Cl5).} 0 -1120 0 0 0.35 0.35 {layer=4}
+T {Matching: Mpi, Mpb and Mps1..Mps5; Mnb with the sink units Mns1a, Mns1b .. Mns5a, Mns5b (1:2, two separate instances of the unit: copies made with m share one mismatch draw; a unit twice as wide carries about 1.5x two units in weak inversion, N5); the five stages alike (Msw1..Msw5, Cl1..Cl5).} 0 -1120 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1080 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1010 0 0 0.3 0.3 {layer=8}
-T {I_OUT input diode and the NMOS sink bias: hv 0.5/10 (W/L 1/20, small gate load for start-up at 0.15 nA)} 420 -990 0 0 0.3 0.3 {layer=8}
-T {stage 1: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 1340 -990 0 0 0.3 0.3 {layer=8}
-T {stage 2: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 -612 0 0 0.3 0.3 {layer=8}
-T {stage 3: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 -234 0 0 0.3 0.3 {layer=8}
-T {stage 4: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
-T {stage 5: source I_OUT (hv PMOS 0.5/10), switch hv NMOS 0.5/1, sink 2 I_OUT (2 x hv NMOS 0.5/10, the unit of Mnb), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
-T {Schmitt restorer on n5: hv, long channel to bound the crowbar while n5 ramps slowly} 420 900 0 0 0.3 0.3 {layer=8}
+T {I_OUT input diode and the NMOS sink bias: hv 1/20, the matched unit (W/L 1/20 as before; 20 um^2: 7.0 / 4.5 mV um -> 1.6 / 1.0 mV, review RR4; iin carries 7 unit gates and Mlp, 150 um^2, within the start-up budget: rows startup, startup_10us)} 420 -990 0 0 0.3 0.3 {layer=8}
+T {stage 1: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns1a + Mns1b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 1340 -990 0 0 0.3 0.3 {layer=8}
+T {stage 2: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns2a + Mns2b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 -612 0 0 0.3 0.3 {layer=8}
+T {stage 3: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns3a + Mns3b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 -234 0 0 0.3 0.3 {layer=8}
+T {stage 4: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns4a + Mns4b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
+T {stage 5: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns5a + Mns5b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
+T {Schmitt restorer on n5: hv, long channel; its crowbar bounded by Mlp (hv PMOS 1/10, gate iin) above and Mln (hv NMOS 1/10, gate nb) below, each twice the unit's W/L: about 2 I_OUT, so it scales with the ring's current (review RR2); unmatched} 420 900 0 0 0.3 0.3 {layer=8}
 T {buffer: hv 0.3/1 and 0.6/1 (long channel, small crowbar on the Schmitt's edge, no thin-oxide gate leak on so), then hv drive 0.5/0.5, 1/0.5} 420 1278 0 0 0.3 0.3 {layer=8}
 N 460 -850 500 -850 {lab=iin}
 N 540 -910 540 -880 {lab=vdda}
@@ -108,7 +108,7 @@ N 1400 600 1400 630 {lab=n5}
 N 1400 690 1400 720 {lab=vss}
 N 450 1040 490 1040 {lab=n5}
 N 530 980 530 1010 {lab=sx}
-N 530 1070 530 1100 {lab=vss}
+N 530 1070 530 1100 {lab=vsn}
 N 530 1040 610 1040 {lab=vss}
 N 720 1040 760 1040 {lab=n5}
 N 800 980 800 1010 {lab=so}
@@ -119,7 +119,7 @@ N 1070 980 1070 1010 {lab=vdda}
 N 1070 1070 1070 1100 {lab=sx}
 N 1070 1040 1150 1040 {lab=vss}
 N 1260 1040 1300 1040 {lab=n5}
-N 1340 980 1340 1010 {lab=vdda}
+N 1340 980 1340 1010 {lab=vsp}
 N 1340 1070 1340 1100 {lab=sy}
 N 1340 1040 1420 1040 {lab=vdda}
 N 1540 1040 1580 1040 {lab=n5}
@@ -151,14 +151,14 @@ C {devices/iopin.sym} 100 -910 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 100 -870 0 0 {name=p3 lab=iin}
 C {devices/opin.sym} 100 -830 0 0 {name=p4 lab=do_osc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -850 0 0 {name=Mpi
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -167,14 +167,14 @@ C {devices/lab_pin.sym} 540 -910 0 1 {name=l6 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 540 -790 0 1 {name=l7 sig_type=std_logic lab=iin}
 C {devices/lab_pin.sym} 620 -850 0 1 {name=l8 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 810 -850 0 0 {name=Mpb
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -183,14 +183,14 @@ C {devices/lab_pin.sym} 830 -910 0 1 {name=l10 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 830 -790 0 1 {name=l11 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 910 -850 0 1 {name=l12 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1090 -850 0 0 {name=Mnb
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -199,14 +199,14 @@ C {devices/lab_pin.sym} 1110 -910 0 1 {name=l14 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1110 -790 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1190 -850 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -850 0 0 {name=Mps1
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -230,15 +230,27 @@ C {devices/lab_pin.sym} 1660 -850 0 0 {name=l21 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 1740 -910 0 1 {name=l22 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1740 -790 0 1 {name=l23 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1820 -850 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1990 -850 0 0 {name=Mns1
-w=0.5u
-l=10u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1990 -850 0 0 {name=Mns1a
+w=1u
+l=20u
 ng=1
-m=2
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1990 -700 0 0 {name=Mns1b
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -255,14 +267,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -910 0 1 {name=l29 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2320 -790 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -470 0 0 {name=Mps2
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -286,15 +298,27 @@ C {devices/lab_pin.sym} 740 -470 0 0 {name=l35 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l36 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=l37 sig_type=std_logic lab=x2}
 C {devices/lab_pin.sym} 900 -470 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -470 0 0 {name=Mns2
-w=0.5u
-l=10u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -470 0 0 {name=Mns2a
+w=1u
+l=20u
 ng=1
-m=2
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -320 0 0 {name=Mns2b
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -311,14 +335,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -530 0 1 {name=l43 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1400 -410 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 -100 0 0 {name=Mps3
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -342,15 +366,27 @@ C {devices/lab_pin.sym} 740 -100 0 0 {name=l49 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 820 -160 0 1 {name=l50 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 820 -40 0 1 {name=l51 sig_type=std_logic lab=x3}
 C {devices/lab_pin.sym} 900 -100 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -100 0 0 {name=Mns3
-w=0.5u
-l=10u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 -100 0 0 {name=Mns3a
+w=1u
+l=20u
 ng=1
-m=2
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 50 0 0 {name=Mns3b
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -367,14 +403,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -160 0 1 {name=l57 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 1400 -40 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 280 0 0 {name=Mps4
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -398,15 +434,27 @@ C {devices/lab_pin.sym} 740 280 0 0 {name=l63 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 820 220 0 1 {name=l64 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 820 340 0 1 {name=l65 sig_type=std_logic lab=x4}
 C {devices/lab_pin.sym} 900 280 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1070 280 0 0 {name=Mns4
-w=0.5u
-l=10u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 280 0 0 {name=Mns4a
+w=1u
+l=20u
 ng=1
-m=2
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 430 0 0 {name=Mns4b
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -423,14 +471,14 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1400 220 0 1 {name=l71 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1400 340 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 660 0 0 {name=Mps5
-w=0.5u
-l=10u
+w=1u
+l=20u
 ng=1
 m=1
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -454,15 +502,27 @@ C {devices/lab_pin.sym} 740 660 0 0 {name=l77 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l78 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 820 720 0 1 {name=l79 sig_type=std_logic lab=x5}
 C {devices/lab_pin.sym} 900 660 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1070 660 0 0 {name=Mns5
-w=0.5u
-l=10u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 660 0 0 {name=Mns5a
+w=1u
+l=20u
 ng=1
-m=2
-as=0.17p
-ad=0.17p
-ps=1.68u
-pd=1.68u
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1070 810 0 0 {name=Mns5b
+w=1u
+l=20u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_hv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -492,7 +552,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 450 1040 0 0 {name=l87 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 530 980 0 1 {name=l88 sig_type=std_logic lab=sx}
-C {devices/lab_pin.sym} 530 1100 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 530 1100 0 1 {name=l89 sig_type=std_logic lab=vsn}
 C {devices/lab_pin.sym} 610 1040 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1040 0 0 {name=Sn2
 w=0.3u
@@ -539,7 +599,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1260 1040 0 0 {name=l99 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1340 980 0 1 {name=l100 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1340 980 0 1 {name=l100 sig_type=std_logic lab=vsp}
 C {devices/lab_pin.sym} 1340 1100 0 1 {name=l101 sig_type=std_logic lab=sy}
 C {devices/lab_pin.sym} 1420 1040 0 1 {name=l102 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1040 0 0 {name=Sp2
@@ -638,3 +698,83 @@ C {devices/lab_pin.sym} 1270 1420 0 0 {name=l123 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1350 1360 0 1 {name=l124 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1350 1480 0 1 {name=l125 sig_type=std_logic lab=do_osc}
 C {devices/lab_pin.sym} 1430 1420 0 1 {name=l126 sig_type=std_logic lab=vdda}
+N 1930 -700 1970 -700 {lab=nb}
+N 2010 -760 2010 -730 {lab=x1}
+N 2010 -670 2010 -640 {lab=vss}
+N 2010 -700 2090 -700 {lab=vss}
+C {devices/lab_pin.sym} 1930 -700 0 0 {name=lnb1 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2010 -760 0 1 {name=lnd1 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 2010 -640 0 1 {name=lns1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2090 -700 0 1 {name=lnk1 sig_type=std_logic lab=vss}
+N 1010 -320 1050 -320 {lab=nb}
+N 1090 -380 1090 -350 {lab=x2}
+N 1090 -290 1090 -260 {lab=vss}
+N 1090 -320 1170 -320 {lab=vss}
+C {devices/lab_pin.sym} 1010 -320 0 0 {name=lnb2 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1090 -380 0 1 {name=lnd2 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 1090 -260 0 1 {name=lns2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1170 -320 0 1 {name=lnk2 sig_type=std_logic lab=vss}
+N 1010 50 1050 50 {lab=nb}
+N 1090 -10 1090 20 {lab=x3}
+N 1090 80 1090 110 {lab=vss}
+N 1090 50 1170 50 {lab=vss}
+C {devices/lab_pin.sym} 1010 50 0 0 {name=lnb3 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1090 -10 0 1 {name=lnd3 sig_type=std_logic lab=x3}
+C {devices/lab_pin.sym} 1090 110 0 1 {name=lns3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1170 50 0 1 {name=lnk3 sig_type=std_logic lab=vss}
+N 1010 430 1050 430 {lab=nb}
+N 1090 370 1090 400 {lab=x4}
+N 1090 460 1090 490 {lab=vss}
+N 1090 430 1170 430 {lab=vss}
+C {devices/lab_pin.sym} 1010 430 0 0 {name=lnb4 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1090 370 0 1 {name=lnd4 sig_type=std_logic lab=x4}
+C {devices/lab_pin.sym} 1090 490 0 1 {name=lns4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1170 430 0 1 {name=lnk4 sig_type=std_logic lab=vss}
+N 1010 810 1050 810 {lab=nb}
+N 1090 750 1090 780 {lab=x5}
+N 1090 840 1090 870 {lab=vss}
+N 1090 810 1170 810 {lab=vss}
+C {devices/lab_pin.sym} 1010 810 0 0 {name=lnb5 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1090 750 0 1 {name=lnd5 sig_type=std_logic lab=x5}
+C {devices/lab_pin.sym} 1090 870 0 1 {name=lns5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1170 810 0 1 {name=lnk5 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 1040 0 0 {name=Mlp
+w=1u
+l=10u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2120 1040 2160 1040 {lab=iin}
+N 2200 980 2200 1010 {lab=vdda}
+N 2200 1070 2200 1100 {lab=vsp}
+N 2200 1040 2280 1040 {lab=vdda}
+C {devices/lab_pin.sym} 2120 1040 0 0 {name=lMlpg sig_type=std_logic lab=iin}
+C {devices/lab_pin.sym} 2200 980 0 1 {name=lMlpd sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2200 1100 0 1 {name=lMlps sig_type=std_logic lab=vsp}
+C {devices/lab_pin.sym} 2280 1040 0 1 {name=lMlpb sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2460 1040 0 0 {name=Mln
+w=1u
+l=10u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2400 1040 2440 1040 {lab=nb}
+N 2480 980 2480 1010 {lab=vsn}
+N 2480 1070 2480 1100 {lab=vss}
+N 2480 1040 2560 1040 {lab=vss}
+C {devices/lab_pin.sym} 2400 1040 0 0 {name=lMlng sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2480 980 0 1 {name=lMlnd sig_type=std_logic lab=vsn}
+C {devices/lab_pin.sym} 2480 1100 0 1 {name=lMlns sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2560 1040 0 1 {name=lMlnb sig_type=std_logic lab=vss}
