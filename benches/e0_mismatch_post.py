@@ -1,16 +1,24 @@
 # ----------------------------------------------------------------------------
 # benches/e0_mismatch_post.py: E0 of one mismatch sample from three temperatures
 # ----------------------------------------------------------------------------
-"""Fails unless the log's sweep points are at -20, 27 and 70 C."""
+"""Fails unless the log's sweep points are at -20, 27 and 70 C.
+
+e0_ev (rows sigma, sigma_stretch): E0 fitted from ln I_OUT. e0_f_ev (row sigma_f): E0 fitted from ln f, f from the
+ring's DC source and sink currents of the same sample at the same points (nosh/ring_dc.py), V_T = vdda / 2;
+f_27_hz is that f at 27 C with C_L 0.22 pF, the schematic's cap alone (no wire), for scale only."""
 
 import os
 from pathlib import Path
 
 from nosh import bench
 from nosh.arrhenius import fit_e0
+from nosh.ring_dc import e0_from_ring, ring_frequency
 from nosh.spiceout import read_figures, require
 
 FIT_TEMPS = (-20.0, 27.0, 70.0)
+TAGS = ("m20", "27", "70")
+STAGES = 5
+C_L = 0.22e-12
 
 
 def main() -> int:
@@ -21,6 +29,12 @@ def main() -> int:
         raise ValueError(f"the sweep points read are at {temps} C, not {FIT_TEMPS} C")
     i = require(figs, ("iout_m20", "iout_27", "iout_70"))
     print(f"e0_ev = {fit_e0(FIT_TEMPS, i).e0_ev:.6f}")
+    (vdda,) = require(figs, ("vdda",))
+    src = [require(figs, tuple(f"isrc{k}_{t}" for k in range(1, STAGES + 1))) for t in TAGS]
+    snk = [require(figs, tuple(f"isnk{k}_{t}" for k in range(1, STAGES + 1))) for t in TAGS]
+    fit = e0_from_ring(FIT_TEMPS, src, snk, C_L, vdda, vdda / 2)
+    print(f"f_27_hz = {ring_frequency(C_L, vdda, vdda / 2, src[1], snk[1]):.4f}")
+    print(f"e0_f_ev = {fit.e0_ev:.6f}")
     return 0
 
 

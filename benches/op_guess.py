@@ -34,9 +34,12 @@ def main() -> int:
             raise SimError(f"{f} is missing (make netlist)")
         parts.append(f.read_text())
     netlist.write_text("\n".join(parts))
-    # The bench's own deck, without its nodeset include and with an operating point in place of its sweeps.
+    # The bench's own deck, without its nodeset include and with an operating point in place of its sweeps; without
+    # its holds on the ring's nodes too (V<n|x><k> xcco.<node>), so that the guess for the benches whose ring runs
+    # free is the free ring's point.
     src = (ROOT / "benches" / "e0_mismatch.sp").read_text()
-    body = "\n".join(ln for ln in src[:src.index(".control")].splitlines() if "opguess" not in ln)
+    body = "\n".join(ln for ln in src[:src.index(".control")].splitlines()
+                     if "opguess" not in ln and not re.match(r"V[nx]\d+ xcco\.", ln))
     deck = OUT / "op_guess_deck.sp"
     deck.write_text(body + "\n.control\nset num_threads=1\nop\nwrite $RUNDIR/op.raw all\n.endc\n.end\n")
     sim = Sim(header, netlist, OUT, dict(os.environ))
