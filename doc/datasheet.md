@@ -299,7 +299,7 @@ figures above.
 
 Every analog block is drawn in Magic (layout/), DRC clean on the kit's KLayout deck, LVS matched and extracted
 (capacitance only) by signoff (the CI run named in section 7); sizes from the GDS of `make layout`, areas from signoff
-(2026-12-23):
+(2026-12-23; nosh_cco and nosh_analog 2026-12-24, after the ring's units went to 20 um^2):
 
 | cell | size | area | drawn as |
 |---|---|---|---|
@@ -307,10 +307,10 @@ Every analog block is drawn in Magic (layout/), DRC clean on the kit's KLayout d
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8) common centroid in a ring of dummies; M7 and Cc beside |
 | nosh_ladder | 265.6 x 50.8 um | 13,511 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them |
-| nosh_cco | 71.0 x 50.15 um | 3,561 um^2 | five stages alike, caps in one row; sink and source rows mirrored about their diodes |
-| nosh_analog | 339.6 x 105.15 um | 35,722 um^2 | the five leaves joined by explicit wires, pins on its edge |
+| nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source rows (hv 1/20 units) mirrored about their diodes, the restorer's limits at the rows' ends |
+| nosh_analog | 339.6 x 126.35 um | 42,922 um^2 | the five leaves joined by explicit wires, pins on its edge |
 
-The analog part as one cell, nosh_analog: outline (0, 0) to (339.6, 105.15) um. Pins:
+The analog part as one cell, nosh_analog: outline (0, 0) to (339.6, 126.35) um. Pins:
 
 | pin | layer | edge | place (um) |
 |---|---|---|---|
