@@ -3,7 +3,8 @@ Design review table
 
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
 whole chain (RV1..RV6), the review of the released IP (RV7..RV13) and the review of the plan beyond the
-specification (B1..B6), and the faults planted and failures met in drawing every block (L*, C*, J*): the failing
+specification (B1..B6), the review of the count over the supply (RR1..RR4; those taken up so far), and the faults
+planted and failures met in drawing every block (L*, C*, J*): the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
 signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
@@ -302,3 +303,34 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        (nosh/core_e0.py); the trim steps by the secant of its last two codes (nosh/trim.py). CI 34.2 min.
      - tests/test_core_e0.py, tests/test_trim.py, tests/test_simcache.py; CI time in doc/design-notes.md ("CI time",
        J9).
+   * - RR2
+     - The Schmitt restorer's crowbar does not scale with the ring's current (charge per edge as C_L / I, edges as
+       I / C_L): 15..22 nA estimated whatever I_OUT, room the reference ring of architecture 8.2 step 2 needs in
+       idd_budget.
+     - serious
+     - Mlp (hv PMOS 1/10, gate iin) above the Schmitt's PMOS and Mln (hv NMOS 1/10, gate nb) below its NMOS, copies
+       of the ring's bias at about 2 I_OUT, bound every crowbar path. idd 1.015 / 0.962 / 1.089 uA before, 0.966 /
+       0.919 / 1.032 uA after (tt / slow / fast, 27 C, 1.2 V, 2026-12-24).
+     - Rows idd and idd_budget at every corner; ring_drift, osc_f_cold, track_*, chain (design notes "Ring mismatch
+       and restorer").
+   * - RR4
+     - The ring's matched units (hv 0.5/10, 5 um^2) are weak-inversion mirrors whose error goes as 1/T and reads as
+       an E0 shift; no row measured E0 from f over mismatch: sigma / mean 0.0405 at 0.15 eV, tt (the new bench on
+       the old ring, 2026-12-24), over the 4 % of row sigma.
+     - serious
+     - Units hv 1/20 (20 um^2, same W/L), each sink unit its own instance; the mismatch bench reads each sample's
+       ring source and sink currents at DC at -20, 27, 70 C and fits E0 from the ring's period (nosh/ring_dc.py):
+       0.0295 (the ring's own part 2.29 meV, 4.95 before). Start-up on iin (150 um^2 of gate) holds.
+     - Project row sigma_f (signoff/nosh_watch.toml, 50 samples at tt); rows startup, startup_10us at slow;
+       tests/test_ring_dc.py, tests/test_e0_mismatch_post.py.
+   * - C3
+     - DRC LU.a on the redrawn ring (14 places): the 20 um source units' lower ends and the small PMOS lay 21.4 um
+       from the n-well tie under the vdda rail (at most 20 um).
+     - minor (layout)
+     - Upright n+ tie strips at both ends of the source row and one along the small PMOS, tied to the rail.
+     - signoff run signoff/nosh_cco.toml --only drc,lvs; nosh_analog's drc in CI.
+   * - C4
+     - DRC M1.b on the redrawn ring (3 places): Mln's drain stub 0.1 um from Sp1's gate stub.
+     - minor (layout)
+     - The Schmitt and buffer PMOS placed 1 um further right.
+     - signoff run signoff/nosh_cco.toml --only drc,lvs.

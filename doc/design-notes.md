@@ -794,3 +794,82 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
   drawn_leaves_in_ip and wire_loads, until J7 put the drawn state back (e67facd's) with its two fixes. Analog rows of that run: tt +1.54 /
   -0.08 / +0.43 % (codes 31 / 59 / 88), fast -0.91 / -0.36 / -1.32 % (34 / 67 / 102), f_cold 150.6 Hz (tt),
   90.8 Hz (fast); nosh_watch e0 at tt on the drawn leaves: -0.11 / -0.05 / -0.29 %, as before.
+
+## Ring mismatch and restorer (architecture 8.2, step 1)
+Reviews RR4 (the ring's weak-inversion copies add to E0's mismatch) and RR2 (the Schmitt restorer's crowbar does not
+scale with the current). Runs of 2026-12-24 on this state, every leaf drawn and extracted unless said otherwise.
+- Sizes (xschem/nosh_cco.sch, the reasons beside the devices):
+  - Matched units Mpi, Mpb, Mps1..Mps5, Mnb and the sinks: hv 1/20 (20 um^2), the same W/L 1/20 as the 0.5/10 unit
+    before, so the currents and the sinks' 1:2 stay; the kit's mismatch model (7.0 / 4.5 mV um, hv NMOS / PMOS)
+    gives 1.6 / 1.0 mV a unit against 3.1 / 2.0 mV. Each sink is two separate instances (Mns<k>a, Mns<k>b), since
+    copies made with m share one draw.
+  - The restorer's limits: Mlp (hv PMOS 1/10, gate iin) between vdda and Sp1's source, Mln (hv NMOS 1/10, gate nb)
+    between Sn1's source and vss. W/L twice the unit's, the same width (the narrow-width effect alike), so each
+    carries at most about 2 I_OUT; every crowbar path of the six-device Schmitt runs through one of them (Sn3's from
+    vdda through Sn1, Sp3's to vss through Sp1). Unmatched: a different length is no concern. L = 10 um keeps iin's
+    extra gate area at 10 um^2.
+  - Start-up budget on iin: seven unit gates and Mlp's, 150 um^2 of hv PMOS gate (35 um^2 before). Rows startup and
+    startup_10us at slow (bench startup, code 80): I_OUT 0.24162 nA at 5 ms against 0.24164 nA settled (-0.009 %)
+    and 0.001 % after a 10 us ramp (signoff sim signoff/nosh_watch.toml startup --corner slow; startup_10us). The
+    time to 90 % was not measured apart (the bench prints the 5 ms figure only).
+- Layout (layout/nosh_cco.tcl): the rows as before with 20 um units at a 2.1 um pitch: sink row
+  D 1a 2a 3a 4a 5a B 5b 4b 3b 2b 1b D then Mln, source row D 1 2 3 I B 4 5 D then Mlp; two more Metal2 tracks (vsn,
+  vsp); the switches, Schmitt and buffer shifted right. 71.0 x 71.35 um, 5,066 um^2 (3,561 before). nosh_analog
+  keeps the ring at (103, 55): nothing else moved; its outline is now 339.6 x 126.35 um (42,922 um^2). signoff run
+  signoff/nosh_cco.toml --only drc,lvs and signoff run signoff/nosh_analog.toml --only drc,lvs: DRC and LVS clean.
+  make wirecap: iout 9.8 fF (8.7 before; the ring's iin 21.2 um higher), do_osc 1.9 fF (1.2), d5 11.0 fF (10.9,
+  left at 10.9), the others as before; spice/ updated for iout and do_osc. The planted fault
+  tests/faults/cco_cap_wrong_node.patch re-made on the new file: git apply --check passes; on a patched copy, check
+  lvs of signoff/nosh_cco.toml fails (cap_cmim: 4 in the layout, 5 in the schematic).
+- Mismatch bench (benches/e0_mismatch.sp, e0_mismatch_post.py, nosh/ring_dc.py; project row sigma_f): in the same two
+  DC sweeps as I_OUT, each stage's n<k> and x<k> are held at 0.2 V by the bench (xcco.n<k>, xcco.x<k>), so the switch
+  carries nothing and the holds read the source Mps<k> and the sink pair. 0.2 V is x<k>'s mean while stage k
+  discharges (a transient of the drawn ring at tt, 1 nA, by hand: 0.21 V); the sources see their whole swing, and
+  at L = 20 um the drain voltage moves every copy alike. The ring's period:
+  T = sum_k C_L (V_T / I_ch,k + (vdda - V_T) / I_dis,k), I_ch,k = I_src,k, I_dis,k = I_snk,k - I_src,k (the source
+  stays on while the stage discharges), V_T = vdda / 2; with every I_ch = I_dis = I_OUT it is 5 C_L vdda / I_OUT.
+  E0 from ln f at -20, 27, 70 C per sample (e0_f_ev). benches/op_guess.py drops the holds, so the guess of the
+  benches whose ring runs free is unchanged.
+- Figures (signoff sim signoff/nosh_watch.toml e0_mismatch --corner tt -j 1, 50 samples; "before" is the same bench
+  on a copy of feb1c21's ring, 2026-12-24):
+| figure | before (hv 0.5/10) | after (hv 1/20) |
+|---|---|---|
+| sigma_f: sigma / mean of E0 from f (row, at most 0.04) | 0.04053 (missed) | 0.02945 |
+| sigma: sigma / mean of E0 from I_OUT (locked row) | 0.02521 | 0.02525 |
+| mean E0 from f / from I_OUT | 0.1523 / 0.1492 eV | 0.1495 / 0.1492 eV |
+| sigma of (E0 from f - E0 from I_OUT), the ring's own part | 4.95 meV | 2.29 meV |
+  The ring's own part halves with four times the area, as the 1/sqrt(area) of the mismatch model says; the
+  architecture's estimate of 4 meV for the old units is met (4.95 measured). Row sigma moves only by the samples'
+  draws (the netlist gained instances, so each seed's sequence of draws changed).
+- Supply current (signoff sim signoff/nosh_watch.toml idd --corner X, 27 C, 1.2 V, code 31; rows idd and
+  idd_budget). "Before" twice: the README's figures (CI run of 755eed9) and the same bench on a copy of feb1c21's ring,
+  run beside this one (2026-12-24), which is the fair comparison:
+| corner | README (755eed9) | feb1c21's ring | this ring | saved against feb1c21's ring |
+|---|---|---|---|---|
+| tt | 1.015 uA | 0.98197 uA | 0.96619 uA | 15.8 nA |
+| slow | 0.9618 uA | 0.93129 uA | 0.91914 uA | 12.2 nA |
+| fast | 1.089 uA | 1.05236 uA | 1.03184 uA | 20.5 nA |
+  The saving is RR2's estimate (about 15 nA at tt). On the schematics (signoff sim ... idd --corner tt --schematic):
+  feb1c21's ring 0.95988 uA, this ring with Mlp and Mln shorted (drain to source, the gate loads kept) 0.96009 uA,
+  this ring 0.95168 uA: the limits save 8.4 nA there, the units' size nothing; the drawn ring's Schmitt nodes carry
+  wiring that slows its regenerative edge, so its crowbar was about twice the schematic's. The idd runs above used
+  the wire loads before make wirecap (iout 8.7 fF, do_osc 1.2 fF against 9.8 and 1.9 fF now) and were not run again
+  with the new ones; so did startup, startup_10us and osc below.
+- Ring rows after the change (before: the README's CI run of 755eed9, or design notes "Drawn ring" for ring_drift):
+  - ring_drift (signoff sim signoff/nosh_cco.toml ring_drift --corner tt,slow,fast -j 1): 0.857 / 0.541 / 0.720 %
+    at tt / slow / fast (0.899 / 0.645 / 1.087 before); K at -20 C 6.854 / 6.985 / 6.815e11 Hz/A.
+  - osc_f_cold (signoff sim ... osc --corner slow): 168.86 Hz at code 80 (168.8 before).
+  - track_tt, track_005, track_010 (signoff sim ... track; track_005 track_010 --corner tt): -0.714 / +0.502 /
+    -0.077 % (-0.762 / +1.512 / +0.021 before); K drift over the five temperatures 0.77 / 0.35 / 0.10 %.
+  - startup, startup_10us at slow: above.
+- Failures met:
+  - C3. DRC LU.a (14 places) on the first redraw: P+ active more than 20 um from an n-well tie. Cause: the 20 um
+    source units' lower ends and the small PMOS (Schmitt, buffer) lay 21.4 um below the one tie under the vdda rail.
+    Fix: upright n+ tie strips at both ends of the source row, 0.72 um clear of its actives, and one along the top
+    of the small PMOS, each joined to the rail in Metal1.
+  - C4. DRC M1.b (3 places): Mln's drain stub, new at the sink row's end, ran 0.1 um from Sp1's gate stub. Fix: the
+    Schmitt and buffer PMOS start 1 um further right; the stubs of the switches and of those PMOS were checked
+    against each other by x and track (an NMOS stub rises only to its track, a PMOS stub falls only to its own).
+  - M1. The first mismatch deck printed figure names with a pair of quotes inside (isrc1""_27): ngspice's echo
+    keeps the quotes that were meant to end the loop variable's name. Seen on a small deck by hand before the bench
+    ran; fix: {$k} in the name.
