@@ -84,9 +84,11 @@ char_thermo: netlist
 	signoff sim signoff/nosh_watch.toml char_thermo --corner slow
 	signoff sim signoff/nosh_watch.toml char_thermo --corner fast
 
-# supply sensitivity of I_OUT, f and the rate at typical (review RV5)
+# E0 and I_OUT over the supply at the 0.05 and 0.15 eV codes trimmed at each corner, f at 25 C (review RV5, RR1,
+# architecture 8.2 step 1); each corner in its own folder
 supply_sens: $(BENCH_DEPS)
-	signoff sim signoff/nosh_watch.toml supply_sens --corner tt --out build/signoff/supply_sens
+	for c in tt slow fast; do signoff sim signoff/nosh_watch.toml supply_sens --corner $$c -j 2 \
+	  --out build/signoff/supply_sens_$$c || exit 1; done
 
 # E0 against I_REF's temperature coefficient at typical, -300, 0, +300 ppm/K at the 0.05 and 0.15 eV codes (RV10)
 iref_tc: $(BENCH_DEPS)
