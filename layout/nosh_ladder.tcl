@@ -13,11 +13,17 @@
 # gate lines of a level are two horizontal metal2 lines over its row, enb[j] above the channels and di_ecode[j]
 # below; no metal1 line crosses another. Level 6's bar is g2. A p+ tie strip between levels 2 and 3 keeps every
 # NMOS within 20 um of a substrate tie (LU.b) besides the ring.
-# The seven inverters (lv NMOS 0.3/0.13, lv PMOS 0.6/0.13) stand at the right end of their levels' rows, between
-# a vss rail (on a p+ tie) and a vddd rail (on an n-well tie): input from the di_ecode[j] line, output onto the
-# enb[j] line.
+# At the right end of each level's row, from left to right: a vss rail (p+ tie), the buffer en[j] = not enb[j]
+# (lv NMOS 0.3/0.13, lv PMOS 0.3/0.5), the vtg rail (n+ tie in the n-well the two PMOS columns share), the inverter
+# enb[j] = not di_ecode[j] (lv PMOS 0.6/0.13, lv NMOS 0.3/0.13), a second vss rail. Over the row the upper metal2
+# line is enb[j] (the a switches, the buffer's input), the lower one en[j] (the b switches, from the buffer's
+# output) and, right of the buffer, di_ecode[j] (the inverter's input, from the right edge).
+# The rail vtg (architecture 8.2 step 1): in a block above the rows, right of the string, between the right dummy's
+# two vss straps: Ms1 (hv NMOS diode 0.6/8), Mb (hv NMOS 0.6/8, gate g1), Mpd and Mpc (lv PMOS 0.4/8 in an n-well
+# on vddd), Ms2 (lv PMOS 1/1 in its own n-well on vtg). g1 reaches Mb on a metal2 line along the string's top.
 # Ports: g1 (the string's top left end), d1 and g2 on metal2 at the left edge, where the thermosensor goes;
-# di_ecode[6:0] (their gate lines) and vddd on metal2 at the right edge; vss on the p+ tie ring around the cell.
+# di_ecode[6:0] (their gate lines) and vddd (the rail block's top) on metal2 at the right edge; vss on the p+ tie
+# ring around the cell.
 namespace eval nosh_ladder {}
 
 # An upright tap switch (lv NMOS 0.3/1) whose channel centre is at (xc, yc): source pad at yc+0.56..0.82, drain
@@ -29,6 +35,12 @@ proc nosh_ladder::switch {name xc yc} {
     rotate 90
     move to [expr {$xc - 0.33}]um [expr {$yc - 0.84}]um
     select clear
+}
+
+# A kit device with its centre (the generator's own origin) at (xc, yc); a, b: its outline's half-width and its
+# extent below the origin (from the generator's layout of that size).
+proc nosh_ladder::at {name type xc yc a b args} {
+    nosh::dev $name $type [expr {$xc - $a}] [expr {$yc - $b}] {*}$args topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
 }
 
 proc nosh_ladder {} {
@@ -47,11 +59,15 @@ proc nosh_ladder {} {
     set yg2  [expr {$y(6) - 1.5}]       ;# g2's bar
     set YT   [expr {$ys + 23.26 + 1.74}] ;# top edge of the cell
     set xtap [expr {$ox + 127 * $P}]    ;# the last tap's column (d1)
-    set xn   [expr {$xtap + 3.0}]       ;# inverter NMOS centres
-    set xp   [expr {$xn + 2.0}]         ;# inverter PMOS centres
-    set xss  [expr {$xn - 1.2}]         ;# vss rail centre
-    set xdd  [expr {$xp + 1.0}]         ;# vddd rail centre
-    set XR   [expr {$xp + 3.4}]         ;# right edge of the cell
+    set xss  [expr {$xtap + 1.8}]       ;# vss rail centre (left of the buffers)
+    set xbn  [expr {$xtap + 3.0}]       ;# buffer NMOS centres
+    set xbp  [expr {$xtap + 5.2}]       ;# buffer PMOS centres
+    set xtg  [expr {$xtap + 6.7}]       ;# vtg rail centre
+    set xp   [expr {$xtap + 8.2}]       ;# inverter PMOS centres
+    set xn   [expr {$xtap + 10.2}]      ;# inverter NMOS centres
+    set xsb  [expr {$xtap + 11.4}]      ;# vss rail centre (right of the inverters)
+    set XR   [expr {$xtap + 15.5}]      ;# right edge of the cell
+    set xb0  [expr {$xtap + 8.0}]       ;# centre line of the rail block
 
     # --- the string: dummy, R[0] .. R[126], dummy; unit k's centre at x = ox + (k + 0.5) P
     for {set k -1} {$k <= 127} {incr k} {
@@ -107,39 +123,107 @@ proc nosh_ladder {} {
         set x0($j) [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
     }
 
-    # --- the inverters: NMOS at (xn, yi), PMOS at (xp, yi), yi 1.4 um below the row's centre so that the gates'
-    # vias land on the di_ecode[j] line; drains joined at yi, a metal1 line up to the enb[j] line
+    # --- per row, at yi 1.4 um below the row's centre (the devices' contacts at yi -/+ 0.08, gate contacts above):
+    # the buffer (Mbn, Mbp: gates up to the enb[j] line, output down onto the en[j] line at x xtap + 4.1), then the
+    # inverter (Mip, Min: gates onto the di_ecode[j] line, output up to the enb[j] line at x xp + 1.0)
     for {set j 0} {$j <= 6} {incr j} {
         set yi [expr {$y($j) - 1.4}]
-        nosh::dev Min_$j sg13_lv_nmos [expr {$xn - 0.405}] [expr {$yi - 0.33}] w 0.3 l 0.13 nf 1 guard 0 \
-            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-        nosh::dev Mip_$j sg13_lv_pmos [expr {$xp - 0.715}] [expr {$yi - 0.61}] w 0.6 l 0.13 nf 1 guard 0 \
-            topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
-        foreach xg [list $xn $xp] yg {0.29 0.44} {
+        set yc [expr {$yi + 0.095}]
+        nosh_ladder::at Mbn_$j sg13_lv_nmos $xbn $yc 0.405 0.425 w 0.3 l 0.13 nf 1 guard 0
+        nosh_ladder::at Mbp_$j sg13_lv_pmos $xbp $yc 0.9 0.555 w 0.3 l 0.5 nf 1 guard 0
+        nosh_ladder::at Mip_$j sg13_lv_pmos $xp $yc 0.715 0.705 w 0.6 l 0.13 nf 1 guard 0
+        nosh_ladder::at Min_$j sg13_lv_nmos $xn $yc 0.405 0.425 w 0.3 l 0.13 nf 1 guard 0
+        set xo [expr {$xtap + 4.1}]
+        foreach xg [list $xbn $xbp] {
+            nosh::rect metal1 [expr {$xg - 0.13}] [expr {$yi + 0.29}] [expr {$xg + 0.13}] [expr {$y($j) + 0.75}]
+            nosh::via 1 2 $xg [expr {$y($j) + 0.6}]
+        }
+        foreach xg [list $xp $xn] yg {0.44 0.29} {
             nosh::rect metal1 [expr {$xg - 0.13}] [expr {$yi + $yg}] [expr {$xg + 0.13}] [expr {$yi + 1.0}]
             nosh::via 1 2 $xg [expr {$yi + 0.8}]
         }
-        nosh::rect metal1 [expr {$xn + 0.125}] [expr {$yi - 0.08}] [expr {$xp - 0.125}] [expr {$yi + 0.08}]
-        nosh::rect metal1 [expr {$xn + 0.9}] [expr {$yi - 0.08}] [expr {$xn + 1.1}] [expr {$y($j) + 0.6}]
-        nosh::via 1 2 [expr {$xn + 1.0}] [expr {$y($j) + 0.6}]
-        nosh::rect metal1 $xss [expr {$yi - 0.08}] [expr {$xn - 0.125}] [expr {$yi + 0.08}]   ;# NMOS source
-        nosh::rect metal1 [expr {$xp + 0.125}] [expr {$yi - 0.08}] $xdd [expr {$yi + 0.08}]   ;# PMOS source
-        # the level's gate lines: enb[j] from its first switch to the inverter, di_ecode[j] on to the right edge
-        nosh::rect metal2 $x0($j) [expr {$y($j) + 0.45}] [expr {$xn + 1.2}] [expr {$y($j) + 0.75}]
-        nosh::rect metal2 $x0($j) [expr {$y($j) - 0.75}] $XR [expr {$y($j) - 0.45}]
+        nosh::rect metal1 $xss [expr {$yi - 0.08}] [expr {$xbn - 0.125}] [expr {$yi + 0.08}]        ;# Mbn source
+        nosh::rect metal1 [expr {$xbn + 0.125}] [expr {$yi - 0.08}] [expr {$xbp - 0.31}] [expr {$yi + 0.08}]
+        nosh::rect metal1 [expr {$xo - 0.1}] [expr {$yi - 0.08}] [expr {$xo + 0.1}] [expr {$y($j) - 0.6}]
+        nosh::via 1 2 $xo [expr {$y($j) - 0.6}]
+        nosh::rect metal1 [expr {$xbp + 0.31}] [expr {$yi - 0.08}] [expr {$xp - 0.125}] [expr {$yi + 0.08}]  ;# vtg
+        nosh::rect metal1 [expr {$xp + 0.125}] [expr {$yi - 0.08}] [expr {$xn - 0.125}] [expr {$yi + 0.08}]
+        nosh::rect metal1 [expr {$xp + 0.9}] [expr {$yi - 0.08}] [expr {$xp + 1.1}] [expr {$y($j) + 0.6}]
+        nosh::via 1 2 [expr {$xp + 1.0}] [expr {$y($j) + 0.6}]
+        nosh::rect metal1 [expr {$xn + 0.125}] [expr {$yi - 0.08}] $xsb [expr {$yi + 0.08}]         ;# Min source
+        # the level's lines: enb[j] from its first switch to the inverter's output, en[j] from its first switch to
+        # the buffer's output, di_ecode[j] from the inverter's gates to the right edge
+        nosh::rect metal2 $x0($j) [expr {$y($j) + 0.45}] [expr {$xp + 1.2}] [expr {$y($j) + 0.75}]
+        nosh::rect metal2 $x0($j) [expr {$y($j) - 0.75}] [expr {$xo + 0.2}] [expr {$y($j) - 0.45}]
+        nosh::rect metal2 [expr {$xp - 0.35}] [expr {$y($j) - 0.75}] $XR [expr {$y($j) - 0.45}]
     }
-    # vss rail on a p+ tie from the ring up past level 0's inverter; vddd rail on an n+ tie in the n-well
+    # vss rails on p+ ties from the ring up past level 0's row; the vtg rail on an n+ tie in the PMOS columns' n-well,
+    # on up past level 0's lines, where a metal2 line takes it to the rail block
     set ytop [expr {$y(0) - 0.4}]
-    nosh::rect psd [expr {$xss - 0.3}] 0.6 [expr {$xss + 0.3}] $ytop
-    nosh::rect psc [expr {$xss - 0.15}] 0.75 [expr {$xss + 0.15}] [expr {$ytop - 0.15}]
-    nosh::rect metal1 [expr {$xss - 0.3}] 0.6 [expr {$xss + 0.3}] $ytop
+    foreach xr [list $xss $xsb] {
+        nosh::rect psd [expr {$xr - 0.3}] 0.6 [expr {$xr + 0.3}] $ytop
+        nosh::rect psc [expr {$xr - 0.15}] 0.75 [expr {$xr + 0.15}] [expr {$ytop - 0.15}]
+        nosh::rect metal1 [expr {$xr - 0.3}] 0.6 [expr {$xr + 0.3}] $ytop
+    }
     set ynb [expr {$y(6) - 2.3}]
-    nosh::rect nwell [expr {$xp - 0.9}] $ynb [expr {$xdd + 0.8}] [expr {$ytop + 0.2}]
-    nosh::rect nsd [expr {$xdd - 0.3}] [expr {$ynb + 0.6}] [expr {$xdd + 0.3}] [expr {$ytop - 0.4}]
-    nosh::rect nsc [expr {$xdd - 0.15}] [expr {$ynb + 0.75}] [expr {$xdd + 0.15}] [expr {$ytop - 0.55}]
-    nosh::rect metal1 [expr {$xdd - 0.3}] [expr {$yg2 - 0.2}] [expr {$xdd + 0.3}] [expr {$ytop - 0.4}]
-    nosh::via 1 2 $xdd $yg2
-    nosh::rect metal2 $xdd [expr {$yg2 - 0.15}] $XR [expr {$yg2 + 0.15}]
+    nosh::rect nwell [expr {$xbp - 1.1}] $ynb [expr {$xp + 0.915}] [expr {$ytop + 0.2}]
+    nosh::rect nsd [expr {$xtg - 0.3}] [expr {$ynb + 0.6}] [expr {$xtg + 0.3}] [expr {$ytop - 0.4}]
+    nosh::rect nsc [expr {$xtg - 0.15}] [expr {$ynb + 0.75}] [expr {$xtg + 0.15}] [expr {$ytop - 0.55}]
+    set yv [expr {$y(0) + 1.3}]
+    nosh::rect metal1 [expr {$xtg - 0.3}] [expr {$ynb + 0.6}] [expr {$xtg + 0.3}] [expr {$yv + 0.2}]
+    nosh::via 1 2 $xtg $yv
+
+    # --- the rail block, rows A (Ms1) B (Mb) C (Mpd) D (Mpc) E (Ms2) between the right dummy's straps (yb, yt)
+    set yA [expr {$yb + 1.4}]
+    set yB [expr {$yA + 2.2}]
+    set yC [expr {$yB + 2.4}]
+    set yD [expr {$yC + 2.0}]
+    set yE [expr {$yD + 2.6}]
+    set xE [expr {$xb0 - 2.0}]
+    nosh_ladder::at Ms1 sg13_hv_nmos $xb0 $yA 4.34 0.575 w 0.6 l 8 nf 1 guard 0
+    nosh_ladder::at Mb  sg13_hv_nmos $xb0 $yB 4.34 0.575 w 0.6 l 8 nf 1 guard 0
+    nosh_ladder::at Mpd sg13_lv_pmos $xb0 $yC 4.65 0.605 w 0.4 l 8 nf 1 guard 0
+    nosh_ladder::at Mpc sg13_lv_pmos $xb0 $yD 4.65 0.605 w 0.4 l 8 nf 1 guard 0
+    nosh_ladder::at Ms2 sg13_lv_pmos $xE $yE 1.15 0.905 w 1 l 1 nf 1 guard 0
+    # vss: Ms1's and Mb's right contacts down to the dummy's lower strap
+    nosh::rect metal1 [expr {$xb0 + 4.3}] [expr {$yb - 0.1}] [expr {$xb0 + 4.6}] [expr {$yB + 0.135}]
+    # vs1: Ms1's left contact up to its gate; a metal2 line from its gate contact up to Ms2's right contact, which
+    # joins Ms2's gate
+    nosh::rect metal1 [expr {$xb0 - 4.32}] [expr {$yA - 0.325}] [expr {$xb0 - 4.06}] [expr {$yA + 0.505}]
+    nosh::rect metal1 [expr {$xb0 - 4.32}] [expr {$yA + 0.345}] [expr {$xb0 - 3.9}] [expr {$yA + 0.505}]
+    set xv [expr {$xE + 0.69}]
+    nosh::via 1 2 $xv [expr {$yA + 0.425}]
+    nosh::rect metal2 [expr {$xv - 0.15}] [expr {$yA + 0.425}] [expr {$xv + 0.15}] [expr {$yE - 0.1}]
+    nosh::via 1 2 $xv [expr {$yE - 0.1}]
+    nosh::rect metal1 [expr {$xE + 0.56}] [expr {$yE - 0.525}] [expr {$xE + 0.82}] [expr {$yE + 0.705}]
+    nosh::rect metal1 [expr {$xE + 0.4}] [expr {$yE + 0.545}] [expr {$xE + 0.82}] [expr {$yE + 0.705}]
+    # nb: Mb's left contact up to Mpd's left contact, which joins Mpd's gate; Mpd's gate to Mpc's gate in the middle
+    nosh::rect metal1 [expr {$xb0 - 4.6}] [expr {$yB - 0.325}] [expr {$xb0 - 4.3}] [expr {$yC + 0.035}]
+    nosh::rect metal1 [expr {$xb0 - 4.32}] [expr {$yC - 0.225}] [expr {$xb0 - 4.06}] [expr {$yC + 0.405}]
+    nosh::rect metal1 [expr {$xb0 - 4.32}] [expr {$yC + 0.245}] [expr {$xb0 - 3.9}] [expr {$yC + 0.405}]
+    nosh::rect metal1 [expr {$xb0 - 0.15}] [expr {$yC + 0.245}] [expr {$xb0 + 0.15}] [expr {$yD + 0.405}]
+    # vddd: Mpd's and Mpc's right contacts and their n-well's tie; metal2 up to the port at the right edge
+    set xw [expr {$xb0 + 5.2}]
+    nosh::rect nwell [expr {$xb0 - 4.65}] [expr {$yC - 0.605}] [expr {$xb0 + 5.8}] [expr {$yD + 0.475}]
+    nosh::rect nsd [expr {$xw - 0.3}] [expr {$yC - 0.2}] [expr {$xw + 0.3}] [expr {$yD + 0.1}]
+    nosh::rect nsc [expr {$xw - 0.15}] [expr {$yC - 0.05}] [expr {$xw + 0.15}] [expr {$yD - 0.05}]
+    nosh::rect metal1 [expr {$xb0 + 4.3}] [expr {$yC - 0.225}] [expr {$xw + 0.3}] [expr {$yD + 0.035}]
+    set yvd [expr {$yE + 8.0}]
+    nosh::via 1 2 $xw [expr {$yC + 1.0}]
+    nosh::path metal2 0.3 [list $xw [expr {$yC + 1.0}] $xw $yvd $XR $yvd]
+    # vtg: Mpc's left contact, a strip up to Ms2's left contact and its n-well's tie; metal2 from the rail below
+    set xl [expr {$xb0 - 4.45}]
+    nosh::rect metal1 [expr {$xb0 - 4.6}] [expr {$yD - 0.225}] [expr {$xb0 - 4.3}] [expr {$yE + 0.2}]
+    nosh::rect metal1 [expr {$xb0 - 4.6}] [expr {$yE - 0.2}] [expr {$xE - 0.56}] [expr {$yE + 0.2}]
+    nosh::rect nwell [expr {$xb0 - 4.95}] [expr {$yE - 0.905}] [expr {$xE + 1.15}] [expr {$yE + 0.715}]
+    nosh::rect nsd [expr {$xb0 - 4.6}] [expr {$yE - 0.6}] [expr {$xb0 - 4.3}] [expr {$yE + 0.4}]
+    nosh::rect nsc [expr {$xb0 - 4.53}] [expr {$yE - 0.45}] [expr {$xb0 - 4.37}] [expr {$yE + 0.25}]
+    nosh::via 1 2 $xl [expr {$yD + 0.9}]
+    nosh::path metal2 0.3 [list $xtg $yv $xl $yv $xl [expr {$yD + 0.9}]]
+    # g1: along the string's top on metal2 from tap 0's strap, down onto Mb's gate contact
+    set xg1 [expr {$xb0 + 2.0}]
+    nosh::path metal2 0.3 [list $ox $yt $xg1 $yt $xg1 [expr {$yB + 0.425}]]
+    nosh::via 1 2 $xg1 [expr {$yB + 0.425}]
 
     # the tie strip between levels 2 and 3, broken where level 2's lines drop
     set cuts {}
@@ -171,7 +255,7 @@ proc nosh_ladder {} {
     nosh::rect metal2 0 [expr {$yg2 - 0.15}] 1.5 [expr {$yg2 + 0.15}]
 
     # ports, in the schematic's order
-    nosh::port vddd metal2 [expr {$XR - 0.5}] [expr {$yg2 - 0.15}] $XR [expr {$yg2 + 0.15}]
+    nosh::port vddd metal2 [expr {$XR - 0.5}] [expr {$yvd - 0.15}] $XR [expr {$yvd + 0.15}]
     nosh::port vss  metal1 0 0 [expr {$XR}] 0.6
     nosh::port g1   metal2 0 [expr {$yt - 0.15}] 0.5 [expr {$yt + 0.15}]
     nosh::port d1   metal2 0 [expr {$yd1 - 0.15}] 0.5 [expr {$yd1 + 0.15}]
