@@ -7,8 +7,8 @@ a at 1.08 V, b at 1.32 V. In b one device's V_DS is held, at every point of the 
 device, so that only that device sees no change of the supply; its part is the change of I_OUT that the hold takes
 away, in % of I_OUT at 1.08 V:
   part = 100 (I_b - I_b,held) / I_a
-Hold "vddd" keeps b's vddd (ladder and code pins) at 1.08 V. The 0.15 eV code is the corner's trimmed code on the
-extraction (CODES); the parts do not hang on it closely. Figures: iout_total_T_pct, part_DEVICE_T_pct (T = m20, 70)
+Hold "vddd" keeps b's vddd (ladder and code pins) at 1.08 V. The 0.15 eV code is the corner's design code
+(spice/nosh_codes.spice, the extraction's trim at the corner's supply); the parts do not hang on it closely. Figures: iout_total_T_pct, part_DEVICE_T_pct (T = m20, 70)
 and sum_T_pct (the parts summed)."""
 
 from __future__ import annotations
@@ -17,12 +17,11 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from nosh.codes import design_codes
 from nosh.core_e0 import FIT_TEMPS_C, measure
 from nosh import bench
 from nosh.sim import ROOT, Sim
 
-# the 0.15 eV codes trimmed on the extraction at each corner's supply (design notes "Supply current", 2026-12-23)
-CODES = {"tt": 87, "slow": 80, "fast": 103}
 LEAVES = ("nosh_mirror", "nosh_ladder", "nosh_thermo", "nosh_divider", "nosh_cco", "nosh_core")
 # device name (as in the schematic's netlist) -> the instances it holds (a group shares drain and source)
 HOLDS = {
@@ -78,7 +77,7 @@ def guess_b(guess: str) -> str:
 
 def main() -> int:
     sim = Sim.from_env()
-    code = CODES[sim.corner] if sim.corner in CODES else CODES["tt"]
+    code = design_codes(sim.corner)[0.15]
     print(f"code = {code}")
     cells = sim.netlist.read_text()
     core = (ROOT / "spice" / "nosh_core.spice").read_text()
