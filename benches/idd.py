@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # benches/idd.py: supply currents over whole oscillator periods
 # ----------------------------------------------------------------------------
-"""Row idd (ia_ua, with I_REF's master); id_ua is vddd's, the bench's kit-cell load."""
+"""Rows idd and idd_budget: ia_ua is the IP's analog supply current, vdda's (with I_REF's master) and the ladder's
+rail bias on vddd (id_ua) together; the bench's kit-cell load sits on its own source (benches/osc_load.spice)."""
 
 import math
 
@@ -29,8 +30,9 @@ def main() -> int:
     print(f"f_hz = {r.f_hz:.4f}")
     print(f"iout_na = {r.iout_a * 1e9:.4f}")
     print(f"# {r.periods} whole periods in {r.pieces} piece(s) of the run")
+    print(f"ia_vdda_ua = {r.ia_a * 1e6:.5f}")
     print(f"id_ua = {r.id_a * 1e6:.5f}")
-    print(f"ia_ua = {r.ia_a * 1e6:.5f}")
+    print(f"ia_ua = {(r.ia_a + r.id_a) * 1e6:.5f}")
     return 0
 
 

@@ -67,12 +67,13 @@ def periods(pieces, level: float, settle_edges: int = SETTLE_EDGES):
 
 
 # Sign of each measured current as ngspice gives it: I_OUT leaves the oscillator's input through Vm (iout to
-# iin), so i(Vm) < 0; the supplies' currents pass Via and Vid from the source to the circuit, so i(Via) > 0.
+# iin), so i(Vm) < 0; the supplies' currents pass Via and Vid from the source to the circuit, so i(Via) > 0. Vid
+# carries the IP's own vddd current alone: the bench's load cell has its own source (benches/osc_load.spice).
 CURRENTS = (("i(vm)", -1.0), ("i(via)", 1.0), ("i(vid)", 1.0))
 
 
-def measure(pieces, level: float):
-    """f, and the means of I_OUT and of the analog and logic supply currents over the whole periods of the
+def measure(pieces, level: float, currents=CURRENTS):
+    """f, and the means of `currents` (I_OUT, vdda's and the IP's vddd current) over the whole periods of the
     run, each positive as it flows in the circuit; a mean of the wrong sign is an error."""
     per = periods(pieces, level)
     if len(per) < MIN_PERIODS:
@@ -86,7 +87,7 @@ def measure(pieces, level: float):
         raise SimError(f"none of the {len(per)} whole periods lies inside one piece of the run")
     span = sum(b - a for a, b, _ in inner)
     means = []
-    for name, sign in CURRENTS:
+    for name, sign in currents:
         q = sum(_charge(pieces[k].t, pieces[k].col(name), a, b) for a, b, k in inner)
         mean = sign * q / span
         if not mean > 0:

@@ -7,7 +7,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .osc import expected_period, measure
+from .osc import CURRENTS, expected_period, measure
 from .sim import Sim
 
 RUN_PERIODS = 8
@@ -35,7 +35,8 @@ def run(sim: Sim, temp_c: float, iout_a: float, name: str = "") -> RingRun:
     pieces = sim.run_continued(name or f"ring_t{temp_c:+06.1f}_i{iout_a:.3e}", "ring.sp",
                                {"iout": f"{iout_a:.6g}", "tstep": f"{t / 400:.4g}"}, RUN_PERIODS * t,
                                first_extra=".ic v(xcco.n1)=0\n", temp=temp_c)
-    f, (io, _, _), n = measure(pieces, vdd / 2)
+    # the ring alone: I_OUT only (no part of the IP is on vddd here)
+    f, (io,), n = measure(pieces, vdd / 2, currents=CURRENTS[:1])
     return RingRun(temp_c, iout_a, f, io, n, len(pieces))
 
 
