@@ -826,6 +826,53 @@ Failures (rows missed; not mended here, the levers of 8.2 step 1 are not in this
 Not run: the per-device holds of N8 at slow and fast (RR1 asks them before choosing a lever; they belong to the
 lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fast; slow at 1.32 V inside slow's).
 
+### Attempt 1 on the supply rows: the tap tree's gates on a static rail
+- Change (xschem/nosh_ladder.sch, layout/nosh_ladder.tcl): the inverters and en buffers that drive the tap switches'
+  gates sit on vtg, a static rail built in the ladder: Mb (hv NMOS 0.6/8, gate g1, at M1's density, so about I_T / 20
+  = 10 nA) into a lv PMOS mirror on vddd (0.4/8, its copy L 8 so that it moves little with vddd), whose copy feeds a
+  stack of an hv NMOS diode at Mb's density (vs1 follows g1 over process and temperature) and a lv PMOS diode 1/1:
+  vtg = vs1 + V_SG, 0.2..0.3 V above g1. The on switches (lv NMOS 0.3/1) pass g1's level in weak inversion; their
+  gate-tunnelling current into the string no longer follows vddd. The rail takes about 20 nA from vddd (row idd now
+  counts it: 18.6 nA at fast, 27 C, 1.2 V; bench idd with the load cell on its own source, 2026-12-24). Redrawn:
+  13,879 um^2; nosh_analog 43,835 um^2 (42,922 with the old ladder). signoff run signoff/nosh_ladder.toml and
+  signoff/nosh_analog.toml --only drc,lvs: clean (2026-12-24).
+- Figures (signoff sim signoff/nosh_watch.toml supply --corner C -j 1, extracted leaves, on 64d95c6, 2026-12-24;
+  before: the table above, 691c98d):
+
+| corner | codes (0.05 / 0.15 eV) | e0_supply_005 | e0_supply_015 | iout_supply | I_OUT(1.32) / I_OUT(1.08) - 1 at -20 / 70 C |
+|---|---|---|---|---|---|
+| tt | 31 / 87 | 0.83 % (0.65) | 0.63 % (0.25) | 3.75 % (5.42) | -3.61 / -1.63 % |
+| slow | 29 / 80 | 2.67 % (2.01) | 1.26 % (1.04) | 4.16 % (4.45) | -3.99 / -1.80 % |
+| fast | 34 / 95 | 0.94 % (0.76) | 1.00 % (5.51) | 3.34 % (26.93) | -3.23 / -1.46 % |
+
+  At fast the supply no longer moves the trim: bench e0 (signoff sim e0 --corner fast -j 1, 2026-12-24) trims
+  34 / 64 / 95 at 1.32 V and 34 / 65 / 95 at 1.08 V (35 / 67 / 103 and 34 / 66 / 97 before: RR1's case is gone);
+  slow 29 / 54 / 80, tt 31 / 59 / 87 (errors +0.09 / +0.38 / +0.45 %). spice/nosh_codes.spice takes the slow and fast
+  codes as the trims' starts.
+- Holds (design bench supply_holds on the schematics, at the corner's 0.15 eV design code, signoff sim
+  signoff/nosh_watch.toml supply_holds --corner C --schematic -j 1, 2026-12-24; fast at code 103, before the new
+  start codes; parts of more than 0.05 % only, in % of I_OUT at 1.08 V):
+
+| corner, temperature | I_OUT change | Mit | Mir | Md1c | Md2c | M1c | M2 | M6 | sum of parts |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, -20 C | -3.98 % | -3.44 | +0.54 | -0.82 | +0.10 | -0.98 | +0.64 | +0.65 | -3.30 |
+| slow, 70 C | -1.77 % | -1.70 | +0.36 | -0.47 | +0.13 | -0.60 | +0.48 | +0.49 | -1.31 |
+| fast, -20 C | -3.43 % | -3.07 | +0.44 | -0.69 | +0.21 | -0.90 | +0.65 | +0.66 | -2.69 |
+| fast, 70 C | -1.59 % | -1.56 | +0.30 | -0.40 | +0.15 | -0.55 | +0.48 | +0.49 | -1.08 |
+
+  vddd (the ladder's code pins and rail held at 1.08 V) now takes under 0.003 %: the tree's part is gone. Mit, the
+  I_T copy whose V_SD (vdda - V(g1)) follows the supply while its master's stays, is what remains: its channel-length
+  modulation raises I_T and so dV, read through exp(-dV / (eta U_T)), twice as strong at -20 C as at 70 C. The
+  other parts cancel in pairs (M1c against M2, Md1c against M6). Mit's part names the next lever: a master whose V_SD
+  follows Mit's (attempt 2).
+- Failure met: e0_supply_005 at slow moved from 2.01 to 2.67 % (E0 at code 29 higher at 1.32 V); the tree's gate
+  current had partly offset Mit's part there. Not mended by this change; the row stays pending.
+- Planted fault tests/faults/ladder_rail_on_vddd.patch (the rows' rail drawn onto the vddd strip, the inverter and
+  buffer PMOS on vddd in the schematic, so LVS still matches; signoff run signoff/nosh_ladder.toml --only drc,lvs on
+  a patched copy: clean): on that copy, bench supply at fast reads e0_supply_015 5.49 % and iout_supply 26.88 %
+  (1.00 and 3.34 % without it; signoff sim supply --corner fast, 2026-12-24). Its [[fault]] entry fails on row
+  e0_supply_015, which the product meets at every corner.
+
 ## Ring mismatch and restorer (architecture 8.2, step 1)
 Reviews RR4 (the ring's weak-inversion copies add to E0's mismatch) and RR2 (the Schmitt restorer's crowbar does not
 scale with the current). Runs of 2026-12-24 on this state, every leaf drawn and extracted unless said otherwise.
