@@ -343,6 +343,18 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        (nosh/core_e0.py); the trim steps by the secant of its last two codes (nosh/trim.py). CI 34.2 min.
      - tests/test_core_e0.py, tests/test_trim.py (tests/test_simcache.py went with the cache, RV14); CI time in
        doc/design-notes.md ("CI time", J9).
+   * - RR1
+     - At the fast corner the supply moved E0 itself: code 103 (the 0.15 eV trim at 1.32 V) read +5.5 % at 1.08 V,
+       where the trim gave 97; I_OUT fell 12.8 / 21.2 % from 1.08 to 1.32 V at -20 / 70 C. No row held E0 or I_OUT
+       over the supply.
+     - serious
+     - Bench supply and project rows e0_supply_005, e0_supply_015 and iout_supply at every corner; holds device by
+       device at slow and fast (design bench supply_holds); the tap tree's gates on vtg, a static rail built from g1
+       in the ladder (attempt 1): e0_supply_015 1.00 % at fast (5.51), the fast trim 95 at both supplies;
+       iout_supply 3.75 / 4.16 / 3.34 % (5.42 / 4.45 / 26.93) at tt / slow / fast, e0_supply_005 2.67 % at slow,
+       still missed (signoff/pending): the holds name Mit's channel-length modulation next.
+     - Rows e0_supply_005, e0_supply_015, iout_supply (bench supply, every corner); planted fault
+       tests/faults/ladder_rail_on_vddd.patch (e0_supply_015 fails); design notes "Supply rows".
    * - RR2
      - The Schmitt restorer's crowbar does not scale with the ring's current (charge per edge as C_L / I, edges as
        I / C_L): 15..22 nA estimated whatever I_OUT, room the reference ring of architecture 8.2 step 2 needs in

@@ -131,9 +131,9 @@ coefficient is then trimmed out only as far as it is steady (doc/datasheet.md se
 | nosh_thermo | 52.9 x 10.1 um | 537 um^2 | M1, M1c, M2 common centroid (D A B C C B A D; M1c's units 1.5/8), dummies at the ends |
 | nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8, M4, ten M5, ten M6) common centroid in a ring of dummies; M7 and Cc beside |
-| nosh_ladder | 265.6 x 50.8 um | 13,511 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; inverters at the rows' ends |
+| nosh_ladder | 272.9 x 50.9 um | 13,879 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; inverters at the rows' ends, on vtg, a static rail biased from g1 beside them |
 | nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source units (hv 1/20, 20 um^2, each its own instance) in rows mirrored about their diodes, dummies; the restorer's limits at the rows' ends; Schmitt and buffer at the output end |
-| nosh_analog | 339.6 x 126.35 um | 42,922 um^2 | the five leaves joined by explicit wires (layout/nosh_analog.tcl), pins on its edge |
+| nosh_analog | 346.9 x 126.4 um | 43,835 um^2 | the five leaves joined by explicit wires (layout/nosh_analog.tcl), pins on its edge |
 
 The joined cell's outline runs from (0, 0) to (339.6, 126.35) um. Its pins: iref (metal3, left edge, y 51.8 um),
 vdda (metal1, top edge, x 99.5..102), do_osc (metal3, top edge, x 176), vss (metal1, bottom edge, on the ladder's
