@@ -11,7 +11,8 @@ runs at four supplies: both at 1.08 V, both at 1.32 V, vdda alone at 1.32 V (vdd
   iout_TAG_m20_pct, _25, _70    I_OUT(1.32 V) / I_OUT(1.08 V) - 1, both supplies together, %
   iout_TAG_T_vdda_pct, _vddd    the same with one supply moved, the other at 1.08 V
   iout_TAG_sup_pct              the larger in size of the -20 and 70 C figures, both together (budget 2 %)
-  f_sens_pct_v, k_sens_pct_v    f and f / I_OUT at 25 C, 0.15 eV code, both supplies, %/V over the mean
+  f_sens_pct_v, k_sens_pct_v    f and f / I_OUT at 25 C, 0.15 eV code, both supplies, %/V over the mean (I_OUT:
+                                the DC sweep's at 25 C)
 TAG is 005 or 015; 25 C is the fit sweep's middle point (the sweep runs at -20, 2.5, 25, 47.5, 70 C)."""
 
 from concurrent.futures import ThreadPoolExecutor
@@ -78,17 +79,21 @@ def main() -> int:
         print(f"iout_{tag}_sup_pct = {worst(ends[-20.0], ends[70.0]):.4f}")
     # the ring's own part at 25 C (the rate goes as f^n): f and f / I_OUT at the 0.15 eV code
     code = found[TARGETS["015"]].code
-    osc = {}
+    # f from the transient; I_OUT from the same code's DC sweep at 25 C (the transient's current means need whole
+    # periods inside one piece of the run, and at slow, 1.32 V ngspice stopped 16 times in 12 periods)
+    f, k = {}, {}
     for name, va, vd in SUPPLIES[:2]:
         i25 = res[("015", (name, va, vd))].rows["iout"][FIT_TEMPS_C.index(25.0)]
-        osc[name] = frequency(sim, code, 25.0, i25, name=f"osc_{name}", params={"vdd": va, "vddd": vd})
-        print(f"# {va:.2f} V, 25 C: f {osc[name].f_hz:.3f} Hz, I_OUT {osc[name].iout_a:.5e} A")
+        run = frequency(sim, code, 25.0, i25, name=f"osc_{name}", params={"vdd": va, "vddd": vd}, currents=False)
+        f[name], k[name] = run.f_hz, run.f_hz / i25
+        print(f"# {va:.2f} V, 25 C: f {run.f_hz:.3f} Hz in {run.periods} periods, {run.pieces} piece(s); "
+              f"I_OUT {i25:.5e} A (DC)")
 
     def sens(lo: float, hi: float) -> float:
         return 100 * (hi - lo) / (0.5 * (hi + lo)) / (HIGH - LOW)
 
-    print(f"f_sens_pct_v = {sens(osc['lv'].f_hz, osc['hv'].f_hz):.3f}")
-    print(f"k_sens_pct_v = {sens(osc['lv'].k, osc['hv'].k):.3f}")
+    print(f"f_sens_pct_v = {sens(f['lv'], f['hv']):.3f}")
+    print(f"k_sens_pct_v = {sens(k['lv'], k['hv']):.3f}")
     return 0
 
 

@@ -24,9 +24,9 @@ class OscRun:
     code: int
     temp_c: float
     f_hz: float
-    iout_a: float
-    ia_a: float
-    id_a: float
+    iout_a: float | None    # None where the run was asked for f alone (frequency(..., currents=False))
+    ia_a: float | None
+    id_a: float | None
     periods: int
     pieces: int
 
@@ -78,6 +78,9 @@ def measure(pieces, level: float, currents=CURRENTS):
     per = periods(pieces, level)
     if len(per) < MIN_PERIODS:
         raise SimError(f"the run gave {len(per)} whole oscillator periods, fewer than {MIN_PERIODS}")
+    f = len(per) / (per[-1][1] - per[0][0])
+    if not currents:
+        return f, [], len(per)
     # Currents are averaged only over the periods that lie inside one piece: across a join the run restarts from
     # an operating point, and at sub-nA levels the means over periods that span joins came out up to 60 % high
     # (I_OUT at 0.24 nA, -20 C, 8 pieces; design notes N1), while the edges, and so f, were not moved.
@@ -93,18 +96,22 @@ def measure(pieces, level: float, currents=CURRENTS):
         if not mean > 0:
             raise SimError(f"the mean of {name} over the periods, {sign * mean:.4g} A, has the wrong sign")
         means.append(mean)
-    return len(per) / (per[-1][1] - per[0][0]), means, len(per)
+    return f, means, len(per)
 
 
 def frequency(sim: Sim, code: int, temp_c: float, iout_dc_a: float, name: str = "",
-              params: dict | None = None, run_periods: int = RUN_PERIODS) -> OscRun:
+              params: dict | None = None, run_periods: int = RUN_PERIODS, currents: bool = True) -> OscRun:
     """f of the whole chain at `code` and `temp_c`; `params` sets more of the deck's parameters (vdd, vddd, iref);
-    the run lasts `run_periods` expected periods."""
+    the run lasts `run_periods` expected periods. With currents=False only f is measured (the current means need
+    whole periods inside one piece of the run, which a run that ngspice stops often may not give)."""
     params = params or {}
     vdd = float(params.get("vdd", sim.env.get("SIGNOFF_VDD", "1.2")))
     t = expected_period(iout_dc_a, vdd)
     pieces = sim.run_continued(name or f"osc_c{code:03d}_t{temp_c:+06.1f}", "osc_f.sp",
                                {**params, "code": code, "tstep": f"{t / 400:.4g}"}, run_periods * t,
                                first_extra=".ic v(xcco.n1)=0\n", temp=temp_c)
+    if not currents:
+        f, _, n = measure(pieces, vdd / 2, currents=())
+        return OscRun(code, temp_c, f, None, None, None, n, len(pieces))
     f, (io, ia, idd), n = measure(pieces, vdd / 2)
     return OscRun(code, temp_c, f, io, ia, idd, n, len(pieces))

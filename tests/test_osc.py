@@ -99,3 +99,21 @@ def test_no_period_inside_a_piece_fails():
         t0 = p.t[-2] if t0 + 0.9e-3 < 9e-3 else 9e-3
     with pytest.raises(SimError, match="inside one piece"):
         measure(ps, 0.6)
+
+
+def test_f_alone_needs_no_period_inside_a_piece():
+    # the same run as above, asked for f alone (currents=()): f from the edges across the joins
+    ps, t0 = [], 0.0
+    while t0 < 9e-3:
+        p = piece(t0, min(0.9e-3, 9e-3 - t0), 1000.0, n=2000)
+        ps.append(p)
+        t0 = p.t[-2] if t0 + 0.9e-3 < 9e-3 else 9e-3
+    f, means, n = measure(ps, 0.6, currents=())
+    assert f == pytest.approx(1000.0, rel=2e-3)
+    assert means == [] and n >= 3
+
+
+def test_ring_reads_i_out_alone():
+    # a run with no vddd current at all (the ring bench: nothing of the IP on vddd) reads I_OUT alone
+    f, (io,), n = measure([piece(0.0, 9e-3, 1000.0, ivid=0.0)], 0.6, currents=(("i(vm)", -1.0),))
+    assert io == pytest.approx(2e-9, rel=1e-6)
