@@ -160,15 +160,17 @@ unsettled transient op (N6) and the stab bench's loop break (N9). At fast, 70 C,
 reaches 2,245,920 with I_REF 10 % low, above 21 bits (N11): the window count is 22 bits, the power 66 and acc 64
 (rtl/README.md).
 
-### Supply sensitivity (RV5)
+### Supply sensitivity (RV5, RR1)
 
-At tt (make supply_sens, code 85 = 0.15 eV): I_OUT -22..-25 %/V, f -104 %/V (the ring's period is 5 C vdda / I_OUT),
-so the rate moves -104, -209 and -313 %/V for n = 1, 2, 3; E0 +0.75 %/V. N8 names the devices behind I_OUT's part.
-Bench supply (rows e0_supply_005, e0_supply_015, iout_supply, every corner, architecture 8.2 step 1) trims the 0.05
-and 0.15 eV codes at the corner's own supply and fits E0 at 1.08 and 1.32 V: E0 holds within 2 % but at slow, 0.05 eV
-(2.01 %) and at fast, 0.15 eV (+5.5 % at 1.08 V, review RR1); I_OUT moves by up to 5.1 % (tt), 4.3 % (slow) and 21.2 %
-(fast) over the supply, against 2 % (signoff sim supply at tt, slow, fast on 691c98d, 2026-12-24; doc/datasheet.md
-section 8). The three rows stand in signoff/pending until the levers of 8.2 step 1 are in.
+`make supply_sens` at tt, slow and fast (on ead177d, 2026-12-24; doc/datasheet.md section 8): f at 25 C moves by
+-93 to -94 %/V at every corner (the ring's period is 5 C vdda / I_OUT), so the rate moves about -94, -185 and
+-272 %/V for n = 1, 2, 3; I_OUT at the 0.15 eV code falls by 3.2 to 4.0 % at -20 C and 1.5 to 1.8 % at 70 C from
+1.08 to 1.32 V, nearly all from vdda since the ladder's tap tree drives its gates from a static rail; the holds
+name Mit's channel-length modulation for most of it. Bench supply (rows e0_supply_005, e0_supply_015, iout_supply,
+every corner, architecture 8.2 step 1) trims the 0.05 and 0.15 eV codes at the corner's own supply and fits E0 at
+1.08 and 1.32 V: e0_supply_015 is met at every corner; e0_supply_005 misses at slow (2.67 %) and iout_supply at
+every corner (3.3 to 4.2 %), against 2 % (signoff sim supply at tt, slow, fast on 64d95c6, 2026-12-24). Those two
+stand in signoff/pending with their attempts (doc/design-notes.md, "Supply rows").
 
 ### Thermosensor device (RV6)
 

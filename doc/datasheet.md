@@ -271,19 +271,33 @@ every terminal on one rail and carry nothing.
 ## 8. Supply and I_REF sensitivity
 
 The rate goes as f^n, and f follows vdda through the ring's period (5 C vdda / I_OUT), so the rate's supply
-sensitivity grows with n. Figures of `make supply_sens` (tt, code 85 trimmed to 0.15 eV, both supplies at 1.08 and
-1.32 V, 2026-12-22; doc/design-notes.md N8):
+sensitivity grows with n. Figures of `make supply_sens` (bench supply_sens at tt, slow and fast, one corner at a time,
+-j 2, on ead177d, 2026-12-24; each corner's 0.05 and 0.15 eV codes trimmed at its own supply, then the
+five-temperature sweeps with both supplies at 1.08 V, both at 1.32 V, and each moved alone; f from a transient at
+25 C; doc/design-notes.md, "Supply rows"):
 
-| quantity | sensitivity (change over the mean, per volt) |
-|---|---|
-| I_OUT at -20 / 25 / 70 C | -24.6 / -22.1 / -23.4 %/V |
-| f at 25 C (599.2 Hz at 1.08 V, 465.7 Hz at 1.32 V) | -104.4 %/V |
-| f / I_OUT (the ring) | -82.6 %/V |
-| rate for n = 1 / 2 / 3 | -104 / -209 / -313 %/V |
-| E0 | +0.75 %/V |
+| quantity | tt | slow | fast |
+|---|---|---|---|
+| codes, 0.05 / 0.15 eV | 31 / 87 | 29 / 80 | 34 / 95 |
+| I_OUT at the 0.15 eV code, 1.32 V against 1.08 V: -20 / 25 / 70 C | -3.61 / -2.41 / -1.63 % | -3.99 / -2.65 / -1.80 % | -3.23 / -2.16 / -1.46 % |
+| I_OUT at the 0.05 eV code, the same | -0.43 / +0.01 / +0.33 % | -0.46 / +0.31 / +1.16 % | -0.35 / +0.01 / +0.22 % |
+| part of vddd alone (vdda at 1.08 V), either code | under 0.002 % | under 0.003 % | under 0.003 % |
+| E0 at 1.08 / 1.32 V against the trimmed E0: 0.05 eV | -0.83 / +0.43 % | +0.00 / +2.67 % | -0.94 / +0.00 % |
+| the same, 0.15 eV | -0.63 / +0.49 % | +0.00 / +1.26 % | -1.00 / +0.00 % |
+| f at 25 C, 0.15 eV code, 1.08 / 1.32 V | 520.7 / 415.4 Hz | 471.4 / 375.8 Hz | 598.7 / 478.4 Hz |
+| f, change over the mean per volt | -93.8 %/V | -94.0 %/V | -93.1 %/V |
+| f / I_OUT (the ring), the same | -83.8 %/V | -82.9 %/V | -84.2 %/V |
+| rate for n = 1 / 2 / 3, the same (from f^n) | -94 / -185 / -272 %/V | -94 / -186 / -273 %/V | -93 / -184 / -270 %/V |
 
-A tag whose supply moves by 0.1 V thus moves its rate by about 21 % (n = 2) or 31 % (n = 3); E0, the temperature
-dependence, moved by under 0.1 % there (tt, code 85). A regulated or steady supply is needed for an absolute rate.
+The ring's period carries most of the rate's supply sensitivity at every corner, alike within 1 %/V: a tag whose
+supply moves by 0.1 V moves its rate by about 18 % (n = 2) or 26 % (n = 3), so a regulated or steady supply is
+needed for an absolute rate. E0, the temperature dependence, moves by at most 2.67 % over the whole 1.08..1.32 V range
+(slow, 0.05 eV). I_OUT's change comes from vdda: with the ladder's tap tree on its static rail, vddd's part is under
+0.003 % (before, at tt, the tree on vddd gave 2.3 % of I_OUT's change, N8). The per-device holds (bench supply_holds,
+the core's schematic at each corner's design code, doc/design-notes.md, "Attempt 1 on the supply rows") name Mit's
+channel-length modulation for most of what is left: -3.44 % of -3.98 % at slow, -20 C; -3.07 % of -3.43 % at fast,
+-20 C (at code 103, the fast code before the tap tree's change); the other devices' parts, under 1 % each, cancel in
+pairs (M1c against M2, Md1c against M6).
 
 **The core over the supply at every corner (architecture 8.2 step 1, review RR1).** Bench supply trims the 0.05 and
 0.15 eV codes at the corner's own supply (vdda = vddd: 1.2 V at tt, 1.08 V at slow, 1.32 V at fast), then fits E0 at
@@ -304,14 +318,11 @@ cells.spice): extracted leaves*
 | fast | code 35; +0.76 / +0.00 % | code 103; +5.51 / +0.00 % | -12.78 / -21.21 % | 0.76 / 5.51 / 26.93 % | 9 |
 <!-- end: supply -->
 
-In these runs the trim at each corner's own supply gives the codes of bench e0 at that corner. E0 holds within 2 %
-over the supply at tt at both targets, at slow at 0.15 eV and at fast at 0.05 eV; it misses at slow at 0.05 eV
-(2.01 %, E0 higher at 1.32 V) and at fast at 0.15 eV (+5.5 % at 1.08 V, review RR1's case). I_OUT falls as the supply
-rises at every corner and misses its 2 % everywhere: 5.1 % at tt, 4.3 % at slow (at -20 C), 12.8 % and 21.2 % at fast
-(-20 and 70 C; the table gives I_OUT(1.32 V) / I_OUT(1.08 V) - 1, the rows max / min - 1). The missed rows stand in
-signoff/pending (section 12) until the levers of architecture 8.2 step 1 (drain-equalised copies, the tap tree's
-gates on a static rail) are in the netlist.
-
+In these runs the trim at each corner's own supply gives the codes of bench e0 at that corner. Of the three rows,
+e0_supply_015 is met at every corner since the tap tree's gates went on their static rail (5.51 % at fast before,
+review RR1's case); e0_supply_005 misses at slow (E0 higher at 1.32 V) and iout_supply at every corner, where I_OUT
+falls as vdda rises, most at -20 C (the table gives I_OUT(1.32 V) / I_OUT(1.08 V) - 1, the rows max / min - 1). Both
+stand in signoff/pending (section 12) with their attempts in doc/design-notes.md, "Supply rows".
 
 I_REF sets dV = I_T R_u code and so E0 in proportion. Figures of the count_range bench (`make crossings`, fast,
 70 C, 1.08 V, code 32, 2026-12-22; doc/design-notes.md N11):
