@@ -5,7 +5,7 @@
 
 e0_ev (rows sigma, sigma_stretch): E0 fitted from ln I_OUT. e0_f_ev (row sigma_f): E0 fitted from ln f, f from the
 ring's DC source and sink currents of the same sample at the same points (nosh/ring_dc.py); f_27_hz is that f at
-27 C with C_L 0.22 pF, the schematic's cap alone (no wire), for scale only.
+27 C with C_L 0.19 pF, the schematic's cap alone (no wire), for scale only.
 
 V_T, where a stage's node turns the next stage's switch, is the switch's gate voltage at I_OUT: 0.43 V (n<k> rising)
 and 0.49 V (falling) in a transient of the drawn ring at tt, 27 C, 1 nA (doc/design-notes.md, "Ring mismatch and
@@ -23,7 +23,7 @@ from nosh.spiceout import read_figures, require
 FIT_TEMPS = (-20.0, 27.0, 70.0)
 TAGS = ("m20", "27", "70")
 STAGES = 5
-C_L = 0.22e-12
+C_L = 0.19e-12
 V_T_FRAC = 0.4
 
 

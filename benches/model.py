@@ -38,13 +38,16 @@ def main() -> int:
     def chain_at(tc: float):
         rows = b.core[code].rows["iout"]
         i_dc = rows[FIT_TEMPS_C.index(tc)] if tc in FIT_TEMPS_C else p.iout_a(code, tc)
-        return frequency(sim, code, tc, i_dc, name=f"chain_t{tc:+06.1f}", run_periods=CHAIN_PERIODS)
+        # f alone: ngspice stops here more often than once a period (N1), so no whole period may lie inside one
+        # piece, which the current means need; the edges, and so f, are joined across the pieces
+        return frequency(sim, code, tc, i_dc, name=f"chain_t{tc:+06.1f}", run_periods=CHAIN_PERIODS,
+                         currents=False), i_dc
 
     with ThreadPoolExecutor(max_workers=len(F_TEMPS_C)) as ex:
         chains = list(ex.map(chain_at, F_TEMPS_C))
     f_tr = {}
-    for tc, r in zip(F_TEMPS_C, chains):
-        print(f"# chain code {code} {tc:6.1f} C: f {r.f_hz:.5g} Hz, I_OUT {r.iout_a:.4e} A "
+    for tc, (r, i_dc) in zip(F_TEMPS_C, chains):
+        print(f"# chain code {code} {tc:6.1f} C: f {r.f_hz:.5g} Hz, I_OUT {i_dc:.4e} A (DC) "
               f"({r.periods} periods, {r.pieces} piece(s))")
         f_tr[tc] = r.f_hz
 

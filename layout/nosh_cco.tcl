@@ -191,10 +191,12 @@ proc nosh_cco {} {
     # --- the caps, one a stage at a 14 um pitch: top plate (TopMetal1 over Vmim) up to TopVia1 on a Metal5 pad above
     # the cap, a stack to Metal3 and a riser to the stage's track; bottom plate (Metal5) down to the vss rail
     set capnet {n1 n2 n3 n4 n5}
+    set capw 11.3        ;# C_L 0.19 pF (schematic Cl1..Cl5)
     for {set k 1} {$k <= 5} {incr k} {
         set xc [expr {1.0 + 14.0 * ($k - 1)}]
         set cx [expr {$xc + 6.6}]
-        nosh::dev Cl$k cap_cmim $xc $ycap w 12 l 12
+        # 11.3 um square (0.19 pF), centred where the 12 um caps stood: tracks, risers and vias stay
+        nosh::dev Cl$k cap_cmim [expr {$cx - $capw / 2.0 - 0.6}] $ycap w $capw l $capw
         set yv [expr {$ycap + 13.2 + 0.6}]                ;# TopVia1 area 0.62 um square, 1.2 um above Vmim
         nosh::rect via5 [expr {$cx - 0.31}] $yv [expr {$cx + 0.31}] [expr {$yv + 0.62}]
         nosh::rect metal5 [expr {$cx - 0.31}] $yv [expr {$cx + 0.31}] [expr {$yv + 1.3}]

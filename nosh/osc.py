@@ -12,7 +12,7 @@ import numpy as np
 from .edges import rising_edges
 from .sim import Sim, SimError
 
-C_STAGE_F = 0.235e-12
+C_STAGE_F = 0.21e-12
 STAGES = 5
 RUN_PERIODS = 12
 SETTLE_EDGES = 2

@@ -52,9 +52,9 @@ def test_known_answers(tmp_path, monkeypatch, capsys):
     assert rc == 0
     assert figs["e0_ev"] == pytest.approx(0.15, abs=2e-6)
     assert figs["e0_f_ev"] == pytest.approx(0.146, abs=2e-6)
-    # f at 27 C: 5 C_L vdda / I with I = 200 nA exp(-0.146 / kT), C_L 0.22 pF
+    # f at 27 C: 5 C_L vdda / I with I = 200 nA exp(-0.146 / kT), C_L 0.19 pF
     i27 = 200e-9 * math.exp(-0.146 / (K_EV * (27.0 + ZERO_C_K)))
-    assert figs["f_27_hz"] == pytest.approx(i27 / (5 * 0.22e-12 * 1.2), rel=1e-4)
+    assert figs["f_27_hz"] == pytest.approx(i27 / (5 * 0.19e-12 * 1.2), rel=1e-4)
 
 
 def test_sign_and_factor(tmp_path, monkeypatch, capsys):
@@ -86,5 +86,5 @@ def test_turning_voltage_weights(tmp_path, monkeypatch, capsys):
     # sinks at 3 I: I_dis = 2 I, so T = 5 C_L (0.4 vdda / I + 0.6 vdda / 2 I) = 3.5 C_L vdda / I at V_T = 0.4 vdda
     rc, figs = _run(tmp_path, monkeypatch, capsys, _log(0.15, 0.15, snk_ratio=3.0))
     i27 = 200e-9 * math.exp(-0.15 / (K_EV * (27.0 + ZERO_C_K)))
-    assert figs["f_27_hz"] == pytest.approx(i27 / (3.5 * 0.22e-12 * 1.2), rel=1e-4)
+    assert figs["f_27_hz"] == pytest.approx(i27 / (3.5 * 0.19e-12 * 1.2), rel=1e-4)
     assert figs["e0_f_ev"] == pytest.approx(0.15, abs=2e-6)

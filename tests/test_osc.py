@@ -68,7 +68,7 @@ def test_too_few_periods_fails():
 
 
 def test_expected_period_needs_current():
-    assert expected_period(1e-9, 1.2) == pytest.approx(5 * 0.235e-12 * 1.2 / 1e-9)
+    assert expected_period(1e-9, 1.2) == pytest.approx(5 * 0.21e-12 * 1.2 / 1e-9)
     with pytest.raises(ValueError):
         expected_period(-1e-12, 1.2)
 

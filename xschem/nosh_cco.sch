@@ -15,13 +15,14 @@ T {Region: Mpi, Mpb, Mnb and the sources Mps in weak to moderate inversion, satu
 T {while they discharge C_L; the switches Msw, the Schmitt restorer and the buffer switch.} 0 -1150 0 0 0.35 0.35 {layer=4}
 T {Matching: Mpi, Mpb and Mps1..Mps5; Mnb with the sink units Mns1a, Mns1b .. Mns5a, Mns5b (1:2, two separate instances of the unit: copies made with m share one mismatch draw; a unit twice as wide carries about 1.5x two units in weak inversion, N5); the five stages alike (Msw1..Msw5, Cl1..Cl5).} 0 -1120 0 0 0.35 0.35 {layer=4}
 T {MOS instances use the kit symbols with an instance format: the kit's format with as, ad, ps and pd added, so that the junction sizes reach the netlist.} 0 -1080 0 0 0.3 0.3 {layer=8}
+T {C_L 0.19 pF (Cl1..Cl5): with each stage's wiring and junctions (about 24 fF) K = f / I_OUT is 7.6e11 Hz/A on the extraction at tt, so the window count at -20 C and the 0.15 eV code keeps the logic's case R2 (n = 2, ashift 0: acc[63:48] reaches 0x8000 inside 30 days)} 0 -1045 0 0 0.3 0.3 {layer=8}
 T {ports, in the order of the symbol} -20 -1010 0 0 0.3 0.3 {layer=8}
 T {I_OUT input diode and the NMOS sink bias: hv 1/20, the matched unit (W/L 1/20 as before; 20 um^2: 7.0 / 4.5 mV um -> 1.6 / 1.0 mV, review RR4; iin carries 7 unit gates and Mlp, 150 um^2, within the start-up budget: rows startup, startup_10us)} 420 -990 0 0 0.3 0.3 {layer=8}
-T {stage 1: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns1a + Mns1b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 1340 -990 0 0 0.3 0.3 {layer=8}
-T {stage 2: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns2a + Mns2b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 -612 0 0 0.3 0.3 {layer=8}
-T {stage 3: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns3a + Mns3b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 -234 0 0 0.3 0.3 {layer=8}
-T {stage 4: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns4a + Mns4b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 144 0 0 0.3 0.3 {layer=8}
-T {stage 5: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns5a + Mns5b, two hv NMOS 1/20 units of Mnb), C_L 0.22 pF} 420 522 0 0 0.3 0.3 {layer=8}
+T {stage 1: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns1a + Mns1b, two hv NMOS 1/20 units of Mnb), C_L 0.19 pF (cmim 11.3 x 11.3 um)} 1340 -990 0 0 0.3 0.3 {layer=8}
+T {stage 2: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns2a + Mns2b, two hv NMOS 1/20 units of Mnb), C_L 0.19 pF (cmim 11.3 x 11.3 um)} 420 -612 0 0 0.3 0.3 {layer=8}
+T {stage 3: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns3a + Mns3b, two hv NMOS 1/20 units of Mnb), C_L 0.19 pF (cmim 11.3 x 11.3 um)} 420 -234 0 0 0.3 0.3 {layer=8}
+T {stage 4: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns4a + Mns4b, two hv NMOS 1/20 units of Mnb), C_L 0.19 pF (cmim 11.3 x 11.3 um)} 420 144 0 0 0.3 0.3 {layer=8}
+T {stage 5: source I_OUT (hv PMOS 1/20, the unit), switch hv NMOS 0.5/1, sink 2 I_OUT (Mns5a + Mns5b, two hv NMOS 1/20 units of Mnb), C_L 0.19 pF (cmim 11.3 x 11.3 um)} 420 522 0 0 0.3 0.3 {layer=8}
 T {Schmitt restorer on n5: hv, long channel; its crowbar bounded by Mlp (hv PMOS 1/10, gate iin) above and Mln (hv NMOS 1/10, gate nb) below, each twice the unit's W/L: about 2 I_OUT, so it scales with the ring's current (review RR2); unmatched} 420 900 0 0 0.3 0.3 {layer=8}
 T {buffer: hv 0.3/1 and 0.6/1 (long channel, small crowbar on the Schmitt's edge, no thin-oxide gate leak on so), then hv drive 0.5/0.5, 1/0.5} 420 1278 0 0 0.3 0.3 {layer=8}
 N 460 -850 500 -850 {lab=iin}
@@ -260,8 +261,8 @@ C {devices/lab_pin.sym} 2010 -790 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2090 -850 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2320 -850 0 0 {name=Cl1
 model=cap_cmim
-w=12u
-l=12u
+w=11.3u
+l=11.3u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -910 0 1 {name=l29 sig_type=std_logic lab=n1}
@@ -328,8 +329,8 @@ C {devices/lab_pin.sym} 1090 -410 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1170 -470 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -470 0 0 {name=Cl2
 model=cap_cmim
-w=12u
-l=12u
+w=11.3u
+l=11.3u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -530 0 1 {name=l43 sig_type=std_logic lab=n2}
@@ -396,8 +397,8 @@ C {devices/lab_pin.sym} 1090 -40 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1170 -100 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=Cl3
 model=cap_cmim
-w=12u
-l=12u
+w=11.3u
+l=11.3u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -160 0 1 {name=l57 sig_type=std_logic lab=n3}
@@ -464,8 +465,8 @@ C {devices/lab_pin.sym} 1090 340 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1170 280 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 280 0 0 {name=Cl4
 model=cap_cmim
-w=12u
-l=12u
+w=11.3u
+l=11.3u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 220 0 1 {name=l71 sig_type=std_logic lab=n4}
@@ -532,8 +533,8 @@ C {devices/lab_pin.sym} 1090 720 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1170 660 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1400 660 0 0 {name=Cl5
 model=cap_cmim
-w=12u
-l=12u
+w=11.3u
+l=11.3u
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 600 0 1 {name=l85 sig_type=std_logic lab=n5}
