@@ -10,14 +10,15 @@ from nosh.chain import cnt_at_end, counter_state_at, pwl_from, window_periods
 from nosh import bench
 from nosh.sim import Sim, SimError
 
-# The window (0.5 ms, 4.8 ms] holds the specification's 100 oscillator periods at typical, 70 C, 0.05 eV (row
-# chain_tt): 92 periods in 3.7 ms at the typical design code 31 on the drawn leaves (signoff sim chain --corner tt,
-# 2026-12-24), so 4.3 ms gives about 107. cnt is latched on the third rising edge of osc after wclk's
-# (rtl/nosh_counter.sv: two synchroniser stages, then the edge); at the slow corner's -20 C the 0.05 eV code's period
-# is about 90 us on the drawn ring, so the run goes on 0.5 ms past the second wclk edge (design notes J7).
-TSTOP = 5.3e-3
+# The window (0.5 ms, 4.3 ms] holds the specification's 100 oscillator periods at typical, 70 C, 0.05 eV (row
+# chain_tt): 108 periods in 4.3 ms at the typical design code 31 with C_L 0.22 pF (signoff sim chain --corner tt,
+# 2026-12-24), so with C_L 0.19 pF (K 12 % higher) 3.8 ms gives about 107. cnt is latched on the third rising edge
+# of osc after wclk's (rtl/nosh_counter.sv: two synchroniser stages, then the edge); at the slow corner's -20 C the
+# 0.05 eV code's period is about 90 us on the drawn ring, so the run goes on 0.5 ms past the second wclk edge
+# (design notes J7).
+TSTOP = 4.8e-3
 RST_AT = 0.2e-3              # rst_n rises here (20 ns edge)
-WCLK_AT = (0.5e-3, 4.8e-3)   # wclk rising edges (20 ns edges, 1 us high)
+WCLK_AT = (0.5e-3, 4.3e-3)   # wclk rising edges (20 ns edges, 1 us high)
 EDGE = 20e-9
 HIGH = 1e-6
 

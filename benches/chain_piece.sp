@@ -4,7 +4,7 @@
 * Rows chain_tt, chain: the whole chain with rtl/nosh_counter.sv co-simulated (d_cosim), typical 0.05 eV code,
 * the corner's temperature; benches/chain.py sets {tstop}, the wclk and rst_n sources and the counter's state.
 * Needs $ROOT/build/rtl/nosh_counter_cosim.vvp (make rtl).
-.param tstop=5.3m
+.param tstop=4.8m
 .include $ROOT/spice/nosh_codes.spice
 .param code={code_005}
 .include $ROOT/benches/supply.spice

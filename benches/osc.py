@@ -16,10 +16,11 @@ def main() -> int:
     if temp not in FIT_TEMPS_C:
         raise ValueError(f"the corner's temperature {temp} C is not one of the fit temperatures")
     iout_dc = runs[t.code].rows["iout"][FIT_TEMPS_C.index(temp)]
-    r = frequency(sim, t.code, temp, iout_dc)
+    # f alone: where ngspice stops more than once a period (N1), no whole period lies inside one piece, which the
+    # transient's current mean would need; the edges, and so f, are joined across the pieces
+    r = frequency(sim, t.code, temp, iout_dc, currents=False)
     print(f"code = {t.code}")
     print(f"iout_dc_na = {iout_dc * 1e9:.4f}")
-    print(f"iout_na = {r.iout_a * 1e9:.4f}")
     print(f"# {r.periods} whole periods in {r.pieces} piece(s) of the run")
     print(f"f_hz = {r.f_hz:.4f}")
     return 0

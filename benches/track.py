@@ -4,6 +4,7 @@
 """Rows track_tt (015), track_005, track_010: the code is trimmed on I_OUT, not on f."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from nosh.arrhenius import err_pct, fit_e0
 from nosh.core_e0 import FIT_TEMPS_C, trim
@@ -22,11 +23,15 @@ def main(tags) -> int:
         target = TARGETS[tag]
         t, runs = trim(sim, target)
         iout = runs[t.code].rows["iout"]
-        osc = [frequency(sim, t.code, tc, i) for tc, i in zip(FIT_TEMPS_C, iout)]
-        k = [r.k for r in osc]
-        for r in osc:
-            print(f"# {target} eV code {t.code} {r.temp_c:6.1f} C: f {r.f_hz:.4g} Hz, I_OUT {r.iout_a:.4e} A, "
-                  f"f/I_OUT {r.k:.4e} Hz/A ({r.periods} periods, {r.pieces} piece(s))")
+        # f alone, the five temperatures side by side (one ngspice run a thread, each in its own folder): where
+        # ngspice stops more than once a period (N1) no whole period lies inside one piece, which the transient's
+        # current means need; f/I_OUT is taken with the sweep's DC I_OUT
+        with ThreadPoolExecutor(max_workers=len(FIT_TEMPS_C)) as ex:
+            osc = list(ex.map(lambda ti: frequency(sim, t.code, ti[0], ti[1], currents=False), zip(FIT_TEMPS_C, iout)))
+        k = [r.f_hz / i for r, i in zip(osc, iout)]
+        for r, i, ki in zip(osc, iout, k):
+            print(f"# {target} eV code {t.code} {r.temp_c:6.1f} C: f {r.f_hz:.4g} Hz, I_OUT {i:.4e} A (DC), "
+                  f"f/I_OUT {ki:.4e} Hz/A ({r.periods} periods, {r.pieces} piece(s))")
         e0 = fit_e0(FIT_TEMPS_C, [r.f_hz for r in osc]).e0_ev
         name = "err_pct" if tag == "015" else f"err_{tag}_pct"
         print(f"k_drift_{tag}_pct = {100 * (max(k) - min(k)) / (sum(k) / len(k)):.3f}")

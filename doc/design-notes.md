@@ -193,10 +193,11 @@ What the files' heads no longer say (each head names the file's rows; N1, N4, N6
   search; the bracket keeps e0(a) < target <= e0(b) down to b = a + 1, and the nearer neighbour wins, the lower on a
   tie. A target equal to an end's E0 is not clipped. The result depends only on the E0 values, not on their order.
 - benches/osc_f.sp and nosh/osc.py: the run lasts 12 periods of T = 5 C_L vdda / I_OUT (C_L 0.235 pF a stage with its
-  parasitics) at the core's DC I_OUT; n1 starts at 0 V so that the ring starts at once; the first two rising edges of
+  parasitics; 0.21 pF since C_L 0.19 pF, J10) at the core's DC I_OUT; n1 starts at 0 V so that the ring starts at once; the first two rising edges of
   osc are start-up; fewer than three whole periods is an error. Pieces overlap by their last step, which is dropped.
 - benches/chain_piece.sp and nosh/chain.py: rst_n rises at 0.2 ms, wclk at 0.5 and 4.2 ms (about 100 periods at 70 C,
-  typical; 0.5 and 4.8 ms since RV15's codes, "CI time", J10), both from 10 kohm into 1 pF with 20 ns edges (wclk 1 us high); the window is (0.5 ms, 4.2 ms]. cnt[21:0]
+  typical; 0.5 and 4.8 ms since RV15's codes, 0.5 and 4.3 ms since C_L 0.19 pF, "CI time", J10), both from 10 kohm
+  into 1 pF with 20 ns edges (wclk 1 us high); the window is (0.5 ms, 4.3 ms], the run ends 0.5 ms after it. cnt[21:0]
   is read from the bridged outputs at the end of the last piece.
 - benches/op_guess.py: the typical op (27 C, 1.2 V, no mismatch) of benches/e0_mismatch.sp; nodes a netlist lacks
   (inside an extracted leaf) are ignored by ngspice.
