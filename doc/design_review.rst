@@ -386,3 +386,13 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - minor (layout)
      - The Schmitt and buffer PMOS placed 1 um further right.
      - signoff run signoff/nosh_cco.toml --only drc,lvs.
+   * - J10
+     - CI on landing b4b3fb1 failed: the logic bench's R2 case (n = 2, 0.15 eV, -20 C, ashift 0) took about 31.8
+       days to 0x8000 at RV15's code 87; the model rows at tt found no whole period inside one piece of the chain
+       runs (N1); the chain runs at tt and track_tt passed the 30 min time-out beside the other configurations.
+     - serious
+     - C_L 0.22 to 0.19 pF (K 11.6 % up at tt: the case in 25.65 days); the model's chain runs, track and osc
+       measure f alone; track's temperatures side by side; the chain window (0.5, 4.3] ms (107 periods at tt,
+       70 C); chain, model and track may take 60 min.
+     - Rows logic_bench, model_*, track_*, chain_tt, chain, osc_f_cold in the CI run named in the README; signoff
+       run signoff/nosh_cco.toml (DRC, LVS, ring_drift, the cap fault); design notes "CI time", J10.

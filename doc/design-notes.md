@@ -418,8 +418,8 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
 - After N17 (.ci/run on a clean clone of 1917d1e, 2026-12-23): 54.4 min, exit 0; nosh_watch's rows 29.8 min, its
   three planted faults 17.9 min (all caught; the model fault now runs the model bench through at all three corners,
   two at a time), nosh_core's run 5.5 min. Over the 30 min aim (limit 120); not shortened in this release.
-- RV11, where the time goes (.ci/run on a clean clone of 1221657, HOME empty, run at nice 5 beside three design
-  sessions' simulations on this 8-core machine, 2026-12-23): exit 0 in 26.7 min. Set-up (pip, netlists, RTL benches,
+- RV11, where the time goes (.ci/run on a clean clone of 1221657, HOME empty, run at nice 5 beside other
+  simulations on this 8-core machine, 2026-12-23): exit 0 in 26.7 min. Set-up (pip, netlists, RTL benches,
   pytest, op guess, layout) 0.8 min; nosh_watch's rows 12.7 min (signoff's spec check); its three planted faults
   10.2 min; nosh_core's run 3.0 min, after them. Benches (start to end of each run folder; up to eight side by side):
   chain 7.1 (tt), 7.8 (tt, 70 C), 7.6 (slow), 9.3 (fast) min; track 5.4, track_005 4.7, track_010 4.3; model 3.9 /
@@ -492,6 +492,40 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
   The chain bench, 14.0 to 17.5 min a run, is still the rows' longest. Against a178bc1's run the e0 errors moved by
   at most 0.0004 points (same codes), the model rows by at most 0.074 points (model_f_70 at fast, 2.460 to
   2.386 %: the chain runs' f), the rest of the README's table not at all; signoff/pending ci_time removed.
+
+- J10. CI on landing b4b3fb1 (the ring's new units, the ladder's static rail, no shared runs;
+  2026-12-24) failed with exit 2 after 62.6 min. nosh_core, nosh_ladder, nosh_cco and nosh_analog
+  SIGNOFF PASS (nosh_analog's rows 42.2 min); nosh_watch FAIL, 27 of 40 rows:
+  - logic_bench: 2 failures (Icarus and Verilator, the same case): "n = 2, 0.15 eV, -20 C, ashift 0: acc[63:48]
+    did not reach 0x8000 inside 30 days" (review R2, B4). Cause: RV15's codes. The bench's model takes the typical
+    design code 87 (85 before), whose I_OUT at -20 C is 15 % lower (dE0 1.80 meV a code: two codes are 3.6 meV, a
+    factor 0.85 at 253 K); the window count fell from 11,440 (CI run of 755eed9) to 9,781, so the case took about
+    31.8 days (23.3). K = f / I_OUT was not the cause (6.82e11 Hz/A at tt, -20 C, against 6.86e11 before the ring's
+    units changed). Fix, in the circuit and not in the case: C_L 0.22 to 0.19 pF (cap_cmim 11.3 um square, centred
+    where the 12 um caps stood, so tracks, risers and the joined cell's wires stay; DRC and LVS of nosh_cco and
+    nosh_analog clean; signoff run signoff/nosh_cco.toml -j 2 SIGNOFF PASS). K at tt 7.61 / 7.64 / 7.62 / 7.60 /
+    7.59e11 Hz/A at -20 / 2.5 / 25 / 47.5 / 70 C (signoff sim ring --corner tt, 2026-12-24), 11.6 % up; the logic
+    bench then (signoff sim logic, 2026-12-24): window count 10,913 at -20 C, 0.15 eV, the case's 0x8000 in 25.65
+    days, 0 failures; the 5 C case's flag in 7.37 days; 1,827,500 in a window at 70 C, 0.05 eV, under cnt's 22 bits
+    (N11: 2.25e6 at the crossing with the schematic ring's K, about 7.4e11). osc_f_cold 188.61 Hz at slow (168.86).
+  - model_f_m20, _27, _70, model_ntot, _n1, _n2, _n4 at tt: "none of the 5 whole periods lies inside one piece of
+    the run". The chain runs at the 0.15 eV code stopped (N1) 16 times in 9 expected periods at -20 C (5 and 4 more
+    at 27 and 70 C), and the current means need a whole period inside one piece. Only f is used there. Fix: the
+    model's chain runs measure f alone (frequency(..., currents=False), as supply_sens since 6f1f620); at tt
+    (signoff sim model --corner tt, 2026-12-24, 5.2 min): f errors -0.78 / +0.11 / -0.30 %, ntot +0.25 %. The same
+    change in bench track (17 to 19 pieces in 12 expected periods at -20 to 25 C; f/I_OUT printed with the
+    sweep's DC I_OUT) and bench osc (row osc_f_cold); idd keeps its current means (its run at 27 C and the 0.05 eV
+    code spans many periods a piece).
+  - chain (tt) and chain_tt (tt, 70 C), track_tt: stopped at the default 30 min with every configuration running
+    beside them (up to 13 signoff jobs on 8 cores). Alone: both tt chain runs 15.3 min (signoff sim chain --corner
+    tt, 2026-12-24; 108 periods in the window at 70 C). Fix: the window (0.5, 4.3] ms, 0.5 ms shorter, still over
+    the row's 100 periods (107 at tt, 70 C with C_L 0.19 pF; 84 at 27 C), 13.1 min for both tt runs; track's five
+    temperatures side by side (4.5 min at tt against one run after another); chain, model and the three track
+    benches may take 60 min (minutes = 60). Tried and dropped: the chain's print step 1 us against 0.2 us (the
+    step's cap), no faster (ngspice stopped more often: 5 pieces in the first 1.9 ms at tt, 27 C).
+  - N1 itself was not mended. With one piece of the model's chain deck (tt, -20 C, 53 ms) run by hand, the first
+    stop came at 3.8 ms; with the ladder or the ring from 755eed9's schematics in place of today's extraction, at
+    3.9 to 19.9 ms (one run each): the stop does not follow one block.
 
 ## Model rows n = 1, 2, 4; I_REF coefficient; off-state leakage
 **I_REF's temperature coefficient (RV10, architecture 8.4).** Bench iref_tc (`make iref_tc`, tt, extracted core,
