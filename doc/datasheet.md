@@ -33,7 +33,7 @@ Each step of the chain and its equation (architecture section 1):
 | ladder | dV = I_T R_u code, code 0..127 (LSB about 2.3 mV) |
 | thermosensor | I_D2 / I_D1 = exp(-e dV / (eta k T)) |
 | divider | I_OUT = I_R I_D2 / I_D1 = I_REF exp(-E0/kT), E0 = e dV / eta |
-| oscillator | f = I_OUT / (5 C_L vdda), C_L about 0.235 pF a stage |
+| oscillator | f = I_OUT / (5 C_L vdda), C_L 0.19 pF a stage and about 0.03 pF of wiring and junctions; K = f / I_OUT 7.6e11 Hz/A at tt (signoff sim ring --corner tt, 2026-12-24) |
 | logic | cnt = f x 60 s; acc += min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))), n = 1..4, saturating |
 
 ## 3. Pins
