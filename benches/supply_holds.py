@@ -7,13 +7,15 @@ a at 1.08 V, b at 1.32 V. In b one device's V_DS is held, at every point of the 
 device, so that only that device sees no change of the supply; its part is the change of I_OUT that the hold takes
 away, in % of I_OUT at 1.08 V:
   part = 100 (I_b - I_b,held) / I_a
-Hold "vddd" keeps b's vddd (ladder and code pins) at 1.08 V. The 0.15 eV code is the corner's design code
-(spice/nosh_codes.spice, the extraction's trim at the corner's supply); the parts do not hang on it closely. Figures: iout_total_T_pct, part_DEVICE_T_pct (T = m20, 70)
+Hold "vddd" keeps b's vddd (ladder and code pins) at 1.08 V. The code is the corner's design code for 0.15 eV, or
+for the target in eV given as the first argument (bench supply_holds_005: 0.05) (spice/nosh_codes.spice, the
+extraction's trim at the corner's supply); the parts do not hang on it closely. Figures: iout_total_T_pct, part_DEVICE_T_pct (T = m20, 70)
 and sum_T_pct (the parts summed)."""
 
 from __future__ import annotations
 
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -77,7 +79,11 @@ def guess_b(guess: str) -> str:
 
 def main() -> int:
     sim = Sim.from_env()
-    code = design_codes(sim.corner)[0.15]
+    target = float(sys.argv[1]) if len(sys.argv) > 1 else 0.15
+    codes = design_codes(sim.corner)
+    if target not in codes:
+        raise ValueError(f"no design code for {target} eV (codes for {sorted(codes)})")
+    code = codes[target]
     print(f"code = {code}")
     cells = sim.netlist.read_text()
     core = (ROOT / "spice" / "nosh_core.spice").read_text()
