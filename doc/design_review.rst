@@ -352,8 +352,12 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        device at slow and fast (design bench supply_holds); the tap tree's gates on vtg, a static rail built from g1
        in the ladder (attempt 1): e0_supply_015 1.00 % at fast (5.51), the fast trim 95 at both supplies;
        iout_supply 3.75 / 4.16 / 3.34 % (5.42 / 4.45 / 26.93) at tt / slow / fast, e0_supply_005 2.67 % at slow,
-       still missed (signoff/pending): the holds name Mit's channel-length modulation next.
-     - Rows e0_supply_005, e0_supply_015, iout_supply (bench supply, every corner); planted fault
+       still missed (signoff/pending): the holds name Mit's channel-length modulation next. Attempt 2: a
+       drain-equalised master in nosh_mirror (an amplifier holds Mref's drain at g1), schematic only: iout_supply
+       0.28 / 0.41 / 0.33 % (3.63 / 4.09 / 3.22 with the diode master, same bench on the schematic), e0_supply_005
+       2.59 % at slow (3.42), still missed: the holds at 0.05 eV name M6's drain next; not drawn yet.
+     - Rows e0_supply_005, e0_supply_015, iout_supply (bench supply, every corner; attempt 2 with --schematic);
+       design bench supply_holds_005; planted fault
        tests/faults/ladder_rail_on_vddd.patch (e0_supply_015 fails); design notes "Supply rows".
    * - RR2
      - The Schmitt restorer's crowbar does not scale with the ring's current (charge per edge as C_L / I, edges as

@@ -293,7 +293,7 @@ C {devices/lab_pin.sym} 1320 -240 0 0 {name=clg sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 1400 -300 0 1 {name=clt sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 1400 -180 0 1 {name=clu sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 -240 0 1 {name=clb sig_type=std_logic lab=vss}
-T {Mcl hv 0.5/10 diode vgm -> iref: off in use (V_GS = vgm - g1 <= 0.44 V, at most 0.05 nA at fast, 70 C); at start-up I_REF pulls vgm down through it} 1320 -160 0 0 0.25 0.25 {layer=8}
+T {Mcl hv 0.5/10 diode vgm -> iref: off in use (V_GS = vgm - g1 <= 0.44 V, under 0.1 nA at fast, 70 C, 1.32 V); at start-up I_REF pulls vgm down through it} 1320 -160 0 0 0.25 0.25 {layer=8}
 N 1860 -270 1860 -300 {lab=vgm}
 N 1860 -210 1860 -180 {lab=iref}
 C {sg13g2_pr/cap_cmim.sym} 1860 -240 0 0 {name=Cc
@@ -304,4 +304,4 @@ m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1860 -300 0 1 {name=lcct sig_type=std_logic lab=vgm}
 C {devices/lab_pin.sym} 1860 -180 0 1 {name=lccb sig_type=std_logic lab=iref}
-T {Cc cap_cmim 10x10 (about 0.15 pF), Miller across Mref: loop unity gain 56..94 kHz, phase margin 74..79 deg} 1800 -130 0 0 0.25 0.25 {layer=8}
+T {Cc cap_cmim 10x10 (about 0.15 pF), Miller across Mref: loop unity gain 71..94 kHz, phase margin 75..79 deg (schematic, slow and fast, -20 and 70 C, 1.08 and 1.32 V)} 1800 -130 0 0 0.25 0.25 {layer=8}

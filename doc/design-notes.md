@@ -873,6 +873,64 @@ lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fa
   (1.00 and 3.34 % without it; signoff sim supply --corner fast, 2026-12-24). Its [[fault]] entry fails on row
   e0_supply_015, which the product meets at every corner.
 
+### Attempt 2 on the supply rows: a drain-equalised master in nosh_mirror
+- Change (xschem/nosh_mirror.sch; ports unchanged): Mref is no longer a diode. Its drain is the iref pin, where I_REF
+  is sunk; its gate vgm, common to Mit and Mir, is the output of an amplifier that holds iref at it = g1, so
+  V_SD(Mref) = V_SD(Mit) = vdda - g1 at every supply and channel-length modulation moves master and copies alike.
+  Mir's drain d5 sits 4..6 mV above g1 (op, every corner), so Mir is equalised too. Headroom: none taken from Mit
+  (0.41 V above g1 at slow, -20 C, 1.08 V). The amplifier: hv NMOS pair Mia (gate iref) / Mib (gate g1) 4/2, weak
+  inversion, no gate current out of g1 or iref; lv PMOS mirror load Mla / Mlb 0.5/5; tail Mt, hv 0.5/10 with its
+  gate on g1, a 1/30 copy of M1 (4.8 nA at slow, -20 C; 6.0 nA at 70 C), on only while I_T flows. The loop
+  vgm -> Mref -> iref -> Mia -> vgm has two high-impedance nodes (vgm: three 25 um^2 gates; iref: 1 Gohm of the
+  bench beside Mref's output resistance), so Cc (cap_cmim 10 x 10, about 0.15 pF) across Mref splits the poles.
+  Start-up: Mcl, an hv NMOS diode 0.5/10 from vgm to iref, is off in use (V_GS = vgm - g1, at most 0.44 V, at fast,
+  70 C, 1.32 V) and lets I_REF itself pull vgm down when Mref carries less than I_REF (supplies rising, or a dead
+  amplifier); it also bounds iref at vgm - V_GS(Mcl) instead of the bench's -200 V.
+- Figures (bench supply, signoff sim signoff/nosh_watch.toml supply --corner C --schematic -j 1, 2026-12-24, every
+  leaf from its schematic; "before" is the same bench on the same leaves with the diode master, run just after by
+  swapping the mirror's netlist back, so that the comparison is on the schematic at both ends):
+
+| corner | codes (0.05 / 0.15 eV) | e0_supply_005 | e0_supply_015 | iout_supply | I_OUT(1.32) / I_OUT(1.08) - 1 at -20 / 70 C |
+|---|---|---|---|---|---|
+| tt | 29 / 85 | 0.46 % (0.86) | 0.13 % (0.62) | 0.28 % (3.63) | -0.28 / +0.10 % (-3.50 / -1.55) |
+| slow | 27 / 78 | 2.59 % (3.42) | 0.25 % (1.24) | 0.41 % (4.09) | -0.41 / +0.04 % (-3.93 / -1.74) |
+| fast | 32 / 93 | 0.18 % (0.82) | 0.23 % (0.98) | 0.33 % (3.22) | -0.12 / +0.33 % (-3.12 / -1.38) |
+
+  iout_supply is met on the schematic at every corner (2 % limit), 3.2..4.1 % before; e0_supply_005 stays missed at
+  slow. The extracted figures of attempt 1 (iout_supply 3.75 / 4.16 / 3.34 %, e0_supply_005 0.83 / 2.67 / 0.94 %, with
+  the extraction's trims) differ from the schematic's "before" here by -0.75..+0.12 points; the new mirror is not
+  drawn, so no extracted figure exists for it yet.
+- Loop (hand-run AC deck on a copy of the schematic's netlist with a 0 V source in series with Mia's gate,
+  T = -v(iref) / v(Mia's gate), core and ring as in bench stab, codes 80 / 95 / 87 at slow / fast / tt; not a bench):
+  phase margin 78.6 / 77.9 deg at slow, -20 / 70 C; 76.2 / 75.5 deg at fast, -20 / 70 C (1.08 V); 77.1 deg at tt;
+  unity gain 71..94 kHz, the same within 0.3 deg at 1.32 V except fast, 70 C (77.8 deg). Equalisation error
+  v(iref) - v(g1): -0.7 mV at slow, -20 C; -1.3 mV at fast, 70 C (op). Without Cc the two poles (vgm about
+  1/(1 Gohm x 0.7 pF), iref about 1/(0.2 Gohm x 30 fF)) sit inside a loop gain of about 60 dB: unstable by estimate.
+- Other rows on the schematic (2026-12-24, signoff sim ... --schematic): stab 66.05 / 67.36 / 68.00 deg at slow / tt /
+  fast (66.08 / 67.33 / 67.93 with the diode master); startup -0.01 % and startup_10us -0.004 % at slow (code 78);
+  e0 at tt: codes 29 / 57 / 85, errors -0.25 / +0.23 / +0.44 % (at 1.08 V: -0.70 / +0.07 / +0.31 %); idd at fast
+  1.0209 uA (idd_budget 1.1 uA). The amplifier adds its tail, 4.8..6.0 nA from vdda (op at slow and fast, -20 and
+  70 C), inside the 20 nA allowed; Mcl leaks under 0.1 nA.
+- Failure met: e0_supply_005 at slow, 2.59 % (E0 at code 27 higher at 1.32 V). Cause, from the holds at the 0.05 eV
+  code (new design bench supply_holds_005: signoff sim signoff/nosh_watch.toml supply_holds_005 --corner slow
+  --schematic -j 1, code 29): I_OUT rises +0.47 % at -20 C and +1.38 % at 70 C from 1.08 to 1.32 V; the part that
+  differs most between the two ends is M6 (+0.86 / +1.43 %), the divider's output device, whose drain is the ring's
+  input iout at vdda - V_SG of the ring's input diode and so takes the whole supply step; then Md1c with Md2c
+  (-0.41 / -0.19) and M1c with M2 (-0.01 / +0.12). At 0.05 eV a 0.9-point difference between -20 and 70 C is about
+  2 % of E0, where at 0.15 eV the same is a third of that. (Mit's and Mir's holds, -1.29 / +0.56 at -20 C, now hold
+  one side of an equalised pair and are not parts of the change.) Fix not made: M6's drain held against the supply, for instance
+  an hv NMOS cascode between M6 and iout (iout sits one V_SG of the ring's input diode below vdda; the headroom for
+  it is not checked), which is the next attempt; no limit eased.
+- Not done: the layout. layout/nosh_mirror.tcl still draws the diode master, so LVS of nosh_mirror (signoff/nosh_core.toml)
+  does not match this schematic, and every bench run without --schematic still simulates the old drawn mirror. Planned
+  floorplan: the amplifier and Cc in a strip left of the mirror's left column (about 14 um: Mt and Mcl 10.7 x 1.2 um,
+  Mia and Mib 2.7 x 4.7 um, Mla and Mlb 6.3 x 1.2 um in an n-well, Cc 11.2 um square on Metal5 / TopMetal1 above
+  them), the mirror placed 14 um further left in nosh_analog so that its present pins stay where they are (x 4..24,
+  y 26..48 carries no wire of the joined cell); vgm a fourth metal2 track beside the left column, nearest its gate
+  rows. Not run: the extracted supply bench, supply_holds at 0.15 eV, startup at tt and fast, stab on the extracted
+  core, a bench row for the new loop's phase margin (it needs the break inside the leaf: a sense pin or a
+  netlist-copying command bench as supply_holds does).
+
 ## Ring mismatch and restorer (architecture 8.2, step 1)
 Reviews RR4 (the ring's weak-inversion copies add to E0's mismatch) and RR2 (the Schmitt restorer's crowbar does not
 scale with the current). Runs of 2026-12-24 on this state, every leaf drawn and extracted unless said otherwise.
