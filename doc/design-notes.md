@@ -907,7 +907,9 @@ lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fa
   v(iref) - v(g1): -0.7 mV at slow, -20 C; -1.3 mV at fast, 70 C (op). Without Cc the two poles (vgm about
   1/(1 Gohm x 0.7 pF), iref about 1/(0.2 Gohm x 30 fF)) sit inside a loop gain of about 60 dB: unstable by estimate.
 - Other rows on the schematic (2026-12-24, signoff sim ... --schematic): stab 66.05 / 67.36 / 68.00 deg at slow / tt /
-  fast (66.08 / 67.33 / 67.93 with the diode master); startup -0.01 % and startup_10us -0.004 % at slow (code 78);
+  fast (66.08 / 67.33 / 67.93 with the diode master); startup -0.01 % and startup_10us -0.004 % at slow (code 78), startup +0.017 % at fast
+  (code 93; at tt the bench stops: its corner's 27 C is not one of the fit's temperatures, a limit of the bench);
+  off_leakage 3.77 pA at fast (at most 26);
   e0 at tt: codes 29 / 57 / 85, errors -0.25 / +0.23 / +0.44 % (at 1.08 V: -0.70 / +0.07 / +0.31 %); idd at fast
   1.0209 uA (idd_budget 1.1 uA). The amplifier adds its tail, 4.8..6.0 nA from vdda (op at slow and fast, -20 and
   70 C), inside the 20 nA allowed; Mcl leaks under 0.1 nA.
