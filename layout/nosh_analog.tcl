@@ -5,12 +5,12 @@
 # run). Schematic: spice/nosh_analog.spice. Floorplan (um, lower-left corners):
 #   ladder  (74, 0)    265.6 x 50.8, its right edge is the cell's: di_ecode[6:0] and vddd pins there
 #   thermo  (14, 14)   left of the ladder, whose g1, d1, g2 pins face it
-#   mirror  (24, 30)   above the thermosensor; all its pins leave through its top edge
+#   mirror  (8, 30)    above the thermosensor (its amplifier strip, 16 um, left of it); its pins leave through its top edge
 #   divider (4, 55)    above the mirror; id1, id2 at its bottom, d5, vg7 at its top, iout at its left edge
 #   cco     (103, 55)  right of the divider, above the ladder; iin at its left edge, do_osc at its right
-# Wires: metal3 runs across, metal4 up and down; over the thermosensor, the mirror and the ladder (metal1 and
-# metal2 only) both are free, while the divider and the ring (metal3 to TopMetal1) are passed in the channels
-# around them: x 0..4 on the left (iout), x 96..102 between divider and ring (d5 and vdda), y 48..55 above the
+# Wires: metal3 runs across, metal4 up and down; over the thermosensor, the mirror's right column and the ladder
+# (metal1 and metal2 only) both are free, while the divider, the ring and the mirror's amplifier strip and left
+# column (metal3 lines; metal3 to TopMetal1 in the strip, x 8..24) are passed in the channels around them: x 0..4 on the left (iout), x 96..102 between divider and ring (d5 and vdda), y 48..55 above the
 # mirror and the ladder (one metal3 track a net, 0.8 um apart). vss: metal1 straps between the leaves' rings and
 # rails. Pins: iref on the left edge, vdda and do_osc on the top edge, vss on the bottom edge, vddd and
 # di_ecode[6:0] on the right edge (the ladder's own pin pads).
@@ -40,7 +40,7 @@ proc nosh_analog {} {
     set W 0.3                                      ;# signal wires, metal2 to metal4
     nosh::place nosh_ladder  xlad 74 0
     nosh::place nosh_thermo  xthm 14 14
-    nosh::place nosh_mirror  xmir 24 30
+    nosh::place nosh_mirror  xmir 8 30
     nosh::place nosh_divider xdiv 4 55
     nosh::place nosh_cco     xcco 103 55
 

@@ -353,7 +353,7 @@ tap tree's gates onto the static rail vtg):
 | cell | size | area | drawn as |
 |---|---|---|---|
 | nosh_thermo | 52.9 x 10.1 um | 537 um^2 | M1, M1c, M2 common centroid (D A B C C B A D; M1c's units 1.5/8), dummies at the ends |
-| nosh_mirror | 26.5 x 17.8 um | 471 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies |
+| nosh_mirror | 42.5 x 17.9 um | 759 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies; the drain-equalising amplifier (Mia/Mib, Mla/Mlb, Mt, Mcl) and Cc in a strip at its left |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8) common centroid in a ring of dummies; M7 and Cc beside |
 | nosh_ladder | 272.9 x 50.9 um | 13,879 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; the static rail vtg's bias beside them |
 | nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source rows (hv 1/20 units) mirrored about their diodes, the restorer's limits at the rows' ends |

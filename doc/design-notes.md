@@ -923,14 +923,30 @@ lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fa
   one side of an equalised pair and are not parts of the change.) Fix not made: M6's drain held against the supply, for instance
   an hv NMOS cascode between M6 and iout (iout sits one V_SG of the ring's input diode below vdda; the headroom for
   it is not checked), which is the next attempt; no limit eased.
-- Not done: the layout. layout/nosh_mirror.tcl still draws the diode master, so LVS of nosh_mirror (signoff/nosh_core.toml)
-  does not match this schematic, and every bench run without --schematic still simulates the old drawn mirror. Planned
-  floorplan: the amplifier and Cc in a strip left of the mirror's left column (about 14 um: Mt and Mcl 10.7 x 1.2 um,
-  Mia and Mib 2.7 x 4.7 um, Mla and Mlb 6.3 x 1.2 um in an n-well, Cc 11.2 um square on Metal5 / TopMetal1 above
-  them), the mirror placed 14 um further left in nosh_analog so that its present pins stay where they are (x 4..24,
-  y 26..48 carries no wire of the joined cell); vgm a fourth metal2 track beside the left column, nearest its gate
-  rows. Not run: the extracted supply bench, supply_holds at 0.15 eV, startup at tt and fast, stab on the extracted
-  core, a bench row for the new loop's phase margin (it needs the break inside the leaf: a sense pin or a
+- Layout (layout/nosh_mirror.tcl): nosh_mirror is now 42.5 x 17.86 um (759 um^2; 26.5 x 17.8 um, 471 um^2 with the
+  diode master). Floorplan: a 16 um strip left of the left column's tracks holds the hv NMOS, gate contacts on top:
+  Mt and Mcl (0.5/10) over the vss rail, Mia | Mib (4/2, Mib mirrored so that the sources meet between them, vt) above,
+  Cc over the strip (Metal5 bottom plate iref by a stack on the iref line, TopMetal1 top plate vgm by a via5 tab on
+  the vgm spine, as in nosh_divider). Mla / Mlb (0.5/5) sit above the left column's top dummy in the mirror's own
+  n-well, one shared gate row, sources on the vdda bar, so the n-well tie and vdda need nothing new. vgm leaves the
+  left column's middle gate row on metal3 over the tracks; it, iref, va and Mlb's drain reach the strip as metal3
+  lines, joined there by short metal2 spines. The old devices keep their columns and common centroid, 16 um further
+  right inside the cell; nosh_analog places the mirror at (8, 30) instead of (24, 30), so every pin stays where its
+  wires expect it, and the joined cell's outline is unchanged (43,835 um^2).
+- Checks (2026-12-24): signoff run signoff/nosh_core.toml --only drc,lvs: DRC clean on the five leaves, LVS matched
+  (nosh_mirror: 14 devices and 9 ports); signoff run signoff/nosh_analog.toml --only drc,lvs: DRC clean, LVS matched.
+  The pending rows nosh_core:lvs:nosh_mirror and nosh_analog:lvs are removed.
+- Extracted figures (bench supply on the drawn leaves, the new mirror extracted: signoff sim signoff/nosh_watch.toml
+  supply --corner tt -j 2, 2026-12-24 16:13 UTC, after make netlist layout opguess rtl): codes 31 / 86; iout_supply
+  0.36 % (3.75 % with the drawn diode master), e0_supply_005 0.40 % (0.83 %), e0_supply_015 0.13 %; I_OUT(1.32) /
+  I_OUT(1.08) - 1 = -0.36 % at -20 C, +0.04 % at 70 C. Only tt was run; slow (where e0_supply_005 is missed on the
+  schematic, 2.59 %) and fast are not run on the extraction.
+- Failures met while drawing: none; DRC and LVS passed on the first extraction. The sketch's plan changed before
+  drawing: vgm is not a fourth outer metal2 track (the gate stubs to it would cross the iref, it and ir tracks) but
+  metal3 from the gate row; Mla / Mlb went into the mirror's n-well above the left column rather than a second
+  n-well in the strip, which spared a second tie (LU.a) and a vdda route into the strip.
+- Not run: the extracted supply bench at slow and fast, supply_holds at 0.15 eV, startup at tt and fast, stab on the
+  extracted core, a bench row for the new loop's phase margin (it needs the break inside the leaf: a sense pin or a
   netlist-copying command bench as supply_holds does).
 
 ## Ring mismatch and restorer (architecture 8.2, step 1)
