@@ -355,9 +355,10 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        still missed (signoff/pending): the holds name Mit's channel-length modulation next. Attempt 2: a
        drain-equalised master in nosh_mirror (an amplifier holds Mref's drain at g1), schematic only: iout_supply
        0.28 / 0.41 / 0.33 % (3.63 / 4.09 / 3.22 with the diode master, same bench on the schematic), e0_supply_005
-       2.59 % at slow (3.42), still missed: the holds at 0.05 eV name M6's drain next; drawn (DRC, LVS clean),
-       extracted at tt: iout_supply 0.36 %, e0_supply_005 0.40 % (slow and fast not run on the extraction).
-     - Rows e0_supply_005, e0_supply_015, iout_supply (bench supply, every corner; attempt 2 with --schematic);
+       2.59 % at slow (3.42) on the schematic; drawn (DRC, LVS clean) and extracted, every row met at every corner:
+       iout_supply 0.36 / 0.50 / 0.28 %, e0_supply_005 0.40 / 1.79 / 0.26 %, e0_supply_015 0.13 / 0.26 / 0.26 % at
+       tt / slow / fast (signoff sim supply, 2026-12-24); the two rows left signoff/pending.
+     - Rows e0_supply_005, e0_supply_015, iout_supply (bench supply, every corner, in CI);
        design bench supply_holds_005; planted fault
        tests/faults/ladder_rail_on_vddd.patch (e0_supply_015 fails); design notes "Supply rows".
    * - RR2

@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from nosh.arrhenius import K_EV
+from nosh.codes import design_codes
 from nosh.core_e0 import COLUMNS
 from nosh.sim import SimError
 
@@ -70,7 +71,8 @@ def test_figures_and_sweeps(tmp_path, monkeypatch, capsys, vdd, extra):
     # trimmed codes at the corner's supply: 0.05 / (0.002 (1 + S (1.2 - vdd))) and 0.15 / ...
     k = 1 + S * (1.2 - vdd)
     assert f["code_005"] == round(25 / k) and f["code_015"] == round(75 / k)
-    assert {(31, vdd), (87, vdd)} <= set(sim.sweeps)                   # the searches start at the listed codes
+    listed = design_codes("tt")                                      # the corner is tt (FakeSim's env)
+    assert {(listed[0.05], vdd), (listed[0.15], vdd)} <= set(sim.sweeps)  # the searches start at the listed codes
     assert f["sweeps"] == len(sim.sweeps) == len(set(sim.sweeps))    # each sweep once, all counted
     assert sum(1 for _, v in sim.sweeps if v != vdd) == extra        # the corner's supply is the trim's own sweep
     assert f["sweeps"] <= 2 + 4 + extra

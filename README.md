@@ -112,8 +112,9 @@ The line under the table above sums the analog supply current (row idd, tt, 27 C
 leakage at the typical Liberty. The analog part was cut from 1.294 / 1.240 / 1.377 uA (tt / slow / fast) by running
 the thermosensor's M1c and the divider's M3 at a quarter of M1's W/L (I_D1 = I_T / 4, I_OUT and f kept); the logic's
 leakage from 480 to 347.5 nW by one 88-bit power register with one 22-bit adder (doc/design-notes.md, "Supply
-current" and "Logic (n = 1 to 4)"). The cut costs the stretch row sigma_stretch (2.56 % against 2.5 %, 2.0 % before;
-the binding sigma row, 4 %, holds): it stands in signoff/pending (design notes S1).
+current" and "Logic (n = 1 to 4)"). The cut cost the stretch row sigma_stretch (2.56 % against 2.5 %, 2.0 % before); nosh_mirror's drain-equalised
+master brought it back (2.196 % at tt, signoff sim e0_mismatch on ea45dd8, 2026-12-24; design notes S1, "Supply
+rows").
 
 ### I_REF's temperature coefficient (review RV10)
 
@@ -168,9 +169,12 @@ reaches 2,245,920 with I_REF 10 % low, above 21 bits (N11): the window count is 
 1.08 to 1.32 V, nearly all from vdda since the ladder's tap tree drives its gates from a static rail; the holds
 name Mit's channel-length modulation for most of it. Bench supply (rows e0_supply_005, e0_supply_015, iout_supply,
 every corner, architecture 8.2 step 1) trims the 0.05 and 0.15 eV codes at the corner's own supply and fits E0 at
-1.08 and 1.32 V: e0_supply_015 is met at every corner; e0_supply_005 misses at slow (2.67 %) and iout_supply at
-every corner (3.3 to 4.2 %), against 2 % (signoff sim supply at tt, slow, fast on 64d95c6, 2026-12-24). Those two
-stand in signoff/pending with their attempts (doc/design-notes.md, "Supply rows").
+1.08 and 1.32 V. With nosh_mirror's drain-equalised master (an amplifier holds Mref's drain at g1, so Mit and Mir
+copy at equal drain voltages; drawn, 42.5 x 17.86 um) all three rows are met at every corner on the extraction:
+e0_supply_005 0.40 / 1.79 / 0.26 %, e0_supply_015 0.13 / 0.26 / 0.26 %, iout_supply 0.36 / 0.50 / 0.28 % at tt /
+slow / fast against 2 % (signoff sim supply, tt on 2570b3e, slow and fast on ea45dd8, 2026-12-24; 2.67 % and
+3.3 to 4.2 % with the diode master). The f and I_OUT figures above are make supply_sens's on ead177d, before the new
+master. Attempts in doc/design-notes.md, "Supply rows".
 
 ### Thermosensor device (RV6)
 

@@ -318,11 +318,11 @@ cells.spice): extracted leaves*
 | fast | code 35; +0.76 / +0.00 % | code 103; +5.51 / +0.00 % | -12.78 / -21.21 % | 0.76 / 5.51 / 26.93 % | 9 |
 <!-- end: supply -->
 
-In these runs the trim at each corner's own supply gives the codes of bench e0 at that corner. Of the three rows,
-e0_supply_015 is met at every corner since the tap tree's gates went on their static rail (5.51 % at fast before,
-review RR1's case); e0_supply_005 misses at slow (E0 higher at 1.32 V) and iout_supply at every corner, where I_OUT
-falls as vdda rises, most at -20 C (the table gives I_OUT(1.32 V) / I_OUT(1.08 V) - 1, the rows max / min - 1). Both
-stand in signoff/pending (section 12) with their attempts in doc/design-notes.md, "Supply rows".
+In these runs the trim at each corner's own supply gives the codes of bench e0 at that corner. All three rows are
+met at every corner since nosh_mirror's master copies at an equal drain voltage (an amplifier holds Mref's drain at
+g1; architecture 8.2 step 1): before it, with the tap tree's gates on their static rail, e0_supply_005 read 2.67 %
+at slow and iout_supply 3.75 / 4.16 / 3.34 % at tt / slow / fast, where I_OUT fell as vdda rose through Mit's
+channel-length modulation (doc/design-notes.md, "Supply rows", attempts 1 and 2).
 
 I_REF sets dV = I_T R_u code and so E0 in proportion. Figures of the count_range bench (`make crossings`, fast,
 70 C, 1.08 V, code 32, 2026-12-22; doc/design-notes.md N11):
@@ -459,13 +459,13 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   the tag's I_REF sets the accuracy of E0, and a part is trimmed with its own I_REF.
 - Every block is drawn and the IP's benches simulate the drawn leaves with the joined cell's wire loads (section 9);
   the joined cell has no guard ring and no fill.
-- The stretch row sigma_stretch (2.5 %) is missed since the supply-current cut: 2.57 % on the five drawn leaves (CI
-  run of 2026-12-23 on a178bc1), 2.56 % with the ladder and ring from schematics (2.21 % on the schematic leaves; 2.0 %
-  before the cut); the binding sigma row (4 %) holds. The drawn M1c's two narrow
-  units are the cause found so far (doc/design-notes.md S1).
-- The typical design codes (spice/nosh_codes.spice) are 31 / 59 / 87, the trim at tt on the extracted leaves (CI run
-  of 2026-12-24 on 755eed9; review RV15; 29 / 57 / 85 before, set ahead of the supply-current cut). The rows trim at
-  each corner; benches that take the design codes (idd, chain, sigma, off_leakage) run at the typical trim.
+- The stretch row sigma_stretch (2.5 %), missed since the supply-current cut (2.57 % on the drawn leaves with the
+  diode master, doc/design-notes.md S1), is met with nosh_mirror's drain-equalised master: 2.196 % at tt (signoff
+  sim e0_mismatch --corner tt on ea45dd8, 2026-12-24; the CI run's figure is in the rows table).
+- The typical design codes (spice/nosh_codes.spice) are 31 / 59 / 86, the trim at tt on the extracted leaves with
+  the drain-equalised master (signoff sim e0 on ea45dd8, 2026-12-24; review RV15; 31 / 59 / 87 with the diode master,
+  29 / 57 / 85 before the supply-current cut). The rows trim at each corner; benches that take the design codes (idd,
+  chain, sigma, off_leakage) run at the typical trim.
 - The analog supply row (at most 1.5 uA) counts vdda only. The logic's leakage on vddd (section 10, Liberty
   figure at typical, 25 C) adds to it, so the whole IP draws more than the analog figure at 27 C; it is reported
   beside the analog figure, as the specification asks, with no bound.

@@ -974,14 +974,24 @@ lever's work), the crossings (fast at 1.08 V is inside this bench's sweeps at fa
 - Extracted figures (bench supply on the drawn leaves, the new mirror extracted: signoff sim signoff/nosh_watch.toml
   supply --corner tt -j 2, 2026-12-24 16:13 UTC, after make netlist layout opguess rtl): codes 31 / 86; iout_supply
   0.36 % (3.75 % with the drawn diode master), e0_supply_005 0.40 % (0.83 %), e0_supply_015 0.13 %; I_OUT(1.32) /
-  I_OUT(1.08) - 1 = -0.36 % at -20 C, +0.04 % at 70 C. Only tt was run; slow (where e0_supply_005 is missed on the
-  schematic, 2.59 %) and fast are not run on the extraction.
+  I_OUT(1.08) - 1 = -0.36 % at -20 C, +0.04 % at 70 C. Slow and fast on the merged state (signoff sim
+  signoff/nosh_watch.toml supply --corner slow,fast -j 2 on ea45dd8, 2026-12-24, with C_L 0.19 pF, which the core's
+  sweeps do not see): slow codes 29 / 79, e0_supply_005 1.79 %, e0_supply_015 0.26 %, iout_supply 0.50 % (-0.49 /
+  -0.03 % at -20 / 70 C); fast codes 34 / 95, 0.26 / 0.26 / 0.28 % (-0.21 / +0.28 %). So e0_supply_005, missed at
+  slow on the schematic (2.59 %), is met on the extraction (1.79 %), 0.21 points inside the limit: the two rows leave
+  signoff/pending. Bench e0 on the same state (signoff sim ... e0 --corner tt,slow,fast -j 3): codes 31 / 59 / 86,
+  29 / 54 / 79, 34 / 65 / 95, every error within 0.80 %; spice/nosh_codes.spice takes them (RV15).
 - Failures met while drawing: none; DRC and LVS passed on the first extraction. The sketch's plan changed before
   drawing: vgm is not a fourth outer metal2 track (the gate stubs to it would cross the iref, it and ir tracks) but
   metal3 from the gate row; Mla / Mlb went into the mirror's n-well above the left column rather than a second
   n-well in the strip, which spared a second tie (LU.a) and a vdda route into the strip.
-- Not run: the extracted supply bench at slow and fast, supply_holds at 0.15 eV, startup at tt and fast, stab on the
-  extracted core, a bench row for the new loop's phase margin (it needs the break inside the leaf: a sense pin or a
+- Other rows on the merged state, extraction (signoff sim signoff/nosh_watch.toml ... on ea45dd8, 2026-12-24, design
+  code 87 at 0.15 eV): sigma 0.02196 at tt (50 samples; 0.02528 with the diode master), so the stretch row
+  sigma_stretch (2.5 %) is met and leaves signoff/pending; sigma_f 0.02746 (0.0295); idd 1.04258 uA at fast (idd_budget
+  1.1 uA; 1.03184 before, the amplifier's tail and Cc's node); startup 0.01 % and startup_10us 0.004 % at slow.
+  Planted fault ladder_rail_on_vddd on a copy of this state (git apply, make netlist layout, signoff sim supply
+  --corner fast): e0_supply_015 6.37 %, iout_supply 24.5 %, so the fault is still caught (5.49 % with the diode master).
+- Not run: supply_holds at 0.15 eV on the extraction, startup at tt and fast, stab on the extracted core before CI, a bench row for the new loop's phase margin (it needs the break inside the leaf: a sense pin or a
   netlist-copying command bench as supply_holds does).
 
 ## Ring mismatch and restorer (architecture 8.2, step 1)
