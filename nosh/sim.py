@@ -103,7 +103,8 @@ class Sim:
     netlist: Path
     workdir: Path
     env: dict = field(default_factory=dict)
-    timeout_s: int = 1800
+    # No time limit of its own: a run is bounded by counts (pieces, iterations) and the bench by signoff's minutes.
+    timeout_s: int | None = None
 
     @classmethod
     def from_env(cls) -> "Sim":
