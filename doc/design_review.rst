@@ -399,6 +399,8 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
      - serious
      - C_L 0.22 to 0.19 pF (K 11.6 % up at tt: the case in 25.65 days); the model's chain runs, track and osc
        measure f alone; track's temperatures side by side; the chain window (0.5, 4.3] ms (107 periods at tt,
-       70 C); chain, model and track may take 60 min.
+       70 C); chain, model and track may take 60 min. The next clean-clone run (b000741, with the drain-equalised
+       master) failed on chain at fast alone: nosh.sim's own 1800 s limit on one ngspice run; that limit is gone
+       (runs bounded by counts, benches by signoff's minutes), chain may take 100 min.
      - Rows logic_bench, model_*, track_*, chain_tt, chain, osc_f_cold in the CI run named in the README; signoff
        run signoff/nosh_cco.toml (DRC, LVS, ring_drift, the cap fault); design notes "CI time", J10.

@@ -523,6 +523,17 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
     temperatures side by side (4.5 min at tt against one run after another); chain, model and the three track
     benches may take 60 min (minutes = 60). Tried and dropped: the chain's print step 1 us against 0.2 us (the
     step's cap), no faster (ngspice stopped more often: 5 pieces in the first 1.9 ms at tt, 27 C).
+  - Then (.ci/run on a clean clone of b000741, HOME empty, nothing else running, 2026-12-24; the drain-equalised
+    master merged, design codes 31 / 59 / 86): exit 2 after 61.7 min. nosh_core, nosh_ladder, nosh_cco and
+    nosh_analog SIGNOFF PASS (nosh_analog's rows 46.8 min); nosh_watch 39 of 40 rows met, its four faults caught
+    (13.3 min), sigma_stretch met (0.02213); the one failure: chain at fast, whose first piece nosh.sim stopped at its
+    own limit of 1800 s an ngspice run, at 1.93 ms of 4.8 (the run's load average was 15 to 25 on 8 cores while the
+    rows ran). Cause: the new master's loop makes each step of the chain dearer (a hand run of that deck, fast,
+    45 us: 21.9 s with the new mirror's extraction against 13.1 s with the diode master's; no ringing on vgm, iref
+    or va, each within 20 uV over 0.3 ms), and the chain now rarely stops (N1), so one piece holds the whole run.
+    Fix: nosh.sim sets no time of its own on an ngspice run (runs are bounded by counts: pieces, iterations; the
+    bench by signoff's minutes), chain may take 100 min and the analog bench 90. Tried: the chain's print step 1 us
+    on the new deck, 82 s against 69 s for 0.2 ms, dropped.
   - N1 itself was not mended. With one piece of the model's chain deck (tt, -20 C, 53 ms) run by hand, the first
     stop came at 3.8 ms; with the ladder or the ring from 755eed9's schematics in place of today's extraction, at
     3.9 to 19.9 ms (one run each): the stop does not follow one block.
