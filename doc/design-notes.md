@@ -707,7 +707,7 @@ Goal: analog supply (row idd's figure idd.ia_ua: vdda over whole oscillator peri
 
 ## Drawn ring (nosh_cco, architecture 8.5)
 - layout/nosh_cco.tcl (`make layout`; nosh_cco in the Makefile's LEAVES), 71.0 x 50.15 um (3,561 um^2). Bands from
-  the bottom: vss rail (bottom edge); Cl1..Cl5 (cap_cmim 12 x 12 um) in one row at a 14 um pitch, stage 1 at the
+  the bottom: vss rail (bottom edge); Cl1..Cl5 (cap_cmim 12 x 12 um; 11.3 um square since J10, same centres) in one row at a 14 um pitch, stage 1 at the
   left, each top plate taken up by TopMetal1, TopVia1 and a Metal3 riser to its node's track, each bottom plate down
   to the rail; an inner vss rail (p+ tie), joined to the bottom one by straps on both side edges; the NMOS band; a
   channel of sixteen Metal2 tracks; the PMOS band in one n-well under the vdda rail (n+ tie, top edge).
