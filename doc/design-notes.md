@@ -534,6 +534,14 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
     Fix: nosh.sim sets no time of its own on an ngspice run (runs are bounded by counts: pieces, iterations; the
     bench by signoff's minutes), chain may take 100 min and the analog bench 90. Tried: the chain's print step 1 us
     on the new deck, 82 s against 69 s for 0.2 ms, dropped.
+  - Then (.ci/run on a clean clone of 09428b0, HOME empty, nothing else running, 2026-12-24): exit 0 in 69.9 min,
+    every configuration SIGNOFF PASS, 40 of 40 nosh_watch rows met (e0_supply_005 1.79 % at slow, iout_supply at most
+    0.50 %, sigma 0.02213 and so sigma_stretch met), its four faults caught. nosh_watch's rows 54.4 min, its faults
+    13.9 min; beside them nosh_core's rows 8.6 min, nosh_ladder's 18.1, nosh_cco's 2.0, nosh_analog's 48.0. The
+    chain's run at fast started 13 min into the run (signoff began with the e0, mismatch and other benches) and took
+    44 min, five pieces; at its end it was the only simulation running. Over the 45 min asked: project row
+    ci_time in signoff/pending. Next: the chain's cost a step with the new master (fast, 45 us: 21.9 s against 13.1 s)
+    and where signoff starts it.
   - N1 itself was not mended. With one piece of the model's chain deck (tt, -20 C, 53 ms) run by hand, the first
     stop came at 3.8 ms; with the ladder or the ring from 755eed9's schematics in place of today's extraction, at
     3.9 to 19.9 ms (one run each): the stop does not follow one block.
