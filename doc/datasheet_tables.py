@@ -133,15 +133,17 @@ def block_results(run: Run) -> str:
 
 
 def whole_ip(run: Run) -> str:
-    """The whole IP's current at tt, 27 C, 1.2 V: row idd's analog current plus the logic's leakage at the typical
-    Liberty (1.20 V, 25 C) over 1.2 V; and the leakage at the slow Liberty, the bound for hot storage."""
+    """Analog plus logic leakage at tt, 27 C, 1.2 V: row idd's analog current plus the logic's leakage at the typical
+    Liberty (1.20 V, 25 C) over 1.2 V (the logic's switching current is not simulated, so not in the sum); and the
+    leakage at the slow Liberty, the bound for hot storage."""
     ia = bench_figures(run.run, "idd", IDD_TT)["ia_ua"]
     flow = bench_figures(run.run, "flow", "tt")
     il = flow["leakage_nw"] * 1e-3 / VDD_TT
-    return (f"Whole IP at tt, 27 C, 1.2 V, typical 0.05 eV code: analog {ia:.3f} uA (row idd) + logic leakage "
-            f"{flow['leakage_nw']:.1f} nW / 1.2 V = {il:.3f} uA (bench flow, typical Liberty, 1.20 V, 25 C) = "
-            f"{ia + il:.3f} uA, against the budget of 1.45 uA and the headline's 1.5 uA. The logic's leakage at the "
-            f"slow Liberty (1.08 V, 125 C), the bound for hot storage: {flow['leakage_slow_nw']:.1f} nW.")
+    return (f"Analog plus logic leakage at tt, 27 C, 1.2 V, typical 0.05 eV code: analog {ia:.3f} uA (row idd) + "
+            f"logic leakage {flow['leakage_nw']:.1f} nW / 1.2 V = {il:.3f} uA (bench flow, typical Liberty, 1.20 V, "
+            f"25 C) = {ia + il:.3f} uA, against the budget of 1.45 uA and the headline's 1.5 uA; the logic's "
+            f"switching current is not included (not simulated). The logic's leakage at the slow Liberty (1.08 V, "
+            f"125 C), the bound for hot storage: {flow['leakage_slow_nw']:.1f} nW.")
 
 
 def block_electrical(run: Run) -> str:

@@ -91,9 +91,10 @@ Planted faults (tests/faults/, [[fault]] entries; 'pass' is signoff's: the fault
 (nosh_watch) pass; divider_pattern_slip (nosh_core) pass; ladder_tap_swap (nosh_ladder) pass; cco_cap_wrong_node
 (nosh_cco) pass.
 
-Whole IP at tt, 27 C, 1.2 V, typical 0.05 eV code: analog 0.988 uA (row idd) + logic leakage 347.5 nW / 1.2 V = 0.290
-uA (bench flow, typical Liberty, 1.20 V, 25 C) = 1.277 uA, against the budget of 1.45 uA and the headline's 1.5 uA.
-The logic's leakage at the slow Liberty (1.08 V, 125 C), the bound for hot storage: 1560.3 nW.
+Analog plus logic leakage at tt, 27 C, 1.2 V, typical 0.05 eV code: analog 0.988 uA (row idd) + logic leakage 347.5
+nW / 1.2 V = 0.290 uA (bench flow, typical Liberty, 1.20 V, 25 C) = 1.277 uA, against the budget of 1.45 uA and the
+headline's 1.5 uA; the logic's switching current is not included (not simulated). The logic's leakage at the slow
+Liberty (1.08 V, 125 C), the bound for hot storage: 1560.3 nW.
 <!-- end: results -->
 
 ### Pins and modes (architecture 8.1)
@@ -114,7 +115,7 @@ part), 349 at most; the shortest window is 350 periods, against 2,400 in a 60 s 
 ### Whole-IP current (architecture 8.3, review RV8)
 
 The line under the table above sums the analog supply current (row idd, tt, 27 C, 1.2 V, 0.05 eV) and the logic's
-leakage at the typical Liberty. The analog part was cut from 1.294 / 1.240 / 1.377 uA (tt / slow / fast) by running
+leakage at the typical Liberty; the logic's switching current is not in the sum (not simulated). The analog part was cut from 1.294 / 1.240 / 1.377 uA (tt / slow / fast) by running
 the thermosensor's M1c and the divider's M3 at a quarter of M1's W/L (I_D1 = I_T / 4, I_OUT and f kept); the logic's
 leakage from 480 to 347.5 nW by one 88-bit power register with one 22-bit adder (doc/design-notes.md, "Supply
 current" and "Logic (n = 1 to 4)"). The cut cost the stretch row sigma_stretch (2.56 % against 2.5 %, 2.0 % before); nosh_mirror's drain-equalised

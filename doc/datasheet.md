@@ -14,8 +14,8 @@ alternating translinear divider; E0 = e dV / eta is set by a 7-bit code (0.05 to
 oscillator turns I_OUT into pulses at f proportional to I_OUT. The logic counts the pulses in each 60 s window (cnt),
 raises the count to the nth power (n = 1 to 4, so the accumulated rate has an activation energy nE0 of 0.05 to
 0.60 eV), aligns it by a signed shift ashift, adds it to a saturating 64-bit accumulator acc, and raises flag when
-acc[63:48] reaches thr. Supply 1.08 to 1.32 V, -20 to 70 C; at 27 C about 1.0 uA of analog supply current and 0.3 uA of logic leakage
-(section 10).
+acc[63:48] reaches thr. Supply 1.08 to 1.32 V, -20 to 70 C; at 27 C about 1.0 uA of analog supply current and 0.3 uA
+of logic leakage, the logic's switching current not included (not simulated; section 10).
 
 ## 2. Block diagram
 
@@ -436,9 +436,10 @@ cell count and area) and checked by bench logic; their figures in the run are:
 | logic.n3_005_70c_cnt | 1,651,113 |
 | logic.reset_x | 0 |
 
-Whole IP at tt, 27 C, 1.2 V, typical 0.05 eV code: analog 0.988 uA (row idd) + logic leakage 347.5 nW / 1.2 V = 0.290
-uA (bench flow, typical Liberty, 1.20 V, 25 C) = 1.277 uA, against the budget of 1.45 uA and the headline's 1.5 uA.
-The logic's leakage at the slow Liberty (1.08 V, 125 C), the bound for hot storage: 1560.3 nW.
+Analog plus logic leakage at tt, 27 C, 1.2 V, typical 0.05 eV code: analog 0.988 uA (row idd) + logic leakage 347.5
+nW / 1.2 V = 0.290 uA (bench flow, typical Liberty, 1.20 V, 25 C) = 1.277 uA, against the budget of 1.45 uA and the
+headline's 1.5 uA; the logic's switching current is not included (not simulated). The logic's leakage at the slow
+Liberty (1.08 V, 125 C), the bound for hot storage: 1560.3 nW.
 <!-- end: logic -->
 
 ## 11. Thermosensor device: a difference from the specification
@@ -468,9 +469,10 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   the drain-equalised master (signoff sim e0 on ea45dd8, 2026-12-24; review RV15; 31 / 59 / 87 with the diode master,
   29 / 57 / 85 before the supply-current cut). The rows trim at each corner; benches that take the design codes (idd,
   chain, sigma, off_leakage) run at the typical trim.
-- The analog supply row (at most 1.5 uA) counts vdda only. The logic's leakage on vddd (section 10, Liberty
-  figure at typical, 25 C) adds to it, so the whole IP draws more than the analog figure at 27 C; it is reported
-  beside the analog figure, as the specification asks, with no bound.
+- The analog supply row (at most 1.5 uA) counts vdda (I_REF included) and the ladder's bias on vddd. The logic's
+  leakage on vddd (section 10, Liberty figure at typical, 25 C) adds to it, so the whole IP draws more than the
+  analog figure at 27 C; it is reported beside the analog figure, as the specification asks, with no bound. The
+  logic's switching current adds more and is not simulated.
 - The model (model/nosh_afe.sv) scales f by vdda0/vdda only: I_OUT's own supply dependence (about -23 %/V at
   typical, section 8), the ring's up to 1.7 % dependence on its current and the bend of ln I_OUT about its
   Arrhenius line (up to 1.3 % at fast) are left out (doc/design-notes.md, "Model").
