@@ -4,7 +4,7 @@ Design review table
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
 whole chain (RV1..RV6), the review of the released IP (RV7..RV13), the review of the drawn IP (RV14..RV17), the
 review of the plan beyond the specification (B1..B6), the review of the count over the supply (RR1..RR4; those taken
-up so far), and the faults planted and failures met in drawing every block (L*, C*, J*): the failing case, its
+up so far), and the faults planted and failures met in drawing every block (L*, C*, J*), and the datasheet's own statements (DS*): the failing case, its
 severity, the fix or the reason for none, and the test or run that
 covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
 signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
@@ -404,3 +404,8 @@ signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and sign
        (runs bounded by counts, benches by signoff's minutes), chain may take 100 min.
      - Rows logic_bench, model_*, track_*, chain_tt, chain, osc_f_cold in the CI run named in the README; signoff
        run signoff/nosh_cco.toml (DRC, LVS, ring_drift, the cap fault); design notes "CI time", J10.
+   * - DS1
+     - Datasheet: iref's level was the diode master's; "whole IP" summed analog and leakage; idd "vdda only".
+     - minor (docs)
+     - iref at g1; "analog plus logic leakage", switching not simulated; idd adds ladder's vddd bias.
+     - Bench e0's g1 (CI run, README).

@@ -542,6 +542,13 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
     44 min, five pieces; at its end it was the only simulation running. Over the 45 min asked: project row
     ci_time in signoff/pending. Next: the chain's cost a step with the new master (fast, 45 us: 21.9 s against 13.1 s)
     and where signoff starts it.
+  - Again (.ci/run on a clean clone of bcd413f, HOME empty, nothing else running, 2026-12-25; the commits after
+    09428b0 change documents, tables and pictures only): exit 0 in 102.9 min, every configuration SIGNOFF PASS, 40
+    of 40 rows met, faults 4 of 4; the README's rows table as in 09428b0's run, figure for figure. nosh_watch's rows
+    78.7 min (54.4), its faults 21.8 (13.9); beside them nosh_core's rows 13.8 min, nosh_ladder's 24.8 (its DRC
+    14.5), nosh_cco's 3.2, nosh_analog's 70.0. The chain at fast started 17 min into the rows (13) and took 61 min (44);
+    the load average read 16 to 21 on 8 cores through the first hour. The same work took half as long again as the
+    day before; the cause was not looked into beyond the run folders' times.
   - N1 itself was not mended. With one piece of the model's chain deck (tt, -20 C, 53 ms) run by hand, the first
     stop came at 3.8 ms; with the ladder or the ring from 755eed9's schematics in place of today's extraction, at
     3.9 to 19.9 ms (one run each): the stop does not follow one block.
