@@ -4,10 +4,10 @@ Design review table
 Every finding of the plan's review (R1..R7), the second review of the plan (cases 1..3), the review of the first
 whole chain (RV1..RV6), the review of the released IP (RV7..RV13), the review of the drawn IP (RV14..RV17), the
 review of the plan beyond the specification (B1..B6), the review of the count over the supply (RR1..RR4; those taken
-up so far), and the faults planted and failures met in drawing every block (L*, C*, J*), and the datasheet's own statements (DS*): the failing case, its
-severity, the fix or the reason for none, and the test or run that
-covers it. Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml,
-signoff/nosh_core.toml, signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
+up so far), the faults planted and failures met in drawing every block (L*, C*, J*) and the datasheet's own
+statements (DS*): the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures and their runs are in doc/design-notes.md; rows are those of signoff/nosh_watch.toml, signoff/nosh_core.toml,
+signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
 
 .. list-table::
    :header-rows: 1

@@ -470,9 +470,9 @@ gives 0.173 V and 2.6 pA (doc/design-notes.md D1).
   29 / 57 / 85 before the supply-current cut). The rows trim at each corner; benches that take the design codes (idd,
   chain, sigma, off_leakage) run at the typical trim.
 - The analog supply row (at most 1.5 uA) counts vdda (I_REF included) and the ladder's bias on vddd. The logic's
-  leakage on vddd (section 10, Liberty figure at typical, 25 C) adds to it, so the whole IP draws more than the
-  analog figure at 27 C; it is reported beside the analog figure, as the specification asks, with no bound. The
-  logic's switching current adds more and is not simulated.
+  leakage on vddd (section 10, Liberty figure at typical, 25 C) and its switching current (not simulated) add to
+  it, so the whole IP draws more than the analog figure at 27 C; the leakage is reported beside the analog figure,
+  as the specification asks, with no bound.
 - The model (model/nosh_afe.sv) scales f by vdda0/vdda only: I_OUT's own supply dependence (about -23 %/V at
   typical, section 8), the ring's up to 1.7 % dependence on its current and the bend of ln I_OUT about its
   Arrhenius line (up to 1.3 % at fast) are left out (doc/design-notes.md, "Model").
