@@ -392,6 +392,12 @@ signoff/nosh_ladder.toml, signoff/nosh_cco.toml and signoff/nosh_analog.toml.
      - minor (layout)
      - The Schmitt and buffer PMOS placed 1 um further right.
      - signoff run signoff/nosh_cco.toml --only drc,lvs.
+   * - C5
+     - LU.b on the ring (23 places, also in nosh_core and nosh_analog): the sink units' upper ends and the small NMOS
+       lay 21.4 and 20.4 um from the inner rail's substrate tie (at most 20 um from any portion of N+ active).
+     - minor (layout)
+     - Three upright p+ ties off the inner rail into the NMOS band; the sink row 0.15 um further right (pSD.j1).
+     - signoff run signoff/nosh_cco.toml, nosh_core.toml and nosh_analog.toml (drc, lvs); design notes C5.
    * - J10
      - CI on landing b4b3fb1 failed: the logic bench's R2 case (n = 2, 0.15 eV, -20 C, ashift 0) took about 31.8
        days to 0x8000 at RV15's code 87; the model rows at tt found no whole period inside one piece of the chain

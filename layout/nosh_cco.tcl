@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------------------------------------
 # Bands from the bottom: the vss rail (bottom edge); the five caps Cl1..Cl5 in one row, stage 1 at the left, each
 # bottom plate (Metal5) tied down to that rail, each top plate up through TopVia1 and a Metal3 riser to its node
-# n<k>; a second vss rail (p+ tie), joined to the bottom one by straps on both side edges; the NMOS band; a channel
-# of Metal2 tracks, one net a track; the PMOS band in one n-well under the vdda rail (n+ tie, top edge).
+# n<k>; a second vss rail (p+ tie), joined to the bottom one by straps on both side edges, with three upright p+ ties
+# off it into the NMOS band; the NMOS band; a channel of Metal2 tracks, one net a track; the PMOS band in one n-well
+# under the vdda rail (n+ tie, top edge).
 # The matched units are hv 1/20 (20 um^2 each, review RR4) turned upright (L along y), so each row is short: the
 # sink row D 1a 2a 3a 4a 5a B 5b 4b 3b 2b 1b D L (B = Mnb, ka and kb = the two units of sink k, each its own
 # instance) is mirrored about the bias diode, so every sink's two units share Mnb's centroid and a linear gradient
@@ -101,9 +102,10 @@ proc nosh_cco {} {
     # Offsets of an upright device of width w about its origin (x) and of length l (y): S/D contacts on the centre
     # line ox -/+ 0.095, gate contact strip at ox +/- (w/2 + 0.18), contacts' ends at l/2 + 0.06..0.32.
     set g [expr {$UW / 2.0 + 0.18}]
+    set xn0 1.65        ;# first unit's origin: the tie at the left edge keeps its pSD 0.4 um from the gate (pSD.j1)
     set i 0
     foreach u {D 1a 2a 3a 4a 5a B 5b 4b 3b 2b 1b D L} {
-        set ox [expr {1.5 + $P * $i}]
+        set ox [expr {$xn0 + $P * $i}]
         set l $UL
         switch -glob $u { B { set name Mnb } D { set name MnD$i } L { set name Mln; set l $LL } default { set name Mns$u } }
         nosh_cco::mos $name sg13_hv_nmos $UW $l 90 $ox $cyn
@@ -128,7 +130,7 @@ proc nosh_cco {} {
         }
         incr i
     }
-    nosh::rect metal2 [expr {1.5 + $P + $g - 0.15}] [expr {$cyn - 0.15}] [expr {1.5 + $P * 13 + $g + 0.15}] [expr {$cyn + 0.15}]
+    nosh::rect metal2 [expr {$xn0 + $P + $g - 0.15}] [expr {$cyn - 0.15}] [expr {$xn0 + $P * 13 + $g + 0.15}] [expr {$cyn + 0.15}]
 
     # --- the source row: hv PMOS 1/20 upright (drain below, gate contact left), then the limit Mlp (hv 1/10)
     set j 0
@@ -215,6 +217,15 @@ proc nosh_cco {} {
     nosh::rect hvpsd 0.3 $yr1 [expr {$W - 0.3}] $yr2
     nosh::rect hvpsc 0.42 [expr {$yr1 + 0.12}] [expr {$W - 0.42}] [expr {$yr2 - 0.12}]
     foreach xa [list 0 [expr {$W - 0.6}]] { nosh::rect metal1 $xa 0 [expr {$xa + 0.6}] $yr2 }   ;# side straps
+    # more substrate ties (LU.b: every part of N+ active within 20 um of a tie; the rail's tie is 21.4 um below the
+    # sink units' upper ends and 20.4 um below the small NMOS' upper edges): upright strips off the rail, each under
+    # Metal1, at the sink row's left end, in the gap between Mln and Msw1, and under Sn2; with them every part of an
+    # N+ active lies within 15 um of a tie
+    foreach {xa xb yb} {0.3 0.6 37.0  30.2 30.5 35.0  53.0 53.3 35.0} {
+        nosh::rect hvpsd $xa $yr1 $xb $yb
+        nosh::rect hvpsc [expr {$xa + 0.07}] [expr {$yr2 + 0.06}] [expr {$xb - 0.07}] [expr {$yb - 0.12}]
+        nosh::rect metal1 $xa $yr1 $xb $yb
+    }
     nosh::rect nwell 0 [expr {$cyp - $UL / 2.0 - 0.34 - 0.62}] $W $ytop
     nosh::rect hvnsd 0.7 $yt1 [expr {$W - 0.7}] [expr {$yt1 + 0.6}]
     nosh::rect hvnsc 0.82 [expr {$yt1 + 0.12}] [expr {$W - 0.82}] [expr {$yt1 + 0.48}]

@@ -139,13 +139,13 @@ coefficient is then trimmed out only as far as it is steady (doc/datasheet.md se
 | nosh_mirror | 42.5 x 17.9 um | 759 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies; the drain-equalising amplifier (Mia/Mib, Mla/Mlb, Mt, Mcl) and Cc in a strip at its left |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8, M4, ten M5, ten M6) common centroid in a ring of dummies; M7 and Cc beside |
 | nosh_ladder | 272.9 x 50.9 um | 13,879 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; inverters at the rows' ends, on vtg, a static rail biased from g1 beside them |
-| nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source units (hv 1/20, 20 um^2, each its own instance) in rows mirrored about their diodes, dummies; the restorer's limits at the rows' ends; Schmitt and buffer at the output end |
+| nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source units (hv 1/20, 20 um^2, each its own instance) in rows mirrored about their diodes, dummies; the restorer's limits at the rows' ends; Schmitt and buffer at the output end; three p+ ties up from the inner vss rail into the NMOS band |
 | nosh_analog | 346.9 x 126.4 um | 43,835 um^2 | the five leaves joined by explicit wires (layout/nosh_analog.tcl), pins on its edge |
 
 The joined cell's outline runs from (0, 0) to (339.6, 126.35) um. Its pins: iref (metal3, left edge, y 51.8 um),
 vdda (metal1, top edge, x 99.5..102), do_osc (metal3, top edge, x 176), vss (metal1, bottom edge, on the ladder's
 ring), vddd and di_ecode[6:0] (metal2, right edge, y 2.1 and 3.0..22.2 um). Sizes from the GDS of `make layout`;
-areas from signoff (CELL.area_um2); the picture is `make layout_png` (2026-12-23; nosh_cco and nosh_analog redrawn 2026-12-24). Each leaf has its configuration:
+areas from signoff (CELL.area_um2); the picture is `make layout_png` (2026-12-23; nosh_cco and nosh_analog redrawn 2026-12-26). Each leaf has its configuration:
 signoff/nosh_core.toml (thermosensor, mirror, divider and ladder, with the drawn ring as the e0 bench's load; the locked
 core rows), signoff/nosh_ladder.toml
 (row ladder_step: the largest step error over the 127 codes at I_T = 200 nA, at most 0.5 LSB), signoff/nosh_cco.toml

@@ -369,7 +369,7 @@ tap tree's gates onto the static rail vtg):
 | nosh_mirror | 42.5 x 17.9 um | 759 um^2 | Mref, Mit, Mir interdigitated (A B C C B A); Md1/Md1c and Md2/Md2c pairs, dummies; the drain-equalising amplifier (Mia/Mib, Mla/Mlb, Mt, Mcl) and Cc in a strip at its left |
 | nosh_divider | 91.4 x 34.7 um | 3,174 um^2 | 22 units (M3 3/8) common centroid in a ring of dummies; M7 and Cc beside |
 | nosh_ladder | 272.9 x 50.9 um | 13,879 um^2 | 127 rppd units side by side, a dummy at each end; the tap tree one row a level under them; the static rail vtg's bias beside them |
-| nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source rows (hv 1/20 units) mirrored about their diodes, the restorer's limits at the rows' ends |
+| nosh_cco | 71.0 x 71.35 um | 5,066 um^2 | five stages alike, caps in one row; sink and source rows (hv 1/20 units) mirrored about their diodes, the restorer's limits at the rows' ends; p+ ties up into the NMOS band |
 | nosh_analog | 346.9 x 126.4 um | 43,835 um^2 | the five leaves joined by explicit wires, pins on its edge |
 
 The analog part as one cell, nosh_analog: outline (0, 0) to (339.6, 126.35) um. Pins:

@@ -1095,6 +1095,19 @@ scale with the current). Runs of 2026-12-24 on this state, every leaf drawn and 
   - C4. DRC M1.b (3 places): Mln's drain stub, new at the sink row's end, ran 0.1 um from Sp1's gate stub. Fix: the
     Schmitt and buffer PMOS start 1 um further right; the stubs of the switches and of those PMOS were checked
     against each other by x and track (an NMOS stub rises only to its track, a PMOS stub falls only to its own).
+  - C5. LU.b (23 places in nosh_cco, so in nosh_core's nosh_cco and in nosh_analog too): parts of N+ active more
+    than 20 um from a substrate tie, at the sink units' upper ends (21.4 um above the inner rail's tie) and the small
+    NMOS' upper edges (20.4 um). Cause: the rule (the kit's rule table, LU.b) holds for any portion of an N+ active;
+    the kit's KLayout deck flags only an active of which no part lies within 20 um of a tie, so signoff's drc passed.
+    Fix: three upright p+ tie strips off the inner rail into the NMOS band, each under Metal1: at the sink row's left
+    end (the row 0.15 um further right, so that this tie's pSD keeps 0.40 um from the dummy's gate, pSD.j1), in the
+    gap between Mln and Msw1, and under Sn2. Measured on the GDS of `make layout` with KLayout's Python module (N+
+    active and ties derived as in the kit's deck, each active less the ties grown by a radius; by hand, 2026-12-26,
+    not kept in the project): every part of an N+ active in nosh_cco within 15 um of a tie; in every leaf and in
+    nosh_analog no part beyond 20 um, for LU.b and for LU.a alike. signoff run signoff/nosh_cco.toml,
+    nosh_core.toml and nosh_analog.toml --only drawn: DRC, LVS and pex pass, nosh_cco's area 5,066 um^2 as before;
+    on a copy with tests/faults/cco_cap_wrong_node.patch, lvs fails as planted. Row ring_drift at tt (signoff sim
+    signoff/nosh_cco.toml ring_drift --corner tt -j 2, 2026-12-26): 0.896 %.
   - M1. The first mismatch deck printed figure names with a pair of quotes inside (isrc1""_27): ngspice's echo
     keeps the quotes that were meant to end the loop variable's name. Seen on a small deck by hand before the bench
     ran; fix: {$k} in the name.
