@@ -549,6 +549,11 @@ min(2^64 - 1, floor(cnt^n x 2^(21 (3 - n) - ashift))) exact; leakage cut in the 
     14.5), nosh_cco's 3.2, nosh_analog's 70.0. The chain at fast started 17 min into the rows (13) and took 61 min (44);
     the load average read 16 to 21 on 8 cores through the first hour. The same work took half as long again as the
     day before; the cause was not looked into beyond the run folders' times.
+  - Again (.ci/run on a clean clone of 5cdf4d9, the ring's new substrate ties, C5; HOME empty, nothing else
+    running, 2026-12-26): exit 0 in 53.2 min, every configuration SIGNOFF PASS, 40 of 40 rows met, faults 4 of 4.
+    nosh_watch's rows 40.1 min, its faults 11.7; nosh_core's rows 9.6, nosh_ladder's 12.8, nosh_cco's 1.5,
+    nosh_analog's 37.2. The chain at fast started 10 min into the run and took 30 min. The same benches took half
+    the time of the run before; the cause was not looked into.
   - N1 itself was not mended. With one piece of the model's chain deck (tt, -20 C, 53 ms) run by hand, the first
     stop came at 3.8 ms; with the ladder or the ring from 755eed9's schematics in place of today's extraction, at
     3.9 to 19.9 ms (one run each): the stop does not follow one block.
