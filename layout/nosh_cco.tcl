@@ -220,7 +220,8 @@ proc nosh_cco {} {
     # more substrate ties (LU.b: every part of N+ active within 20 um of a tie; the rail's tie is 21.4 um below the
     # sink units' upper ends and 20.4 um below the small NMOS' upper edges): upright strips off the rail, each under
     # Metal1, at the sink row's left end, in the gap between Mln and Msw1, and under Sn2; with them every part of an
-    # N+ active lies within 15 um of a tie
+    # N+ active lies within 15 um of a tie. 0.3 um wide: one contact column (0.16) and 0.07 of active beside it (Cnt.c);
+    # the contacts start 0.18 um above the rail's (Cnt.b)
     foreach {xa xb yb} {0.3 0.6 37.0  30.2 30.5 35.0  53.0 53.3 35.0} {
         nosh::rect hvpsd $xa $yr1 $xb $yb
         nosh::rect hvpsc [expr {$xa + 0.07}] [expr {$yr2 + 0.06}] [expr {$xb - 0.07}] [expr {$yb - 0.12}]
